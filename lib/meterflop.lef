@@ -443,6 +443,206 @@ MACRO me_dcvsl_xor2_1
   END
 END me_dcvsl_xor2_1
 
+MACRO me_edcvsl_xor2_1
+  CLASS CORE ;
+  FOREIGN me_edcvsl_xor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.280 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.236250 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.535 1.545 1.705 ;
+        RECT 4.435 1.535 4.915 1.705 ;
+        RECT 4.745 1.445 4.915 1.535 ;
+      LAYER met1 ;
+        RECT 0.990 1.505 1.310 2.340 ;
+        RECT 4.670 1.505 4.990 2.340 ;
+      LAYER met2 ;
+        RECT 0.990 2.280 1.310 2.340 ;
+        RECT 4.670 2.280 4.990 2.340 ;
+        RECT 0.990 2.140 4.990 2.280 ;
+        RECT 0.990 2.080 1.310 2.140 ;
+        RECT 4.670 2.080 4.990 2.140 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.268500 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.135 1.535 3.385 1.705 ;
+        RECT 2.905 1.445 3.075 1.535 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.314250 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.355 1.535 6.755 1.705 ;
+        RECT 6.585 1.275 6.755 1.535 ;
+        RECT 2.595 1.105 3.075 1.275 ;
+        RECT 6.585 1.105 7.065 1.275 ;
+      LAYER met1 ;
+        RECT 2.830 1.075 3.150 2.000 ;
+        RECT 5.590 1.505 5.910 2.000 ;
+      LAYER met2 ;
+        RECT 2.830 1.940 3.150 2.000 ;
+        RECT 5.590 1.940 5.910 2.000 ;
+        RECT 2.830 1.800 5.910 1.940 ;
+        RECT 2.830 1.740 3.150 1.800 ;
+        RECT 5.590 1.740 5.910 1.800 ;
+    END
+  END CLK
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.141000 ;
+    ANTENNADIFFAREA 0.287200 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.125 2.125 6.295 2.465 ;
+        RECT 7.195 1.535 7.675 1.705 ;
+        RECT 6.125 0.255 6.295 0.595 ;
+      LAYER met1 ;
+        RECT 6.050 0.395 6.370 2.325 ;
+        RECT 7.430 1.505 7.750 2.000 ;
+      LAYER met2 ;
+        RECT 6.050 1.940 6.370 2.000 ;
+        RECT 7.430 1.940 7.750 2.000 ;
+        RECT 6.050 1.800 7.750 1.940 ;
+        RECT 6.050 1.740 6.370 1.800 ;
+        RECT 7.430 1.740 7.750 1.800 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.141000 ;
+    ANTENNADIFFAREA 0.287200 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.045 2.125 7.215 2.465 ;
+        RECT 5.665 1.105 6.145 1.275 ;
+        RECT 7.045 0.255 7.215 0.595 ;
+      LAYER met1 ;
+        RECT 5.590 0.380 5.910 1.305 ;
+        RECT 6.970 0.380 7.290 2.325 ;
+      LAYER met2 ;
+        RECT 5.590 0.580 5.910 0.640 ;
+        RECT 6.970 0.580 7.290 0.640 ;
+        RECT 5.590 0.440 7.290 0.580 ;
+        RECT 5.590 0.380 5.910 0.440 ;
+        RECT 6.970 0.380 7.290 0.440 ;
+    END
+  END X_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.635 8.280 2.805 ;
+        RECT 2.905 2.135 3.075 2.635 ;
+        RECT 4.745 2.135 4.915 2.635 ;
+        RECT 5.665 2.135 5.835 2.635 ;
+        RECT 6.585 2.135 6.755 2.635 ;
+        RECT 7.505 2.135 7.675 2.635 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 8.280 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 8.470 2.910 ;
+    END
+  END VPB
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 0.085 3.075 0.585 ;
+        RECT 4.745 0.085 4.915 0.585 ;
+        RECT 0.000 -0.085 8.280 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 8.280 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 8.280 1.305 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 3.365 2.125 3.535 2.465 ;
+        RECT 4.285 2.125 4.455 2.465 ;
+        RECT 0.755 1.105 1.235 1.275 ;
+        RECT 1.675 1.105 2.155 1.275 ;
+        RECT 4.745 1.105 5.225 1.275 ;
+        RECT 0.605 0.255 0.775 0.595 ;
+        RECT 1.065 0.255 1.235 0.585 ;
+        RECT 1.525 0.255 1.695 0.595 ;
+        RECT 1.985 0.255 2.155 0.585 ;
+        RECT 2.445 0.255 2.615 0.595 ;
+        RECT 3.365 0.255 3.535 0.595 ;
+        RECT 4.285 0.255 4.455 0.595 ;
+        RECT 5.205 0.255 5.375 0.585 ;
+        RECT 5.665 0.255 5.835 0.585 ;
+        RECT 7.505 0.255 7.675 0.595 ;
+      LAYER met1 ;
+        RECT 0.530 0.395 0.850 1.660 ;
+        RECT 0.990 0.720 1.310 1.305 ;
+        RECT 1.450 0.395 1.770 1.320 ;
+        RECT 1.910 0.380 2.230 1.305 ;
+        RECT 2.370 0.395 2.690 1.660 ;
+        RECT 3.290 0.395 3.610 2.325 ;
+        RECT 4.210 0.380 4.530 2.325 ;
+        RECT 4.670 1.060 4.990 1.320 ;
+        RECT 7.430 0.395 7.750 1.320 ;
+      LAYER met2 ;
+        RECT 0.530 1.600 0.850 1.660 ;
+        RECT 2.370 1.600 2.690 1.660 ;
+        RECT 0.530 1.460 2.690 1.600 ;
+        RECT 0.530 1.400 0.850 1.460 ;
+        RECT 2.370 1.400 2.690 1.460 ;
+        RECT 1.450 1.260 1.770 1.320 ;
+        RECT 4.670 1.260 4.990 1.320 ;
+        RECT 7.430 1.260 7.750 1.320 ;
+        RECT 1.450 1.120 7.750 1.260 ;
+        RECT 1.450 1.060 1.770 1.120 ;
+        RECT 4.670 1.060 4.990 1.120 ;
+        RECT 7.430 1.060 7.750 1.120 ;
+        RECT 0.990 0.920 1.310 0.980 ;
+        RECT 3.290 0.920 3.610 0.980 ;
+        RECT 0.990 0.780 3.610 0.920 ;
+        RECT 0.990 0.720 1.310 0.780 ;
+        RECT 3.290 0.720 3.610 0.780 ;
+        RECT 1.910 0.580 2.230 0.640 ;
+        RECT 4.210 0.580 4.530 0.640 ;
+        RECT 1.910 0.440 4.530 0.580 ;
+        RECT 1.910 0.380 2.230 0.440 ;
+        RECT 4.210 0.380 4.530 0.440 ;
+  END
+END me_edcvsl_xor2_1
+
 MACRO me_ssdl_xor2_1
   CLASS CORE ;
   FOREIGN me_ssdl_xor2_1 ;

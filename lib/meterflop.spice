@@ -45,6 +45,27 @@ XMFOOT1 f1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMFOOT2 f2 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 .ends
 
+.subckt me_edcvsl_xor2_1 A B CLK X X_N VPWR VPB VGND VNB
+*.PININFO A:I B:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
+XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMINA_P VPWR A AN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMINB_N BN B VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMINB_P VPWR B BN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPRE_X VPWR CLK X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPRE_XN VPWR CLK X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMFB_X VPWR X_N X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMFB_XN VPWR X X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMSW X_N X N VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMT_A N A q1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMT_BN q1 BN f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMT_AN N AN q2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMT_B q2 B f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMFOOT f1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMR_XN X X_N m1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMR_CLK m1 CLK m2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMR_N m2 N VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+.ends
+
 .subckt me_ssdl_xor2_1 A B CLK X X_N VPWR VPB VGND VNB
 *.PININFO A:I B:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
 XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1

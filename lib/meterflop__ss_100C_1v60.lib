@@ -516,6 +516,241 @@ library (meterflop__ss_100C_1v60) {
       }
     }
   }
+  cell (me_edcvsl_xor2_1) {
+    area : 22.5216;
+    cell_leakage_power : 1.32327;
+    leakage_power () {
+      when : "!CLK&!A&!B";
+      value : 0.05584;
+    }
+    leakage_power () {
+      when : "!CLK&!A&B";
+      value : 0.74498;
+    }
+    leakage_power () {
+      when : "!CLK&A&!B";
+      value : 0.75619;
+    }
+    leakage_power () {
+      when : "!CLK&A&B";
+      value : 1.41953;
+    }
+    leakage_power () {
+      when : "CLK&!A&!B";
+      value : 1.00984;
+    }
+    leakage_power () {
+      when : "CLK&!A&B";
+      value : 2.10752;
+    }
+    leakage_power () {
+      when : "CLK&A&!B";
+      value : 2.11874;
+    }
+    leakage_power () {
+      when : "CLK&A&B";
+      value : 2.37354;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00445;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.00215");
+        }
+        fall_constraint (scalar) {
+          values ("-0.08164");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00314;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.03262");
+        }
+        fall_constraint (scalar) {
+          values ("-0.06387");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00639;
+      min_pulse_width_high : 0.52975;
+      min_pulse_width_low : 0.35289;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.23240, 0.33970, 0.54570, 1.03810, 2.34970", \
+            "0.24320, 0.34830, 0.55330, 1.04450, 2.35440", \
+            "0.26190, 0.36520, 0.56860, 1.05730, 2.36430", \
+            "0.31230, 0.41460, 0.61460, 1.09720, 2.39990", \
+            "0.38910, 0.50580, 0.71680, 1.19520, 2.50730");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.27700, 0.41810, 0.69320, 1.35330, 1.54327", \
+            "0.28140, 0.41830, 0.69120, 1.34940, 1.54342", \
+            "0.28250, 0.41700, 0.68720, 1.34130, 1.54368", \
+            "0.29710, 0.42130, 0.67980, 1.32490, 1.54441", \
+            "0.34710, 0.46580, 0.69980, 1.31460, 1.54590");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.10645, 0.14642, 0.22441, 0.40925, 0.84937", \
+            "0.12284, 0.16310, 0.24136, 0.42651, 0.86622", \
+            "0.16045, 0.20055, 0.27904, 0.46459, 0.90347", \
+            "0.25448, 0.30445, 0.38473, 0.57018, 1.00587", \
+            "0.37148, 0.45004, 0.57237, 0.78358, 1.20947");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.11788, 0.17428, 0.28822, 0.56223, 1.24727", \
+            "0.11788, 0.17421, 0.28836, 0.56224, 1.24728", \
+            "0.12060, 0.17406, 0.28833, 0.56222, 1.24727", \
+            "0.17330, 0.21224, 0.30484, 0.56223, 1.25058", \
+            "0.27407, 0.32834, 0.41378, 0.61877, 1.25347");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("13.87640, 17.11424, 23.52720, 38.84112, 74.25776", \
+            "13.60574, 16.86496, 23.30288, 38.63936, 73.95168", \
+            "13.39370, 16.66912, 23.14016, 38.51440, 73.57152", \
+            "13.32346, 16.53504, 22.98032, 38.35792, 72.43632", \
+            "13.66592, 16.78304, 23.09200, 38.23168, 68.81632");
+        }
+        fall_power (power_5x5) {
+          values ("0.48910, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.28332, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.12911, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "-0.00667, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.16467, -1.00000, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+    pin (X_N) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.19520, 0.23300, 0.31730, 0.52550, 1.06170", \
+            "0.20820, 0.24630, 0.33070, 0.53910, 1.07550", \
+            "0.23180, 0.26960, 0.35390, 0.56160, 1.09780", \
+            "0.27850, 0.31720, 0.40140, 0.60920, 1.14460", \
+            "0.32350, 0.36900, 0.46430, 0.68750, 1.22540");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.16290, 0.21780, 0.34110, 0.64180, 1.39790", \
+            "0.16390, 0.21820, 0.34180, 0.64210, 1.39840", \
+            "0.16670, 0.22040, 0.34340, 0.64320, 1.39990", \
+            "0.17950, 0.23400, 0.35180, 0.64510, 1.40290", \
+            "0.21000, 0.26940, 0.38860, 0.67000, 1.41560");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.18070, 0.22500, 0.30910, 0.50180, 0.95880", \
+            "0.19680, 0.24130, 0.32560, 0.51850, 0.97520", \
+            "0.23350, 0.27820, 0.36290, 0.55620, 1.01250", \
+            "0.34150, 0.38400, 0.46800, 0.66150, 1.11700", \
+            "0.52540, 0.58350, 0.68160, 0.87510, 1.32720");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.21330, 0.26950, 0.38220, 0.65400, 1.33770", \
+            "0.21290, 0.26910, 0.38220, 0.65390, 1.33770", \
+            "0.20900, 0.26720, 0.38160, 0.65380, 1.33770", \
+            "0.22440, 0.27530, 0.38160, 0.65270, 1.33970", \
+            "0.32340, 0.36970, 0.45440, 0.68330, 1.32840");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("32.58016, 35.77328, 42.14848, 57.40672, 93.49408", \
+            "32.39296, 35.59584, 41.97840, 57.24416, 93.23488", \
+            "32.22592, 35.45024, 41.85808, 57.14416, 92.92304", \
+            "32.08816, 35.28800, 41.67776, 56.95312, 91.94768", \
+            "32.22736, 35.33408, 41.58560, 56.65952, 88.40304");
+        }
+        fall_power (power_5x5) {
+          values ("3.05773, -0.16157, -1.00000, -1.00000, -1.00000", \
+            "2.78046, -0.36011, -1.00000, -1.00000, -1.00000", \
+            "2.55565, -0.52082, -1.00000, -1.00000, -1.00000", \
+            "2.22486, -0.86245, -1.00000, -1.00000, -1.00000", \
+            "2.21162, -0.94566, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+  }
   cell (me_ssdl_xor2_1) {
     area : 36.2848;
     cell_leakage_power : 32403.36894;

@@ -516,6 +516,241 @@ library (meterflop__tt_025C_1v80) {
       }
     }
   }
+  cell (me_edcvsl_xor2_1) {
+    area : 22.5216;
+    cell_leakage_power : 0.15216;
+    leakage_power () {
+      when : "!CLK&!A&!B";
+      value : 0.00595;
+    }
+    leakage_power () {
+      when : "!CLK&!A&B";
+      value : 0.08602;
+    }
+    leakage_power () {
+      when : "!CLK&A&!B";
+      value : 0.08737;
+    }
+    leakage_power () {
+      when : "!CLK&A&B";
+      value : 0.16377;
+    }
+    leakage_power () {
+      when : "CLK&!A&!B";
+      value : 0.11251;
+    }
+    leakage_power () {
+      when : "CLK&!A&B";
+      value : 0.24499;
+    }
+    leakage_power () {
+      when : "CLK&A&!B";
+      value : 0.24634;
+    }
+    leakage_power () {
+      when : "CLK&A&B";
+      value : 0.27034;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00445;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.00215");
+        }
+        fall_constraint (scalar) {
+          values ("-0.05625");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00318;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.01992");
+        }
+        fall_constraint (scalar) {
+          values ("-0.04609");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00649;
+      min_pulse_width_high : 0.33703;
+      min_pulse_width_low : 0.26717;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.08960, 0.12810, 0.20240, 0.37870, 0.82620", \
+            "0.09750, 0.13590, 0.21020, 0.38630, 0.83350", \
+            "0.11440, 0.15310, 0.22730, 0.40320, 0.84990", \
+            "0.13900, 0.18850, 0.27230, 0.45090, 0.89730", \
+            "0.15440, 0.22120, 0.33030, 0.53930, 0.99620");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.10350, 0.15450, 0.25480, 0.49670, 1.11150", \
+            "0.10340, 0.15430, 0.25470, 0.49620, 1.11070", \
+            "0.11210, 0.15840, 0.25460, 0.49540, 1.10950", \
+            "0.14640, 0.19070, 0.27600, 0.49990, 1.10810", \
+            "0.20560, 0.25450, 0.34590, 0.55260, 1.12300");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.08125, 0.11168, 0.17082, 0.31073, 0.65862", \
+            "0.09683, 0.12753, 0.18696, 0.32723, 0.67534", \
+            "0.13430, 0.16430, 0.22352, 0.36399, 0.71242", \
+            "0.21594, 0.25906, 0.32756, 0.46722, 0.81529", \
+            "0.32420, 0.38724, 0.48960, 0.67255, 1.02358");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.09042, 0.13330, 0.22112, 0.43143, 0.95768", \
+            "0.09032, 0.13352, 0.22107, 0.43136, 0.95766", \
+            "0.09912, 0.13691, 0.22092, 0.43128, 0.95763", \
+            "0.15242, 0.18567, 0.25188, 0.43724, 0.95761", \
+            "0.22704, 0.27890, 0.36018, 0.51818, 0.97485");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("17.27550, 21.41676, 29.58048, 49.03056, 97.11144", \
+            "16.85525, 21.01302, 29.21778, 48.71754, 96.80526", \
+            "16.66548, 20.79450, 29.00142, 48.54546, 96.60348", \
+            "17.09591, 21.03516, 29.05650, 48.47166, 96.14772", \
+            "18.62748, 22.38030, 30.10248, 49.04208, 94.78422");
+        }
+        fall_power (power_5x5) {
+          values ("0.66083, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.43926, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.23704, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.34925, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "1.31686, -1.00000, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+    pin (X_N) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.13630, 0.15150, 0.19700, 0.31980, 0.63330", \
+            "0.13960, 0.15760, 0.20440, 0.32780, 0.64150", \
+            "0.15410, 0.17120, 0.21750, 0.33990, 0.65350", \
+            "0.16420, 0.18510, 0.23610, 0.36240, 0.67590", \
+            "0.14580, 0.17740, 0.24080, 0.38440, 0.71240");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.11290, 0.13860, 0.21150, 0.39000, 0.83860", \
+            "0.10750, 0.13830, 0.21100, 0.38980, 0.83840", \
+            "0.11020, 0.14070, 0.21160, 0.39010, 0.83850", \
+            "0.12340, 0.15780, 0.22720, 0.39840, 0.84050", \
+            "0.15100, 0.19000, 0.26320, 0.43500, 0.86370");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.14430, 0.17720, 0.24020, 0.38520, 0.73800", \
+            "0.15970, 0.19290, 0.25610, 0.40140, 0.75430", \
+            "0.19560, 0.22890, 0.29230, 0.43800, 0.79110", \
+            "0.30160, 0.33470, 0.39600, 0.54100, 0.89390", \
+            "0.46490, 0.51200, 0.59390, 0.75250, 1.10260");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.17200, 0.21460, 0.30070, 0.50890, 1.03380", \
+            "0.17130, 0.21430, 0.30050, 0.50880, 1.03380", \
+            "0.16870, 0.21190, 0.29970, 0.50870, 1.03370", \
+            "0.19830, 0.23450, 0.31090, 0.50840, 1.03350", \
+            "0.28900, 0.33030, 0.40120, 0.56720, 1.04000");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("41.21640, 45.28350, 53.38350, 72.76536, 120.85560", \
+            "40.91580, 45.01008, 53.13528, 72.54198, 120.62160", \
+            "40.70214, 44.80362, 52.96068, 72.41832, 120.47400", \
+            "40.95504, 44.95896, 52.99794, 72.34236, 120.05820", \
+            "42.36750, 46.19106, 53.92206, 72.75996, 118.61280");
+        }
+        fall_power (power_5x5) {
+          values ("5.69767, 1.65395, -1.00000, -1.00000, -1.00000", \
+            "4.95625, 1.05097, -1.00000, -1.00000, -1.00000", \
+            "4.64616, 0.77893, -1.00000, -1.00000, -1.00000", \
+            "4.25335, 0.32674, -1.00000, -1.00000, -1.00000", \
+            "4.69618, 0.74583, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+  }
   cell (me_ssdl_xor2_1) {
     area : 36.2848;
     cell_leakage_power : 57684.73456;

@@ -34,4 +34,4 @@ CLK-to-output does not include the time A and B need before CLK (setup, mostly t
 
 Study figures (Table 20, 90 nm, 1.2 V, other load and edges; for reference only): SSDL 24 devices, 4.61 nW, 75.5 ps; DCSL 23, 7.03 nW, 16.6 ps; EDCVSL 17, 6.96 nW, 64.4 ps; NP-mixed 17, 6.65 nW, 78.6 ps. The study gives no figures for plain dynamic DCVSL.
 
-ngspice time: 200 s for the comparators, 3 s for the kit cell (one session each).
+ngspice time: 226 s for the comparators, 2 s for the kit cell (one session each).
