@@ -94,27 +94,29 @@ corners: $(EXTRA_CORNERS:%=build/lib/meterflop__%.lib) $(CORNERS:%=build/lib/met
 	tclsh flow/report_corners.tcl $(CORNERS) $(EXTRA_CORNERS)
 	@$(MAKE) --no-print-directory $(foreach c,$(ALL_CELLS),build/$(c)/margins_corners.verdict)
 	@cat $(foreach c,$(ALL_CELLS),build/$(c)/margins_corners.verdict)
-	@for c in $(COMPARATORS); do tclsh flow/datasheet.tcl $$c; done
+	@for c in $(ALL_CELLS); do tclsh flow/datasheet.tcl $$c; done
 sync: $(foreach c,$(ALL_CELLS),build/$(c)/views.stamp)
 	@for c in $(ALL_CELLS); do tclsh flow/sync_mag.tcl sync $$c; done
 
 # ---- checks: each writes build/results/<name>.txt ----
-CHECKS := mag drc_magic drc_klayout lvs ports sim margins damage arc
+CHECKS := mag drc_magic drc_klayout lvs ports abut sim margins damage arc
 cell_results = $(foreach k,$(CHECKS),$(R)/$(1).$(k).txt)
 GLOBAL_RESULTS := $(R)/originality.txt $(R)/template.txt $(R)/bad_input.txt $(R)/views.txt $(R)/lef_geometry.txt $(R)/damage_views.txt $(R)/damage_pending.txt
 
 $(R)/%.mag.txt: build/$$*/views.stamp
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* mag" tclsh flow/sync_mag.tcl check $* > /dev/null
-$(R)/%.drc_magic.txt: build/$$*/layout.stamp flow/drc_magic.tcl tests/check_drc.tcl
+$(R)/%.drc_magic.txt: build/$$*/layout.stamp flow/drc_magic.tcl flow/contexts.tcl tests/check_drc.tcl
 	@mkdir -p $(R); CELL=$* $(MAGIC) flow/drc_magic.tcl > build/$*/drc_magic.log 2>&1; \
 	tclsh tests/check.tcl $@ "$* drc_magic" tclsh tests/check_drc.tcl $* magic > /dev/null
-$(R)/%.drc_klayout.txt: build/$$*/layout.stamp flow/drc_klayout.tcl flow/arrays.py tests/check_drc.tcl
+$(R)/%.drc_klayout.txt: build/$$*/layout.stamp flow/drc_klayout.tcl flow/arrays.py flow/contexts.tcl tests/check_drc.tcl
 	@mkdir -p $(R); tclsh flow/drc_klayout.tcl $* > build/$*/drc_klayout.log 2>&1; \
 	tclsh tests/check.tcl $@ "$* drc_klayout" tclsh tests/check_drc.tcl $* klayout > /dev/null
 $(R)/%.lvs.txt: build/$$*/extract.stamp build/$$*/netlist.stamp flow/lvs.tcl
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* lvs" tclsh flow/lvs.tcl $* > /dev/null
 $(R)/%.ports.txt: build/$$*/extract.stamp build/$$*/netlist.stamp tests/check_ports.tcl
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* ports" tclsh tests/check_ports.tcl $* > /dev/null
+$(R)/%.abut.txt: build/$$*/layout.stamp flow/abut.tcl flow/contexts.tcl
+	@mkdir -p $(R); CELL=$* tclsh tests/check.tcl $@ "$* abut" $(MAGIC) flow/abut.tcl > /dev/null
 build/%/sim.verdict: build/%/extract.stamp cells/$$*/$$*.v cells/$$*/$$*.bench flow/simulate.tcl flow/corners.tcl $$(wildcard flow/benches/*.tcl)
 	tclsh tests/check.tcl $@ "$* sim" tclsh flow/simulate.tcl $* > /dev/null
 $(R)/%.sim.txt: build/$$*/sim.verdict
@@ -125,7 +127,7 @@ $(R)/%.margins.txt: build/$$*/margins.verdict
 	@mkdir -p $(R); cp $< $@
 build/%/margins_corners.verdict: build/%/extract.stamp flow/margins.tcl $$(wildcard flow/margin/*.tcl)
 	tclsh tests/check.tcl $@ "$* margins" tclsh flow/margins.tcl $* ss_125C_1v60 ff_125C_1v95 > /dev/null
-$(R)/%.damage.txt: build/$$*/views.stamp tests/damage.tcl tests/damage_edit.tcl cells/$$*/$$*.bench
+$(R)/%.damage.txt: build/$$*/views.stamp tests/damage.tcl tests/damage_edit.tcl flow/abut.tcl flow/contexts.tcl cells/$$*/$$*.bench
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* damage" tclsh tests/damage.tcl $* > /dev/null
 # one cell's Liberty (same writer, same numbers as the library's)
 build/%/lib.stamp: build/%/char_tt_025C_1v80.dict build/%/char_ss_100C_1v60.dict flow/liberty.tcl
@@ -160,7 +162,7 @@ test-results: $(GLOBAL_RESULTS) $(foreach c,$(ALL_CELLS),$(call cell_results,$(c
 	@tclsh tests/summary.tcl $^
 
 COMPARATORS := $(filter me_%xor2_1,$(ALL_CELLS))
-reports: $(foreach c,$(COMPARATORS),reports/$(c).md) reports/comparators.md
+reports: $(foreach c,$(ALL_CELLS),reports/$(c).md) reports/comparators.md
 reports/%.md: build/%/sim.verdict build/%/char_tt_025C_1v80.dict build/%/char_ss_100C_1v60.dict build/%/margins.verdict flow/datasheet.tcl $$(wildcard cells/$$*/$$*.notes.md)
 	tclsh flow/datasheet.tcl $*
 # the kit's xor2_1 measured beside ours: cut from the kit GDS, extracted by the same script

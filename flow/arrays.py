@@ -49,5 +49,31 @@ def array(c):
             place(c, tap if item == "tap" else top, x, y, r == 1)
             x += tw if item == "tap" else w
 
-save(cell + "_taps", taps)
-save(cell + "_array", array)
+try:
+    places
+except NameError:
+    places = None
+if places:
+    # double height: placements {ctx cell x y R0|MX} from flow/contexts.tcl
+    byctx = {}
+    for line in open(places):
+        f = line.split()
+        if f:
+            byctx.setdefault(f[0], []).append((f[1], float(f[2]), float(f[3]), f[4]))
+    for ctx, pl in byctx.items():
+        def build(c, pl=pl):
+            for name, x, y, o in pl:
+                child = top if name == cell else ly.cell(name)
+                if child is None:
+                    raise SystemExit("arrays.py: no cell %s" % name)
+                h = child.dbbox_per_layer(ly.layer(236, 0))
+                ch = 5.44 if name == cell else (h.height() if not h.empty() else ROW)
+                if o == "MX":
+                    t = db.DCplxTrans(1, 0, True, db.DVector(x, y + ch))
+                else:
+                    t = db.DCplxTrans(1, 0, False, db.DVector(x, y))
+                c.insert(db.DCellInstArray(child.cell_index(), t))
+        save(cell + "_" + ctx, build)
+else:
+    save(cell + "_taps", taps)
+    save(cell + "_array", array)

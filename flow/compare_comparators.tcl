@@ -76,7 +76,7 @@ proc comparator {cell} {
         # leakage per evaluate case: CLK high, operating points
         foreach ab {00 01 10 11} {
             lassign [split $ab ""] a b
-            append ctl "alter @vclk\[pulse\] = \[ $vdd $vdd 1n 1n 1n 1n ${T}n \]\nalter va dc=[expr {$a*$vdd}]\nalter vb dc=[expr {$b*$vdd}]\nop\necho RES ${corner}_leak_$ab \$&i(vpwr)\n"
+            append ctl "alter @vclk\[pulse\] = \[ $vdd $vdd 1n 1n 1n 1n ${T}n \]\nalter va dc=[expr {$a*$vdd}]\nalter vb dc=[expr {$b*$vdd}]\nop\necho RES ${corner}_leak_$ab \$&i(vpwr)\necho RES ${corner}_leakx_$ab \$&x\necho RES ${corner}_leakxn_$ab \$&x_n\n"
         }
     }
     append ctl "quit\n.endc\n.end\n"
@@ -179,7 +179,18 @@ foreach corner $corners {
         set etog [expr {-[dict get $r ${corner}_fast_qtog]*$vdd*1e15 / 2.0}]
         set ein [expr {$etog - $e0}]
         set eavg [expr {([lindex $es 0]+[lindex $es 1]+[lindex $es 2]+[lindex $es 3])/4.0}]
-        set lk {}; foreach ab {00 01 10 11} { lappend lk [format %.1f [expr {-[dict get $r ${corner}_leak_$ab]*1e12}]] }
+        # an operating point is a leakage figure only if it holds the evaluated
+        # state (X = A xor B); a DC solution in the other latch state is marked
+        set lk {}
+        foreach ab {00 01 10 11} {
+            set xo [expr {[string index $ab 0] ^ [string index $ab 1]}]
+            set vx [dict get $r ${corner}_leakx_$ab]; set vxn [dict get $r ${corner}_leakxn_$ab]
+            if {($vx > $vdd/2) == $xo && ($vxn > $vdd/2) != $xo} {
+                lappend lk [format %.1f [expr {-[dict get $r ${corner}_leak_$ab]*1e12}]]
+            } else {
+                lappend lk "wrong state*"; set ::WRONGSTATE 1
+            }
+        }
         lassign [area_of $cell] a s
         lassign [devices $ROOT/build/$cell/$cell.sch.spice] n p
         append row [format " %.0f | %.0f | %s | %.1f | %.1f | %.1f | %.1f / %.1f | %s | %.2f | %d | %d+%d=%d (%s) |" \
@@ -223,5 +234,6 @@ if {$bd <= 0.4*$kd} {
 append md "\nCLK-to-output does not include the time A and B need before CLK (setup, mostly the input inverters): see the setup_rising tables in lib/meterflop__<corner>.lib.\n"
 append md "\nStudy figures (Table 20, 90 nm, 1.2 V, other load and edges; for reference only): SSDL 24 devices, 4.61 nW, 75.5 ps; DCSL 23, 7.03 nW, 16.6 ps; EDCVSL 17, 6.96 nW, 64.4 ps; NP-mixed 17, 6.65 nW, 78.6 ps. The study gives no figures for plain dynamic DCVSL.\n"
 set secs 0; foreach cell $cells { set secs [expr {$secs + [dict get $R $cell seconds]}] }
+if {[info exists WRONGSTATE]} { append md "\n\* wrong state: the DC operating point of that case settled in the latch state opposite to the evaluated one (no precharge precedes a DC solution), so its supply current is not the leakage of the cell as used; not reported.\n" }
 append md [format "\nngspice time: %.0f s for the comparators, %.0f s for the kit cell (one session each).\n" $secs [dict get $kr seconds]]
 update_file $ROOT/reports/comparators.md $md

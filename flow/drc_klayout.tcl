@@ -10,8 +10,21 @@ if {$report eq ""} { set report $out/drc_klayout.txt }
 if {![file exists $gds]} { die $cell drc_klayout "no GDS $gds" }
 set work [file dirname $report]/klayout_work
 file mkdir $work
+# a double-height cell (FIXED_BBOX of the .mag beside the GDS) gets the contexts of flow/contexts.tcl
+set places {}
+set mag [file rootname $gds].mag
+if {[file exists $mag] && [regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} [read_file $mag] -> bx1 by1 bx2 by2]
+        && $by2 - $by1 > 2 * 272} {
+    source $ROOT/flow/contexts.tcl
+    set places $work/places.txt
+    set t ""
+    foreach ctx {taps array} {
+        foreach p [ctx_places $ctx $cell [expr {($bx2 - $bx1) / 200.0}] $PDK] { append t "$ctx $p\n" }
+    }
+    write_file $places $t
+}
 if {[catch {exec klayout -b -r $ROOT/flow/arrays.py -rd cell_gds=$gds -rd kit_gds=$KIT_GDS \
-        -rd cell=$cell -rd out=$work 2>@1} msg]} { die $cell drc_klayout "arrays.py: $msg" }
+        -rd cell=$cell -rd out=$work {*}[expr {$places eq "" ? {} : [list -rd places=$places]}] 2>@1} msg]} { die $cell drc_klayout "arrays.py: $msg" }
 set deck $PDK/libs.tech/klayout/drc/sky130A_mr.drc
 set f [open $report w]
 foreach ctx {taps array} {

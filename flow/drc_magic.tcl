@@ -50,6 +50,31 @@ proc check_flat {name} {
 }
 
 set results {}
+if {[lindex $bb 3] - [lindex $bb 1] > 2 * 272} {
+    # double height: the contexts of flow/contexts.tcl (placements as a placer writes them)
+    source $ROOT/flow/contexts.tcl
+    foreach ctx {taps array} {
+        load ${top}_$ctx -silent
+        foreach p [ctx_places $ctx $top $w $PDK] {
+            lassign $p c x y o
+            set ch [expr {$c eq $top ? 5.44 : 2.72}]
+            if {$o eq "MX"} {
+                getcell $c v child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$y + $ch}]]
+            } else {
+                getcell $c child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+            }
+        }
+        lappend results $ctx {*}[list [check_flat ${top}_$ctx]]
+    }
+    set f [open $report w]
+    foreach {ctx res} $results {
+        lassign $res total lines
+        puts $f "$ctx $total"
+        foreach l $lines { puts $f $l }
+    }
+    close $f
+    quit -noprompt
+}
 # context 1: tap | cell | tap
 load ${top}_taps -silent
 place $::TAP 0 0 0

@@ -10,6 +10,9 @@
 #   mf::mcon/via1 x y                   contacts with their enclosures
 #   mf::pin    name class use x1 y1 x2 y2 ?layer?
 #   mf::finish                          rails, wells, implant hints, properties, save
+#   mf::half   lower|upper              double-height cells (rows 2): the half drawn next;
+#                                       the upper half is the lower one mirrored, y' = 5.44 - y,
+#                                       for every rect, chain, pad, tie, pin and router option
 # Columns: terminal t at x = 0.23 + 0.46 t (on the li1 track grid),
 # gate G between terminals G-1 and G at x = 0.46 G.
 # The drawing follows rules of the sky130 Magic deck; DRC is checked, never assumed.
@@ -30,6 +33,10 @@ proc mf::x {t} { return [expr {0.23 + 0.46 * $t}] }
 proc mf::gx {g} { return [expr {0.46 * $g}] }
 
 proc mf::rect {layer x1 y1 x2 y2} {
+    variable cell
+    if {$cell(half) eq "upper"} {
+        set y1 [expr {$cell(h) - $y1}]; set y2 [expr {$cell(h) - $y2}]
+    }
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
@@ -46,9 +53,26 @@ proc mf::begin {name nsites {rows 1}} {
     set cell(h) [expr {$rows * $tpl(row_h)}]
     set cell(vtchains) {}
     set cell(pins) {}
+    set cell(half) lower
+    if {$rows != 1 && $rows != 2} { error "$name: rows must be 1 or 2" }
     # start from nothing: a stale .mag in the working folder would be loaded and painted over
     file delete -force $name.mag
     load $name -silent
+}
+
+# Double-height cells: the half drawn by the following calls.
+proc mf::half {which} {
+    variable cell
+    if {$cell(rows) != 2} { error "$cell(name): mf::half needs a double-height cell (mf::begin <cell> <sites> 2)" }
+    if {$which ni {lower upper}} { error "$cell(name): mf::half lower|upper, not $which" }
+    set cell(half) $which
+}
+# key of a terminal, gate or pad column in the current half (single height: t,row)
+proc mf::key {args} {
+    variable cell
+    set k [join $args ,]
+    if {$cell(half) eq "upper"} { append k ,u }
+    return $k
 }
 
 # Row geometry: y range of a diffusion of width w in row n or p.
@@ -95,7 +119,7 @@ proc mf::chain {row t0 w spec} {
         set lo [expr {[lindex $ls 0] - 0.08}]
         set hi [expr {[lindex $ls end] + 0.25}]
         rect locali [expr {[x $t] - 0.085}] $lo [expr {[x $t] + 0.085}] $hi
-        set cell(term,$t,$row) [list $net $lo $hi]
+        set cell(term,[key $t $row]) [list $net $lo $hi]
         lappend cell(terms,$net) [list $t $row]
         if {$gate ne "" && $gate ne "-"} {
             lassign $gate gnet role
@@ -110,12 +134,12 @@ proc mf::chain {row t0 w spec} {
             rect poly [expr {$gxx - 0.075}] [expr {$y1 - 0.13}] [expr {$gxx + 0.075}] [expr {$y2 + 0.13}]
             if {[string match sc* $layer]} { tech unlock $layer }
             rect $layer [expr {$gxx - 0.075}] $y1 [expr {$gxx + 0.075}] $y2
-            set cell(gate,$g,$row) [list $gnet $y1 $y2]
+            set cell(gate,[key $g $row]) [list $gnet $y1 $y2]
         }
         incr t
     }
     if {[info exists chainvt]} {
-        lappend cell(vtchains) [list $row $chainvt [expr {[x $t0] - 0.145}] [expr {[x $t1] + 0.145}]]
+        lappend cell(vtchains) [list $row $chainvt [expr {[x $t0] - 0.145}] [expr {[x $t1] + 0.145}] $cell(half)]
     }
 }
 
@@ -123,13 +147,13 @@ proc mf::chain {row t0 w spec} {
 # the threshold, else one rectangle per chain (0.18 past its diffusion), merged
 # when closer than the 0.38 spacing rule and snapped to a cell edge within 0.38,
 # so that neighbours' full-width implants never leave a gap below the rule.
-proc mf::vt_hints {row vt y1 y2} {
+proc mf::vt_hints {row vt y1 y2 {half lower}} {
     variable cell
     set w $cell(w)
     set spans {}; set others 0
     foreach c $cell(vtchains) {
-        lassign $c r v x1 x2
-        if {$r ne $row} continue
+        lassign $c r v x1 x2 hf
+        if {$r ne $row || $hf ne $half} continue
         if {$v eq $vt} { lappend spans [list [expr {$x1 - 0.18}] [expr {$x2 + 0.18}]] } else { incr others }
     }
     if {$spans eq ""} { return "" }
@@ -158,8 +182,8 @@ proc mf::pad {g level {ext ""}} {
     set y $tpl(y_$level)
     set gxx [gx $g]
     foreach row {n p} {
-        if {![info exists cell(gate,$g,$row)]} continue
-        lassign $cell(gate,$g,$row) gnet y1 y2
+        if {![info exists cell(gate,[key $g $row])]} continue
+        lassign $cell(gate,[key $g $row]) gnet y1 y2
         if {$row eq "n"} {
             rect poly [expr {$gxx - 0.075}] $y2 [expr {$gxx + 0.075}] $y
         } else {
@@ -208,7 +232,7 @@ proc mf::access {t row y {orient h}} {
 
 proc mf::tie {t row} {
     variable cell
-    lassign $cell(term,$t,$row) net lo hi
+    lassign $cell(term,[key $t $row]) net lo hi
     set xx [x $t]
     if {$row eq "n"} {
         rect locali [expr {$xx - 0.085}] 0 [expr {$xx + 0.085}] $hi
@@ -219,6 +243,9 @@ proc mf::tie {t row} {
 
 proc mf::pin {name class use x1 y1 x2 y2 {layer locali}} {
     variable cell
+    if {$cell(half) eq "upper"} {
+        lassign [list [expr {$cell(h) - $y2}] [expr {$cell(h) - $y1}]] y1 y2
+    }
     lappend cell(pins) [list $name $class $use $x1 $y1 $x2 $y2 $layer]
 }
 
@@ -238,6 +265,7 @@ proc mf::finish {outdir} {
     variable cell
     variable tpl
     variable edge
+    if {$cell(rows) == 2} { return [finish_dh $outdir] }
     set w $cell(w)
     set h $tpl(row_h)
     # met1 and li1 rails, an mcon on every x track
@@ -290,16 +318,24 @@ proc mf::finish {outdir} {
 # for one track per net and one option per pin with no spacing conflict.
 # ---------------------------------------------------------------------------
 proc mf::at_term {t row} {
-    if {$row eq "n"} { return [list [list $t 0.51 term n] [list $t 0.85 term n]] }
-    return [list [list $t 2.21 term p] [list $t 2.04 term p]]
+    if {$row eq "n"} { return [tag [list [list $t 0.51 term n] [list $t 0.85 term n]]] }
+    return [tag [list [list $t 2.21 term p] [list $t 2.04 term p]]]
 }
 proc mf::at_pad {g level} {
     variable tpl
     set y $tpl(y_$level)
     # column G-1 lies left of gate G (bar extended left), column G right of it
-    return [list [list [expr {$g - 1}] $y pad [list $g $level L]] [list $g $y pad [list $g $level R]]]
+    return [tag [list [list [expr {$g - 1}] $y pad [list $g $level L]] [list $g $y pad [list $g $level R]]]]
 }
-proc mf::at_li {t y} { return [list [list $t $y li {}]] }
+proc mf::at_li {t y} { return [tag [list [list $t $y li {}]]] }
+# options made in the upper half of a double-height cell carry a fifth element, upper
+proc mf::tag {opts} {
+    variable cell
+    if {$cell(half) ne "upper"} { return $opts }
+    set out {}
+    foreach o $opts { lappend out [concat $o upper] }
+    return $out
+}
 
 proc mf::net {name args} {
     variable cell
@@ -320,6 +356,7 @@ proc mf::free {lst lo hi net gap} {
 proc mf::route {} {
     variable cell
     variable tpl
+    if {$cell(rows) == 2} { return [route_dh] }
     set cell(m1) [dict create]
     set cell(m2) [dict create]
     set cell(vias) [dict create]
@@ -410,7 +447,7 @@ proc mf::draw_step {name trk picked cols multi} {
         switch $kind {
             term { access $t $arg $ya h }
             pad  { lassign $arg g level ext; pad $g $level $ext; mcon [x $t] $ya h
-                   set cell(padcol,$g) [list $t $level] }
+                   set cell(padcol,[key $g]) [list $t $level] }
             li   { mcon [x $t] $ya h }
         }
         dict lappend ys $t $ya
@@ -432,7 +469,7 @@ proc mf::draw_step {name trk picked cols multi} {
 # attaches it to li1, not to the contacts inside it).
 proc mf::pin_pad {name class use g} {
     variable cell
-    lassign $cell(padcol,$g) t level
+    lassign $cell(padcol,[key $g]) t level
     set xx [x $t]
     set gxx [gx $g]
     set y [expr {$level eq "lo" ? 1.19 : 1.62}]
@@ -452,16 +489,250 @@ proc mf::pin_term {name class use t row} {
     set xx [x $t]
     set y [expr {$row eq "n" ? 0.51 : 2.21}]
     access_li $t $row $y
-    lassign $cell(term,$t,$row) net lo hi
+    lassign $cell(term,[key $t $row]) net lo hi
     pin $name $class $use [expr {$xx - 0.085}] $lo [expr {$xx + 0.085}] $hi
 }
 
 proc mf::access_li {t row y} {
     variable cell
-    lassign $cell(term,$t,$row) net lo hi
+    lassign $cell(term,[key $t $row]) net lo hi
     set lo [expr {min($lo, $y - 0.085)}]
     set hi [expr {max($hi, $y + 0.085)}]
     set xx [x $t]
     rect locali [expr {$xx - 0.085}] $lo [expr {$xx + 0.085}] $hi
-    set cell(term,$t,$row) [list $net $lo $hi]
+    set cell(term,[key $t $row]) [list $net $lo $hi]
+}
+
+# ---------------------------------------------------------------------------
+# Double-height cells (mf::begin <cell> <sites> 2): two rows, the upper one the
+# lower mirrored about y = 2.72 (VGND rails at 0 and 5.44, VPWR shared at 2.72).
+# ---------------------------------------------------------------------------
+proc mf::finish_dh {outdir} {
+    variable cell
+    variable tpl
+    variable edge
+    set w $cell(w)
+    set h $cell(h)
+    set m [expr {$h / 2.0}]
+    set cell(half) lower
+    foreach y [list 0 $m $h] {
+        rect metal1 0 [expr {$y - $tpl(rail_w)/2}] $w [expr {$y + $tpl(rail_w)/2}]
+        rect locali 0 [expr {$y - 0.085}] $w [expr {$y + 0.085}]
+        for {set t 0} {[x $t] < $w} {incr t} {
+            rect viali [expr {[x $t] - 0.085}] [expr {$y - 0.085}] [expr {[x $t] + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+    # one nwell over both p rows; pwell at both outer edges
+    rect nwell [expr {-$edge(nwell,x_over)}] $edge(nwell,y_bot) [expr {$w + $edge(nwell,x_over)}] [expr {$h - $edge(nwell,y_bot)}]
+    rect pwell 0 0 $w $edge(nwell,y_bot)
+    rect pwell 0 [expr {$h - $edge(nwell,y_bot)}] $w $h
+    set f "%.3fum %.3fum %.3fum %.3fum"
+    property MASKHINTS_NSDM "[format $f 0 $edge(nsdm,y_bot) $w $edge(nsdm,y_top)] [format $f 0 [expr {$h - $edge(nsdm,y_top)}] $w [expr {$h - $edge(nsdm,y_bot)}]]"
+    # the two p implants overlap across the middle rail: one rectangle
+    property MASKHINTS_PSDM [format $f 0 $edge(psdm,y_bot) $w [expr {$h - $edge(psdm,y_bot)}]]
+    foreach {hint row vt e} {MASKHINTS_LVTN n lvt lvtn MASKHINTS_HVTP p hvt hvtp} {
+        set v [string trim "[vt_hints $row $vt $edge($e,y_bot) $edge($e,y_top) lower] [vt_hints $row $vt [expr {$h - $edge($e,y_top)}] [expr {$h - $edge($e,y_bot)}] upper]"]
+        if {$v ne ""} { property $hint $v }
+    }
+    property FIXED_BBOX [format "0um 0um %.3fum %.3fum" $w $h]
+    property LEFclass CORE
+    property LEFsite $tpl(dh_site)
+    property LEFsymmetry "X Y"
+    set idx 0
+    foreach p $cell(pins) {
+        incr idx
+        make_port $idx {*}$p
+    }
+    make_port [incr idx] VPWR inout power 0 [expr {$m - 0.24}] $w [expr {$m + 0.24}] metal1
+    make_port [incr idx] VPB inout power 0.1 [expr {$m - 0.2}] 0.2 [expr {$m - 0.1}] nwell
+    make_port [incr idx] VGND inout ground 0 -0.24 $w 0.24 metal1
+    make_port $idx VGND inout ground 0 [expr {$h - 0.24}] $w [expr {$h + 0.24}] metal1
+    make_port [incr idx] VNB inout ground 0.1 0.1 0.2 0.2 pwell
+    make_port $idx VNB inout ground 0.1 [expr {$h - 0.2}] 0.2 [expr {$h - 0.1}] pwell
+    select top cell
+    cd $outdir
+    save $cell(name)
+}
+
+# Router of double-height cells.  Each half is routed as a single-height row
+# (met1 columns, met2 horizontals on the 0.34 um tracks, in the half's own frame);
+# a net with pins in both halves takes one track in each half and a met2
+# vertical on a terminal column tv joining the two tracks across the middle
+# rail.  The vertical is checked against every other net's met2 on the tracks
+# it passes (and against other verticals between the halves).
+proc mf::route_dh {} {
+    variable cell
+    set cell(m1) [dict create]
+    set cell(m2) [dict create]
+    set cell(vias) [dict create]
+    set cell(plan) {}
+    set cell(deepest) 0
+    if {![route_net_dh 0]} {
+        error "$cell(name): router found no conflict-free plan (stuck at net [lindex $cell(nets) $cell(deepest)])"
+    }
+    foreach step $cell(plan) { draw_step_dh {*}$step }
+    set cell(half) lower
+}
+
+proc mf::hk {half args} { return [join [concat $args [expr {$half eq "upper" ? "u" : ""}]] ,] }
+proc mf::ohalf {opt} { return [expr {[lindex $opt 4] eq "upper" ? "upper" : "lower"}] }
+
+proc mf::route_net_dh {i} {
+    variable cell
+    variable tpl
+    if {$i >= [llength $cell(nets)]} { return 1 }
+    set name [lindex $cell(nets) $i]
+    if {$i > $cell(deepest)} { set cell(deepest) $i }
+    set halves {}
+    foreach pin $cell(net,$name) { foreach o $pin { lappend halves [ohalf $o] } }
+    set halves [lsort -unique $halves]
+    set tl [expr {"lower" in $halves ? $tpl(tracks) : [lrange $tpl(tracks) 0 0]}]
+    set tu [expr {"upper" in $halves ? $tpl(tracks) : [lrange $tpl(tracks) 0 0]}]
+    foreach trkL $tl {
+        foreach trkU $tu {
+            if {[choose_dh $name $cell(net,$name) 0 [dict create lower $trkL upper $trkU] {} $i]} { return 1 }
+        }
+    }
+    return 0
+}
+
+proc mf::choose_dh {name pins k trks picked i} {
+    variable cell
+    variable tpl
+    if {$k < [llength $pins]} {
+        foreach opt [lindex $pins $k] {
+            lassign $opt t ya
+            set hf [ohalf $opt]
+            set trk [dict get $trks $hf]
+            # a one-pin net takes no track: its column holds only the pin's pad
+            if {[llength $pins] == 1} {
+                if {[choose_dh $name $pins 1 $trks [list $opt] $i]} { return 1 }
+                continue
+            }
+            set lo [expr {min($ya, $trk) - 0.13}]
+            set hi [expr {max($ya, $trk) + 0.13}]
+            if {$lo < 0.38 - 1e-9 || $hi > 2.34 + 1e-9} continue
+            set key [hk $hf $t]
+            set cur [expr {[dict exists $cell(m1) $key] ? [dict get $cell(m1) $key] : {}}]
+            if {![free $cur $lo $hi $name 0.14]} continue
+            if {[choose_dh $name $pins [expr {$k + 1}] $trks [concat $picked [list $opt]] $i]} { return 1 }
+        }
+        return 0
+    }
+    set percol [dict create]
+    set cols [dict create lower {} upper {}]
+    foreach opt $picked {
+        lassign $opt t ya
+        set hf [ohalf $opt]
+        dict lappend percol [hk $hf $t] $ya
+        dict lappend cols $hf $t
+    }
+    foreach hf {lower upper} { dict set cols $hf [lsort -integer -unique [dict get $cols $hf]] }
+    set span [expr {[llength [dict get $cols lower]] && [llength [dict get $cols upper]]}]
+    # the vertical may take any terminal column, the cell's empty edge columns included
+    set tvs {{}}
+    if {$span} {
+        set tvs {}
+        for {set t 0} {[x $t] < $cell(w)} {incr t} { lappend tvs $t }
+    }
+    foreach tv $tvs {
+        if {[try_dh $name $trks $picked $percol $cols $span $tv $i]} { return 1 }
+    }
+    return 0
+}
+
+proc mf::try_dh {name trks picked percol cols span tv i} {
+    variable cell
+    variable tpl
+    set m1 $cell(m1); set m2 $cell(m2); set vias $cell(vias)
+    set steps {}
+    foreach hf {lower upper} {
+        set cs [dict get $cols $hf]
+        if {$cs eq ""} continue
+        set trk [dict get $trks $hf]
+        set multi [expr {[llength $cs] > 1 || $span}]
+        if {!$multi && $trk != [lindex $tpl(tracks) 0]} { return 0 }
+        # a one-pin net is its pad alone, on li1: no met1
+        if {[llength $picked] == 1} continue
+        foreach t $cs {
+            set ys [dict get $percol [hk $hf $t]]
+            if {$multi} { lappend ys $trk }
+            dict lappend m1 [hk $hf $t] [list [expr {[tcl::mathfunc::min {*}$ys] - 0.13}] [expr {[tcl::mathfunc::max {*}$ys] + 0.13}] $name]
+        }
+        if {$multi} {
+            set ext [expr {$span ? [concat $cs $tv] : $cs}]
+            set xlo [expr {[x [tcl::mathfunc::min {*}$ext]] - 0.16}]
+            set xhi [expr {[x [tcl::mathfunc::max {*}$ext]] + 0.16}]
+            set tk [hk $hf [format %.2f $trk]]
+            set cur [expr {[dict exists $m2 $tk] ? [dict get $m2 $tk] : {}}]
+            if {![free $cur $xlo $xhi $name 0.14]} { return 0 }
+            foreach t $cs {
+                foreach adj [list [expr {$trk - 0.34}] [expr {$trk + 0.34}]] {
+                    set vk [hk $hf $t [format %.2f $adj]]
+                    if {[dict exists $vias $vk] && [dict get $vias $vk] ne $name} { return 0 }
+                }
+            }
+            dict lappend m2 $tk [list $xlo $xhi $name]
+            foreach t $cs { dict set vias [hk $hf $t [format %.2f $trk]] $name }
+        }
+        if {[llength $picked] > 1} { lappend steps [list $hf $trk $cs $multi] }
+    }
+    if {$span} {
+        # the vertical passes every track above the net's own in each half, and the middle
+        set xv [x $tv]
+        set keys {mid}
+        foreach hf {lower upper} {
+            foreach tr $tpl(tracks) {
+                if {$tr > [dict get $trks $hf] + 1e-9} { lappend keys [hk $hf [format %.2f $tr]] }
+            }
+        }
+        foreach tk $keys {
+            set cur [expr {[dict exists $m2 $tk] ? [dict get $m2 $tk] : {}}]
+            if {![free $cur [expr {$xv - 0.07}] [expr {$xv + 0.07}] $name 0.14]} { return 0 }
+        }
+        foreach tk $keys { dict lappend m2 $tk [list [expr {$xv - 0.07}] [expr {$xv + 0.07}] $name] }
+    }
+    set save [list $cell(m1) $cell(m2) $cell(vias) $cell(plan)]
+    set cell(m1) $m1; set cell(m2) $m2; set cell(vias) $vias
+    lappend cell(plan) [list $name $trks $picked $steps $span $tv]
+    if {[route_net_dh [expr {$i + 1}]]} { return 1 }
+    lassign $save cell(m1) cell(m2) cell(vias) cell(plan)
+    return 0
+}
+
+proc mf::draw_step_dh {name trks picked steps span tv} {
+    variable cell
+    foreach opt $picked {
+        lassign $opt t ya kind arg
+        set cell(half) [ohalf $opt]
+        switch $kind {
+            term { access $t $arg $ya h }
+            pad  { lassign $arg g level ext; pad $g $level $ext
+                   if {[llength $picked] > 1} { mcon [x $t] $ya h }
+                   set cell(padcol,[key $g]) [list $t $level] }
+            li   { mcon [x $t] $ya h }
+        }
+        dict lappend ys [hk $cell(half) $t] $ya
+    }
+    foreach st $steps {
+        lassign $st hf trk cs multi
+        set cell(half) $hf
+        foreach t $cs {
+            set l [dict get $ys [hk $hf $t]]
+            if {$multi} { lappend l $trk; via1 [x $t] $trk }
+            rect metal1 [expr {[x $t] - 0.16}] [expr {[tcl::mathfunc::min {*}$l] - 0.115}] \
+                        [expr {[x $t] + 0.16}] [expr {[tcl::mathfunc::max {*}$l] + 0.115}]
+        }
+        if {$multi} {
+            set ext [expr {$span ? [concat $cs $tv] : $cs}]
+            wire metal2 0.14 [list [x [tcl::mathfunc::min {*}$ext]] $trk [x [tcl::mathfunc::max {*}$ext]] $trk]
+        }
+    }
+    if {$span} {
+        set cell(half) lower
+        set yl [dict get $trks lower]
+        set yu [expr {$cell(h) - [dict get $trks upper]}]
+        rect metal2 [expr {[x $tv] - 0.07}] [expr {$yl - 0.07}] [expr {[x $tv] + 0.07}] [expr {$yu + 0.07}]
+    }
+    lappend cell(routes) [list $name $trks $tv]
 }

@@ -24,6 +24,55 @@ proc cell_area {cell} {
     return [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]
 }
 
+# a set/clear latch (bench kind seqlatch): latch group with preset (E&CLK) and dominant clear (!CLR_B)
+proc liberty_seqlatch {cell d} {
+    global char
+    if {[dict get $d slews] ne $char(slews) || [dict get $d loads] ne $char(loads)} {
+        die $cell liberty "characterized on other axes than the library's template"
+    }
+    set L "  cell ($cell) {\n    area : [format %.4f [cell_area $cell]];\n"
+    set lk 0; set n 0
+    dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v}]; incr n }
+    append L "    cell_leakage_power : [f [expr {$lk / $n}]];\n"
+    dict for {st v} [dict get $d leak] {
+        set w {}
+        foreach p {E CLK CLR_B Q} b [split $st ""] { lappend w [expr {$b ? $p : "!$p"}] }
+        append L "    leakage_power () {\n      when : \"[join $w &]\";\n      value : [f $v];\n    }\n"
+    }
+    foreach s {VPWR VPB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VPWR" ? "primary_power" : "nwell"}];\n      voltage_name : $s;\n    }\n" }
+    foreach s {VGND VNB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VGND" ? "primary_ground" : "pwell"}];\n      voltage_name : $s;\n    }\n" }
+    append L "    latch (IQ,IQN) {\n      preset : \"(E&CLK)\";\n      clear : \"!CLR_B\";\n      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n    }\n"
+    foreach pin {E CLK} {
+        append L "    pin ($pin) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "      capacitance : [f [dict get $d cap $pin]];\n      min_pulse_width_high : [f [dict get $d mpw $pin]];\n    }\n"
+    }
+    append L "    pin (CLR_B) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+    append L "      capacitance : [f [dict get $d cap CLR_B]];\n      min_pulse_width_low : [f [dict get $d mpw CLR_B]];\n"
+    foreach rel {CLK E} {
+        append L "      timing () {\n        related_pin : \"$rel\";\n        timing_type : recovery_falling;\n"
+        append L "        rise_constraint (scalar) {\n          values (\"[f [dict get $d recovery $rel]]\");\n        }\n      }\n"
+    }
+    append L "    }\n"
+    append L "    pin (Q) {\n      direction : output;\n      function : \"IQ\";\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+    append L "      max_capacitance : [f [lindex $char(loads) end]];\n"
+    foreach rel {CLK E CLR_B} {
+        set tabs [dict get $d arc $rel]
+        set clr [expr {$rel eq "CLR_B"}]
+        append L "      timing () {\n        related_pin : \"$rel\";\n        timing_type : [expr {$clr ? "clear" : "preset"}];\n        timing_sense : positive_unate;\n"
+        append L [table [expr {$clr ? "cell_fall" : "cell_rise"}] delay_5x5 [dict get $tabs d] "        "]
+        append L [table [expr {$clr ? "fall_transition" : "rise_transition"}] delay_5x5 [dict get $tabs t] "        "]
+        append L "      }\n"
+    }
+    foreach rel {CLK E CLR_B} {
+        set clr [expr {$rel eq "CLR_B"}]
+        append L "      internal_power () {\n        related_pin : \"$rel\";\n"
+        append L [table [expr {$clr ? "fall_power" : "rise_power"}] power_5x5 [dict get $d arc $rel en] "        "]
+        append L "      }\n"
+    }
+    append L "    }\n  }\n"
+    return $L
+}
+
 set cells {}
 foreach c [lib_cells] {
     if {![file exists $ROOT/build/$c/char_$corner.dict]} { die $c liberty "not characterized at $corner" }
@@ -31,6 +80,8 @@ foreach c [lib_cells] {
 }
 if {$cells eq ""} { die (library) liberty "no characterized cell at $corner" }
 
+set kinds {}
+foreach c $cells { lappend kinds [dict get [read_file $ROOT/build/$c/char_$corner.dict] kind] }
 set L "/* meterflop__$corner: Liberty of the meterflop cells at $corner.\n"
 append L "   Made by: tclsh flow/characterize.tcl <cell> $corner (ngspice 45, one session per cell),\n"
 append L "            then tclsh flow/liberty.tcl $corner.\n"
@@ -39,7 +90,15 @@ append L "   Netlists: Magic 8.3 extraction with R and C of each cell's layout (
 append L "   Delay thresholds 50 %; transitions 20-80 %; index_1 = input transition (ns), index_2 = load (pF).\n"
 append L "   Setup: bisection, pass = CLK-to-output within 1.1x its settled value and no false transition (other output above 0.5 VDD).\n"
 append L "   Hold (to falling CLK): no false transition on either output before precharge. A value at the end of a search range is a bound.\n"
-append L "   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15. */\n"
+append L "   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15.[expr {"seqlatch" in $kinds ? "" : " */"}]\n"
+if {"seqlatch" in $kinds} {
+    append L "   Set/clear latches (flow/char/seqlatch.tcl): arcs CLK->Q (E high) and E->Q (CLK high), timing_type preset,\n"
+    append L "   and CLR_B->Q, timing_type clear; internal energy = supply energy of the arc less C_load VDD^2 when Q rises.\n"
+    append L "   min_pulse_width_high of CLK (E high) and of E (CLK high): shortest overlap that sets Q (above 0.9 VDD 5 ns later);\n"
+    append L "   min_pulse_width_low of CLR_B: shortest low pulse that clears Q (below 0.1 VDD 5 ns later); bisection, edges 0.05 ns.\n"
+    append L "   Recovery of CLR_B (rising) to CLK or E falling: shortest time from its 50 % to the end of the overlap that still sets Q.\n"
+    append L "   Leakage per state E CLK CLR_B Q (operating points); cell_leakage_power is the mean over the states Q can hold. */\n"
+}
 append L "library (meterflop__$corner) {\n  delay_model : table_lookup;\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
 append L "  current_unit : \"1mA\";\n  pulling_resistance_unit : \"1kohm\";\n  leakage_power_unit : \"1nW\";\n"
 append L "  capacitive_load_unit (1, pf);\n  nom_process : 1;\n  nom_temperature : $temp;\n  nom_voltage : $vdd;\n"
@@ -56,6 +115,7 @@ append L "    index_1 ([row $char(slews)]);\n    index_2 ([row $char(loads)]);\n
 
 foreach cell $cells {
     set d [read_file $ROOT/build/$cell/char_$corner.dict]
+    if {[dict get $d kind] eq "seqlatch"} { append L [liberty_seqlatch $cell $d]; continue }
     append L "  cell ($cell) {\n    area : [format %.4f [cell_area $cell]];\n"
     set lk 0
     dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v / 8.0}] }

@@ -643,6 +643,359 @@ MACRO me_edcvsl_xor2_1
   END
 END me_edcvsl_xor2_1
 
+MACRO me_errlatch_1
+  CLASS CORE ;
+  FOREIGN me_errlatch_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE meterflop_dh ;
+  PIN E
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.105 1.085 1.275 ;
+    END
+  END E
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.535 1.545 1.705 ;
+        RECT 1.065 1.445 1.235 1.535 ;
+    END
+  END CLK
+  PIN CLR_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.157500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 4.165 1.085 4.335 ;
+    END
+  END CLR_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.489000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 4.845 1.695 5.185 ;
+        RECT 1.985 2.975 2.155 3.315 ;
+        RECT 2.905 2.975 3.075 3.315 ;
+        RECT 2.445 1.535 2.925 1.705 ;
+      LAYER met1 ;
+        RECT 1.450 4.800 1.770 5.060 ;
+        RECT 1.910 3.115 2.230 5.060 ;
+        RECT 2.830 3.115 3.150 5.060 ;
+        RECT 2.370 1.060 2.690 1.735 ;
+      LAYER met2 ;
+        RECT 1.450 5.000 1.770 5.060 ;
+        RECT 1.910 5.000 2.230 5.060 ;
+        RECT 2.830 5.000 3.150 5.060 ;
+        RECT 1.450 4.860 3.150 5.000 ;
+        RECT 1.450 4.800 1.770 4.860 ;
+        RECT 1.910 4.800 2.230 4.860 ;
+        RECT 2.830 4.800 3.150 4.860 ;
+        RECT 2.370 1.260 2.690 1.320 ;
+        RECT 2.920 1.260 3.060 4.800 ;
+        RECT 2.370 1.120 3.060 1.260 ;
+        RECT 2.370 1.060 2.690 1.120 ;
+    END
+  END Q
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 2.805 1.235 3.305 ;
+        RECT 2.445 2.805 2.615 3.305 ;
+        RECT 0.000 2.635 3.680 2.805 ;
+        RECT 2.445 2.135 2.615 2.635 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 3.680 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 3.870 4.135 ;
+    END
+  END VPB
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+    PORT
+      LAYER li1 ;
+        RECT 0.000 5.355 3.680 5.525 ;
+        RECT 1.065 4.855 1.235 5.355 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 3.680 5.680 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 1.305 ;
+    END
+    PORT
+      LAYER pwell ;
+        RECT 0.000 4.135 3.680 5.440 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.605 4.845 0.775 5.185 ;
+        RECT 2.135 4.165 2.465 4.335 ;
+        RECT 2.215 3.905 2.385 4.165 ;
+        RECT 1.065 3.735 1.545 3.905 ;
+        RECT 2.215 3.735 2.925 3.905 ;
+        RECT 0.605 2.975 0.775 3.315 ;
+        RECT 2.905 2.125 3.075 2.465 ;
+        RECT 0.605 0.255 0.775 0.595 ;
+        RECT 1.065 0.255 1.235 0.585 ;
+        RECT 1.525 0.255 1.695 0.595 ;
+        RECT 2.445 0.255 2.615 0.595 ;
+        RECT 2.905 0.255 3.075 0.595 ;
+      LAYER met1 ;
+        RECT 0.530 4.800 0.850 5.060 ;
+        RECT 0.530 3.115 0.850 4.380 ;
+        RECT 0.990 3.705 1.310 4.380 ;
+        RECT 2.370 3.705 2.690 4.380 ;
+        RECT 0.530 0.395 0.850 0.980 ;
+        RECT 1.450 0.380 1.770 0.640 ;
+        RECT 2.370 0.380 2.690 0.640 ;
+        RECT 2.830 0.395 3.150 2.325 ;
+      LAYER met2 ;
+        RECT 0.530 5.000 0.850 5.060 ;
+        RECT 0.160 4.860 0.850 5.000 ;
+        RECT 0.160 0.580 0.300 4.860 ;
+        RECT 0.530 4.800 0.850 4.860 ;
+        RECT 0.530 4.320 0.850 4.380 ;
+        RECT 0.990 4.320 1.310 4.380 ;
+        RECT 2.370 4.320 2.690 4.380 ;
+        RECT 0.530 4.180 2.690 4.320 ;
+        RECT 0.530 4.120 0.850 4.180 ;
+        RECT 0.990 4.120 1.310 4.180 ;
+        RECT 2.370 4.120 2.690 4.180 ;
+        RECT 0.620 0.980 0.760 4.120 ;
+        RECT 0.530 0.920 0.850 0.980 ;
+        RECT 2.830 0.920 3.150 0.980 ;
+        RECT 0.530 0.780 3.150 0.920 ;
+        RECT 0.530 0.720 0.850 0.780 ;
+        RECT 2.830 0.720 3.150 0.780 ;
+        RECT 1.450 0.580 1.770 0.640 ;
+        RECT 2.370 0.580 2.690 0.640 ;
+        RECT 0.160 0.440 2.690 0.580 ;
+        RECT 1.450 0.380 1.770 0.440 ;
+        RECT 2.370 0.380 2.690 0.440 ;
+  END
+END me_errlatch_1
+
+MACRO me_npmix_xor2_1
+  CLASS CORE ;
+  FOREIGN me_npmix_xor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.177000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.825 1.535 4.305 1.705 ;
+        RECT 3.825 1.445 3.995 1.535 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.354000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 1.535 2.005 1.705 ;
+        RECT 3.055 1.105 3.535 1.275 ;
+      LAYER met1 ;
+        RECT 0.530 1.060 0.850 1.735 ;
+        RECT 3.290 1.060 3.610 1.320 ;
+      LAYER met2 ;
+        RECT 0.530 1.260 0.850 1.320 ;
+        RECT 3.290 1.260 3.610 1.320 ;
+        RECT 0.530 1.120 3.610 1.260 ;
+        RECT 0.530 1.060 0.850 1.120 ;
+        RECT 3.290 1.060 3.610 1.120 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.258750 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 1.535 2.925 1.705 ;
+        RECT 2.135 1.105 2.615 1.275 ;
+        RECT 4.435 1.105 4.915 1.275 ;
+      LAYER met1 ;
+        RECT 2.370 1.075 2.690 2.340 ;
+        RECT 4.670 1.075 4.990 2.340 ;
+      LAYER met2 ;
+        RECT 2.370 2.280 2.690 2.340 ;
+        RECT 4.670 2.280 4.990 2.340 ;
+        RECT 2.370 2.140 4.990 2.280 ;
+        RECT 2.370 2.080 2.690 2.140 ;
+        RECT 4.670 2.080 4.990 2.140 ;
+    END
+  END CLK
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.611450 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 2.125 3.075 2.465 ;
+        RECT 5.665 2.125 5.835 2.465 ;
+        RECT 5.665 1.535 6.605 1.705 ;
+        RECT 2.905 0.255 3.075 0.595 ;
+        RECT 5.665 0.255 5.835 0.595 ;
+      LAYER met1 ;
+        RECT 2.830 0.395 3.150 2.325 ;
+        RECT 5.590 0.395 5.910 2.325 ;
+      LAYER met2 ;
+        RECT 2.830 1.600 3.150 1.660 ;
+        RECT 5.590 1.600 5.910 1.660 ;
+        RECT 2.830 1.460 5.910 1.600 ;
+        RECT 2.830 1.400 3.150 1.460 ;
+        RECT 5.590 1.400 5.910 1.460 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.611450 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 2.125 2.155 2.465 ;
+        RECT 6.585 2.125 6.755 2.465 ;
+        RECT 5.815 1.105 6.755 1.275 ;
+        RECT 0.605 0.255 0.775 0.595 ;
+        RECT 6.585 0.255 6.755 0.595 ;
+      LAYER met1 ;
+        RECT 0.530 0.380 0.850 0.640 ;
+        RECT 1.910 0.380 2.230 2.325 ;
+        RECT 6.510 0.380 6.830 2.325 ;
+      LAYER met2 ;
+        RECT 0.530 0.580 0.850 0.640 ;
+        RECT 1.910 0.580 2.230 0.640 ;
+        RECT 6.510 0.580 6.830 0.640 ;
+        RECT 0.530 0.440 6.830 0.580 ;
+        RECT 0.530 0.380 0.850 0.440 ;
+        RECT 1.910 0.380 2.230 0.440 ;
+        RECT 6.510 0.380 6.830 0.440 ;
+    END
+  END X_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.635 7.360 2.805 ;
+        RECT 2.445 2.135 2.615 2.635 ;
+        RECT 6.125 2.135 6.295 2.635 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.550 2.910 ;
+    END
+  END VPB
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 4.745 0.085 4.915 0.585 ;
+        RECT 0.000 -0.085 7.360 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 7.360 1.305 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 1.525 2.125 1.695 2.465 ;
+        RECT 3.365 2.125 3.535 2.465 ;
+        RECT 3.825 2.135 3.995 2.465 ;
+        RECT 4.285 2.125 4.455 2.465 ;
+        RECT 1.065 0.255 1.235 0.595 ;
+        RECT 3.365 0.255 3.535 0.585 ;
+        RECT 3.825 0.255 3.995 0.595 ;
+        RECT 4.285 0.255 4.455 0.595 ;
+        RECT 6.125 0.255 6.295 0.595 ;
+      LAYER met1 ;
+        RECT 0.990 0.395 1.310 2.000 ;
+        RECT 1.450 0.720 1.770 2.325 ;
+        RECT 3.290 1.740 3.610 2.325 ;
+        RECT 3.750 0.395 4.070 0.980 ;
+        RECT 4.210 0.395 4.530 2.325 ;
+        RECT 6.050 0.395 6.370 0.980 ;
+      LAYER met2 ;
+        RECT 0.990 1.940 1.310 2.000 ;
+        RECT 3.290 1.940 3.610 2.000 ;
+        RECT 0.990 1.800 3.610 1.940 ;
+        RECT 0.990 1.740 1.310 1.800 ;
+        RECT 3.290 1.740 3.610 1.800 ;
+        RECT 1.450 0.920 1.770 0.980 ;
+        RECT 3.750 0.920 4.070 0.980 ;
+        RECT 1.450 0.780 4.070 0.920 ;
+        RECT 1.450 0.720 1.770 0.780 ;
+        RECT 3.750 0.720 4.070 0.780 ;
+        RECT 4.210 0.920 4.530 0.980 ;
+        RECT 6.050 0.920 6.370 0.980 ;
+        RECT 4.210 0.780 6.370 0.920 ;
+        RECT 4.210 0.720 4.530 0.780 ;
+        RECT 6.050 0.720 6.370 0.780 ;
+  END
+END me_npmix_xor2_1
+
 MACRO me_ssdl_xor2_1
   CLASS CORE ;
   FOREIGN me_ssdl_xor2_1 ;

@@ -66,6 +66,36 @@ XMR_CLK m1 CLK m2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
 XMR_N m2 N VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
 .ends
 
+.subckt me_errlatch_1 E CLK CLR_B Q VPWR VPB VGND VNB
+*.PININFO E:I CLK:I CLR_B:I Q:O VPWR:B VPB:B VGND:B VNB:B
+XMPCLR VPWR CLR_B S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPKEEP VPWR Q S VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMNSETE S E a VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMNSETC a CLK b VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMNHOLD S Q b VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNCLR b CLR_B VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMNOUT Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMPOUT1 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.50 nf=1 m=1
+XMPOUT2 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.50 nf=1 m=1
+.ends
+
+.subckt me_npmix_xor2_1 A B CLK X X_N VPWR VPB VGND VNB
+*.PININFO A:I B:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
+XMPRE_X VPWR CLK X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.545 nf=1 m=1
+XMPRE_XN VPWR CLK X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.545 nf=1 m=1
+XMKP_X VPWR X_N X VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMKP_XN VPWR X X_N VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMFOOT f CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_A n1 A f VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMP_A f A n2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.545 nf=1 m=1
+XMN_X_B X B n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMP_XN_B n1 B X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.545 nf=1 m=1
+XMN_XN_B X_N B n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMP_X_B n2 B X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.545 nf=1 m=1
+XMKN_X X X_N f VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMKN_XN X_N X f VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+
 .subckt me_ssdl_xor2_1 A B CLK X X_N VPWR VPB VGND VNB
 *.PININFO A:I B:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
 XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1

@@ -6,7 +6,13 @@
    Delay thresholds 50 %; transitions 20-80 %; index_1 = input transition (ns), index_2 = load (pF).
    Setup: bisection, pass = CLK-to-output within 1.1x its settled value and no false transition (other output above 0.5 VDD).
    Hold (to falling CLK): no false transition on either output before precharge. A value at the end of a search range is a bound.
-   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15. */
+   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15.
+   Set/clear latches (flow/char/seqlatch.tcl): arcs CLK->Q (E high) and E->Q (CLK high), timing_type preset,
+   and CLR_B->Q, timing_type clear; internal energy = supply energy of the arc less C_load VDD^2 when Q rises.
+   min_pulse_width_high of CLK (E high) and of E (CLK high): shortest overlap that sets Q (above 0.9 VDD 5 ns later);
+   min_pulse_width_low of CLR_B: shortest low pulse that clears Q (below 0.1 VDD 5 ns later); bisection, edges 0.05 ns.
+   Recovery of CLR_B (rising) to CLK or E falling: shortest time from its 50 % to the end of the overlap that still sets Q.
+   Leakage per state E CLK CLR_B Q (operating points); cell_leakage_power is the mean over the states Q can hold. */
 library (meterflop__ss_100C_1v60) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -747,6 +753,440 @@ library (meterflop__ss_100C_1v60) {
             "2.55565, -0.52082, -1.00000, -1.00000, -1.00000", \
             "2.22486, -0.86245, -1.00000, -1.00000, -1.00000", \
             "2.21162, -0.94566, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+  }
+  cell (me_errlatch_1) {
+    area : 20.0192;
+    cell_leakage_power : 0.81413;
+    leakage_power () {
+      when : "!E&!CLK&!CLR_B&!Q";
+      value : 1.16268;
+    }
+    leakage_power () {
+      when : "!E&CLK&!CLR_B&!Q";
+      value : 1.16442;
+    }
+    leakage_power () {
+      when : "E&!CLK&!CLR_B&!Q";
+      value : 1.16516;
+    }
+    leakage_power () {
+      when : "E&CLK&!CLR_B&!Q";
+      value : 1.17104;
+    }
+    leakage_power () {
+      when : "!E&!CLK&CLR_B&!Q";
+      value : 1.16300;
+    }
+    leakage_power () {
+      when : "!E&CLK&CLR_B&!Q";
+      value : 1.16903;
+    }
+    leakage_power () {
+      when : "E&!CLK&CLR_B&!Q";
+      value : 1.16901;
+    }
+    leakage_power () {
+      when : "!E&!CLK&CLR_B&Q";
+      value : 0.19777;
+    }
+    leakage_power () {
+      when : "!E&CLK&CLR_B&Q";
+      value : 0.19777;
+    }
+    leakage_power () {
+      when : "E&!CLK&CLR_B&Q";
+      value : 0.19777;
+    }
+    leakage_power () {
+      when : "E&CLK&CLR_B&Q";
+      value : 0.19777;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    latch (IQ,IQN) {
+      preset : "(E&CLK)";
+      clear : "!CLR_B";
+      clear_preset_var1 : L;
+      clear_preset_var2 : H;
+    }
+    pin (E) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00061;
+      min_pulse_width_high : 0.28923;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00099;
+      min_pulse_width_high : 0.28923;
+    }
+    pin (CLR_B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00177;
+      min_pulse_width_low : 0.26677;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_falling;
+        rise_constraint (scalar) {
+          values ("0.31055");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : recovery_falling;
+        rise_constraint (scalar) {
+          values ("0.32031");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : preset;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          values ("0.33840, 0.37808, 0.44735, 0.59249, 0.92375", \
+            "0.35298, 0.39264, 0.46190, 0.60705, 0.93833", \
+            "0.38414, 0.42373, 0.49286, 0.63802, 0.96945", \
+            "0.48323, 0.52249, 0.59129, 0.73642, 1.06833", \
+            "0.68471, 0.72616, 0.79751, 0.94527, 1.27963");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.12094, 0.15243, 0.21436, 0.36367, 0.74632", \
+            "0.12095, 0.15244, 0.21434, 0.36361, 0.74631", \
+            "0.12079, 0.15229, 0.21436, 0.36378, 0.74631", \
+            "0.12054, 0.15238, 0.21425, 0.36374, 0.74638", \
+            "0.12571, 0.15681, 0.21793, 0.36510, 0.74651");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : preset;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          values ("0.32773, 0.36733, 0.43653, 0.58193, 0.91333", \
+            "0.34280, 0.38250, 0.45170, 0.59700, 0.92850", \
+            "0.38020, 0.41980, 0.48890, 0.63410, 0.96580", \
+            "0.50157, 0.54077, 0.60947, 0.75437, 1.08637", \
+            "0.75590, 0.79650, 0.86680, 1.01340, 1.34690");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.12010, 0.15220, 0.21410, 0.36370, 0.74630", \
+            "0.11970, 0.15220, 0.21400, 0.36380, 0.74640", \
+            "0.12020, 0.15210, 0.21410, 0.36380, 0.74630", \
+            "0.12060, 0.15230, 0.21420, 0.36370, 0.74640", \
+            "0.12480, 0.15560, 0.21600, 0.36440, 0.74650");
+        }
+      }
+      timing () {
+        related_pin : "CLR_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (delay_5x5) {
+          values ("0.30783, 0.33013, 0.36753, 0.44173, 0.60363", \
+            "0.32520, 0.34750, 0.38490, 0.45910, 0.62100", \
+            "0.36400, 0.38640, 0.42370, 0.49800, 0.66000", \
+            "0.47357, 0.49577, 0.53307, 0.60747, 0.76967", \
+            "0.67750, 0.70110, 0.73990, 0.81560, 0.97860");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.07480, 0.09260, 0.12460, 0.20090, 0.39650", \
+            "0.07460, 0.09220, 0.12480, 0.20080, 0.39650", \
+            "0.07550, 0.09220, 0.12510, 0.20110, 0.39640", \
+            "0.07580, 0.09230, 0.12530, 0.20130, 0.39640", \
+            "0.08230, 0.09870, 0.13040, 0.20430, 0.39770");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("22.92016, 23.92000, 25.63552, 28.97872, 35.87040", \
+            "22.95024, 23.96016, 25.67040, 29.01536, 35.91040", \
+            "23.25920, 24.25328, 25.95008, 29.29168, 36.19840", \
+            "25.14320, 26.11200, 27.76992, 31.08576, 38.03200", \
+            "29.97776, 30.96336, 32.71216, 36.13344, 43.22400");
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (power_5x5) {
+          values ("22.88896, 23.89760, 25.61648, 28.97952, 35.89760", \
+            "22.92848, 23.93808, 25.65280, 29.01264, 35.93440", \
+            "23.34992, 24.34480, 26.04496, 29.39440, 36.32640", \
+            "25.88112, 26.84144, 28.48704, 31.78688, 38.73760", \
+            "32.39584, 33.39728, 35.08368, 38.42688, 45.44000");
+        }
+      }
+      internal_power () {
+        related_pin : "CLR_B";
+        fall_power (power_5x5) {
+          values ("21.53232, 21.71744, 21.94688, 22.24976, 22.52800", \
+            "21.43088, 21.59344, 21.83328, 22.13056, 22.40432", \
+            "21.34288, 21.52128, 21.74672, 22.04992, 22.33344", \
+            "21.27072, 21.39744, 21.62160, 21.92032, 22.22992", \
+            "21.34896, 21.44944, 21.63904, 21.91824, 22.26896");
+        }
+      }
+    }
+  }
+  cell (me_npmix_xor2_1) {
+    area : 20.0192;
+    cell_leakage_power : 362.83612;
+    leakage_power () {
+      when : "!CLK&!A&!B";
+      value : 0.03633;
+    }
+    leakage_power () {
+      when : "!CLK&!A&B";
+      value : 0.03564;
+    }
+    leakage_power () {
+      when : "!CLK&A&!B";
+      value : 0.03602;
+    }
+    leakage_power () {
+      when : "!CLK&A&B";
+      value : 0.03533;
+    }
+    leakage_power () {
+      when : "CLK&!A&!B";
+      value : 0.90222;
+    }
+    leakage_power () {
+      when : "CLK&!A&B";
+      value : 1.73075;
+    }
+    leakage_power () {
+      when : "CLK&A&!B";
+      value : 2898.19200;
+    }
+    leakage_power () {
+      when : "CLK&A&B";
+      value : 1.72064;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00162;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.03848");
+        }
+        fall_constraint (scalar) {
+          values ("-0.02832");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00471;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.02578");
+        }
+        fall_constraint (scalar) {
+          values ("-0.02832");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00568;
+      min_pulse_width_high : 0.92102;
+      min_pulse_width_low : 0.39186;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.17556, 0.21946, 0.30646, 0.51533, 1.04011", \
+            "0.18561, 0.22904, 0.31559, 0.52402, 1.04847", \
+            "0.20574, 0.24723, 0.33125, 0.53660, 1.05826", \
+            "0.25469, 0.29399, 0.37162, 0.56485, 1.07230", \
+            "0.32099, 0.36327, 0.44465, 0.63481, 1.11331");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.18011, 0.24059, 0.36469, 0.66924, 1.44147", \
+            "0.17580, 0.23541, 0.35798, 0.66091, 1.43200", \
+            "0.16530, 0.22230, 0.34036, 0.63723, 1.40240", \
+            "0.17071, 0.21623, 0.31666, 0.58545, 1.32213", \
+            "0.20789, 0.25179, 0.34101, 0.56454, 1.21526");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.16037, 0.19924, 0.27508, 0.45367, 0.89340", \
+            "0.17598, 0.21513, 0.29132, 0.47024, 0.91011", \
+            "0.21229, 0.25152, 0.32800, 0.50740, 0.94767", \
+            "0.31841, 0.35703, 0.43258, 0.61174, 1.05227", \
+            "0.47758, 0.53669, 0.63632, 0.82461, 1.26180");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.22956, 0.28840, 0.40504, 0.68271, 1.35267", \
+            "0.22948, 0.28825, 0.40517, 0.68271, 1.35267", \
+            "0.22826, 0.28761, 0.40505, 0.68271, 1.35262", \
+            "0.25876, 0.30805, 0.41249, 0.68243, 1.33104", \
+            "0.38161, 0.42242, 0.50357, 0.72786, 1.30210");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("30.59264, 33.81504, 40.22768, 55.53040, 94.91424", \
+            "30.35824, 33.60640, 40.04576, 55.36832, 94.67232", \
+            "30.16960, 33.42976, 39.89744, 55.23024, 94.21232", \
+            "30.12912, 33.33440, 39.73216, 54.87232, 92.30688", \
+            "30.45376, 33.43648, 39.30960, 52.86592, 88.11600");
+        }
+        fall_power (power_5x5) {
+          values ("3.10246, 0.61674, -1.00000, -1.00000, -1.00000", \
+            "2.75410, 0.15594, -1.00000, -1.00000, -1.00000", \
+            "2.16941, -0.47464, -1.00000, -1.00000, -1.00000", \
+            "1.10862, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.59913, -1.00000, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+    pin (X_N) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.26220, 0.35200, 0.52850, 0.93300, 1.72220", \
+            "0.28710, 0.37370, 0.54680, 0.94790, 1.72820", \
+            "0.34740, 0.42420, 0.58590, 0.97440, 1.73320", \
+            "0.48750, 0.52170, 0.65730, 1.02230, 1.72180", \
+            "0.56220, 0.59030, 0.72190, 1.06850, 1.64860");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.46610, 0.62750, 0.93980, 1.63060, 2.80390", \
+            "0.50050, 0.65030, 0.95050, 1.63020, 2.78260", \
+            "0.61130, 0.72210, 0.98240, 1.62370, 2.72670", \
+            "0.87330, 0.83660, 0.99840, 1.56720, 2.54530", \
+            "0.82840, 0.74970, 0.88090, 1.38580, 2.14850");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.20590, 0.24460, 0.32040, 0.49920, 0.93900", \
+            "0.22210, 0.26090, 0.33700, 0.51600, 0.95570", \
+            "0.25910, 0.29800, 0.37430, 0.55350, 0.99320", \
+            "0.36490, 0.40340, 0.47940, 0.65840, 1.09800", \
+            "0.55110, 0.60220, 0.69110, 0.87170, 1.29230");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.28120, 0.33880, 0.45130, 0.71430, 1.36630", \
+            "0.28080, 0.33850, 0.45110, 0.71420, 1.36630", \
+            "0.27850, 0.33730, 0.45070, 0.71420, 1.36620", \
+            "0.29370, 0.34580, 0.45170, 0.71330, 1.32500", \
+            "0.39900, 0.43890, 0.52510, 0.72100, 1.30440");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("31.04864, 34.23328, 40.61136, 55.86208, 105.45280", \
+            "30.86032, 34.05584, 40.44576, 55.69888, 105.64960", \
+            "30.70784, 33.91424, 40.32080, 55.56512, 106.41600", \
+            "30.61920, 33.79200, 40.15136, 55.19280, 107.91840", \
+            "30.79920, 33.78800, 39.64240, 55.04384, 106.57120");
+        }
+        fall_power (power_5x5) {
+          values ("5.21147, 4.49520, 2.90848, -1.00000, -1.00000", \
+            "5.21901, 4.47082, 2.85053, -1.00000, -1.00000", \
+            "5.54691, 4.66483, 2.87246, -1.00000, -1.00000", \
+            "6.07350, 4.85051, 2.61434, -1.00000, -1.00000", \
+            "5.72424, 3.96026, 1.19451, -1.00000, -1.00000");
         }
       }
     }

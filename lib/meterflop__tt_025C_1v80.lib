@@ -6,7 +6,13 @@
    Delay thresholds 50 %; transitions 20-80 %; index_1 = input transition (ns), index_2 = load (pF).
    Setup: bisection, pass = CLK-to-output within 1.1x its settled value and no false transition (other output above 0.5 VDD).
    Hold (to falling CLK): no false transition on either output before precharge. A value at the end of a search range is a bound.
-   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15. */
+   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15.
+   Set/clear latches (flow/char/seqlatch.tcl): arcs CLK->Q (E high) and E->Q (CLK high), timing_type preset,
+   and CLR_B->Q, timing_type clear; internal energy = supply energy of the arc less C_load VDD^2 when Q rises.
+   min_pulse_width_high of CLK (E high) and of E (CLK high): shortest overlap that sets Q (above 0.9 VDD 5 ns later);
+   min_pulse_width_low of CLR_B: shortest low pulse that clears Q (below 0.1 VDD 5 ns later); bisection, edges 0.05 ns.
+   Recovery of CLR_B (rising) to CLK or E falling: shortest time from its 50 % to the end of the overlap that still sets Q.
+   Leakage per state E CLK CLR_B Q (operating points); cell_leakage_power is the mean over the states Q can hold. */
 library (meterflop__tt_025C_1v80) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -747,6 +753,440 @@ library (meterflop__tt_025C_1v80) {
             "4.64616, 0.77893, -1.00000, -1.00000, -1.00000", \
             "4.25335, 0.32674, -1.00000, -1.00000, -1.00000", \
             "4.69618, 0.74583, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+  }
+  cell (me_errlatch_1) {
+    area : 20.0192;
+    cell_leakage_power : 0.09222;
+    leakage_power () {
+      when : "!E&!CLK&!CLR_B&!Q";
+      value : 0.13254;
+    }
+    leakage_power () {
+      when : "!E&CLK&!CLR_B&!Q";
+      value : 0.13254;
+    }
+    leakage_power () {
+      when : "E&!CLK&!CLR_B&!Q";
+      value : 0.13255;
+    }
+    leakage_power () {
+      when : "E&CLK&!CLR_B&!Q";
+      value : 0.13270;
+    }
+    leakage_power () {
+      when : "!E&!CLK&CLR_B&!Q";
+      value : 0.13278;
+    }
+    leakage_power () {
+      when : "!E&CLK&CLR_B&!Q";
+      value : 0.13407;
+    }
+    leakage_power () {
+      when : "E&!CLK&CLR_B&!Q";
+      value : 0.13382;
+    }
+    leakage_power () {
+      when : "!E&!CLK&CLR_B&Q";
+      value : 0.02085;
+    }
+    leakage_power () {
+      when : "!E&CLK&CLR_B&Q";
+      value : 0.02085;
+    }
+    leakage_power () {
+      when : "E&!CLK&CLR_B&Q";
+      value : 0.02085;
+    }
+    leakage_power () {
+      when : "E&CLK&CLR_B&Q";
+      value : 0.02085;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    latch (IQ,IQN) {
+      preset : "(E&CLK)";
+      clear : "!CLR_B";
+      clear_preset_var1 : L;
+      clear_preset_var2 : H;
+    }
+    pin (E) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00060;
+      min_pulse_width_high : 0.17692;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00102;
+      min_pulse_width_high : 0.17318;
+    }
+    pin (CLR_B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00182;
+      min_pulse_width_low : 0.19564;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_falling;
+        rise_constraint (scalar) {
+          values ("0.18848");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : recovery_falling;
+        rise_constraint (scalar) {
+          values ("0.19824");
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : preset;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          values ("0.20058, 0.22770, 0.27602, 0.38096, 0.62783", \
+            "0.21198, 0.23904, 0.28735, 0.39228, 0.63920", \
+            "0.24054, 0.26727, 0.31542, 0.42027, 0.66735", \
+            "0.32245, 0.34993, 0.39869, 0.50413, 0.75193", \
+            "0.46240, 0.49230, 0.54481, 0.65537, 0.90857");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.08467, 0.10880, 0.15710, 0.27445, 0.57473", \
+            "0.08484, 0.10887, 0.15714, 0.27435, 0.57475", \
+            "0.08464, 0.10868, 0.15672, 0.27455, 0.57483", \
+            "0.08590, 0.11036, 0.15821, 0.27512, 0.57485", \
+            "0.09365, 0.11750, 0.16417, 0.27941, 0.57651");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : preset;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          values ("0.19463, 0.22163, 0.27003, 0.37513, 0.62213", \
+            "0.20840, 0.23540, 0.28370, 0.38870, 0.63580", \
+            "0.24490, 0.27180, 0.31990, 0.42470, 0.67190", \
+            "0.35377, 0.38097, 0.42937, 0.53447, 0.78197", \
+            "0.54080, 0.57070, 0.62320, 0.73350, 0.98590");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.08490, 0.10880, 0.15700, 0.27440, 0.57480", \
+            "0.08480, 0.10870, 0.15700, 0.27450, 0.57480", \
+            "0.08490, 0.10880, 0.15710, 0.27450, 0.57480", \
+            "0.08690, 0.11050, 0.15790, 0.27470, 0.57480", \
+            "0.09300, 0.11680, 0.16310, 0.27820, 0.57560");
+        }
+      }
+      timing () {
+        related_pin : "CLR_B";
+        timing_type : clear;
+        timing_sense : positive_unate;
+        cell_fall (delay_5x5) {
+          values ("0.21263, 0.22853, 0.25433, 0.30493, 0.41313", \
+            "0.22950, 0.24530, 0.27120, 0.32190, 0.43010", \
+            "0.26740, 0.28310, 0.30910, 0.35980, 0.46800", \
+            "0.37297, 0.38887, 0.41487, 0.46577, 0.57427", \
+            "0.54200, 0.56010, 0.58880, 0.64330, 0.75440");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.05350, 0.06520, 0.08600, 0.13520, 0.26070", \
+            "0.05320, 0.06490, 0.08610, 0.13520, 0.26090", \
+            "0.05310, 0.06440, 0.08600, 0.13500, 0.26090", \
+            "0.05370, 0.06530, 0.08660, 0.13550, 0.26090", \
+            "0.06570, 0.07600, 0.09660, 0.14350, 0.26530");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("27.97812, 29.43540, 31.87584, 36.87444, 47.73240", \
+            "28.22328, 29.58030, 32.04198, 37.03662, 47.90700", \
+            "29.38788, 30.77460, 33.17184, 38.14668, 49.04820", \
+            "34.14312, 35.56692, 37.99764, 42.99552, 54.00360", \
+            "43.90956, 45.41544, 47.99178, 53.27532, 64.72440");
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (power_5x5) {
+          values ("27.94932, 29.38662, 31.83930, 36.86292, 47.75760", \
+            "28.29420, 29.64150, 32.10822, 37.11816, 48.02400", \
+            "29.79684, 31.19832, 33.58188, 38.55366, 49.48200", \
+            "36.30744, 37.65888, 40.03146, 44.95680, 55.92060", \
+            "48.81744, 50.26212, 52.85718, 58.06656, 69.43140");
+        }
+      }
+      internal_power () {
+        related_pin : "CLR_B";
+        fall_power (power_5x5) {
+          values ("27.24228, 27.49464, 27.76284, 28.16838, 28.52568", \
+            "27.01170, 27.29520, 27.60084, 27.99936, 28.35162", \
+            "27.04734, 27.22572, 27.50670, 27.90522, 28.27818", \
+            "27.01548, 27.11628, 27.43272, 27.82224, 28.26216", \
+            "27.72972, 27.75240, 27.98460, 28.30122, 28.75158");
+        }
+      }
+    }
+  }
+  cell (me_npmix_xor2_1) {
+    area : 20.0192;
+    cell_leakage_power : 6730.67056;
+    leakage_power () {
+      when : "!CLK&!A&!B";
+      value : 0.00290;
+    }
+    leakage_power () {
+      when : "!CLK&!A&B";
+      value : 0.00281;
+    }
+    leakage_power () {
+      when : "!CLK&A&!B";
+      value : 0.00281;
+    }
+    leakage_power () {
+      when : "!CLK&A&B";
+      value : 0.00253;
+    }
+    leakage_power () {
+      when : "CLK&!A&!B";
+      value : 0.10675;
+    }
+    leakage_power () {
+      when : "CLK&!A&B";
+      value : 0.20413;
+    }
+    leakage_power () {
+      when : "CLK&A&!B";
+      value : 53844.84000;
+    }
+    leakage_power () {
+      when : "CLK&A&B";
+      value : 0.20254;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell;
+      voltage_name : VPB;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell;
+      voltage_name : VNB;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00163;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.02070");
+        }
+        fall_constraint (scalar) {
+          values ("-0.01055");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00473;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.00801");
+        }
+        fall_constraint (scalar) {
+          values ("-0.02070");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {
+          values ("-2.49317");
+        }
+        fall_constraint (scalar) {
+          values ("-2.49317");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      capacitance : 0.00577;
+      min_pulse_width_high : 0.51223;
+      min_pulse_width_low : 0.29055;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.11074, 0.13855, 0.19328, 0.32414, 0.65274", \
+            "0.11692, 0.14423, 0.19847, 0.32875, 0.65677", \
+            "0.12880, 0.15414, 0.20609, 0.33328, 0.65803", \
+            "0.14525, 0.17122, 0.22242, 0.34479, 0.65723", \
+            "0.15090, 0.18192, 0.23824, 0.36361, 0.67051");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.11163, 0.14951, 0.22577, 0.41364, 0.89235", \
+            "0.10648, 0.14236, 0.21783, 0.40429, 0.88131", \
+            "0.10008, 0.13220, 0.20109, 0.38053, 0.85031", \
+            "0.11411, 0.14082, 0.19745, 0.34670, 0.77918", \
+            "0.15645, 0.18342, 0.23594, 0.36345, 0.72159");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.12342, 0.15311, 0.21084, 0.34670, 0.68312", \
+            "0.13850, 0.16845, 0.22652, 0.36281, 0.69948", \
+            "0.17475, 0.20442, 0.26239, 0.39891, 0.73597", \
+            "0.27511, 0.30851, 0.36650, 0.50165, 0.83809", \
+            "0.41863, 0.46719, 0.55119, 0.71201, 1.04661");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.17805, 0.22323, 0.31297, 0.52543, 1.03900", \
+            "0.17784, 0.22312, 0.31294, 0.52547, 1.03900", \
+            "0.17920, 0.22282, 0.31271, 0.52543, 1.03899", \
+            "0.22190, 0.25742, 0.33292, 0.52821, 1.03891", \
+            "0.32772, 0.36718, 0.43560, 0.59909, 1.02066");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("37.23138, 41.34078, 49.49478, 68.95134, 117.51120", \
+            "36.85590, 40.99680, 49.20300, 68.72076, 117.26460", \
+            "36.69264, 40.80276, 49.00518, 68.55282, 116.95860", \
+            "37.20384, 41.17428, 49.19220, 68.48550, 115.96500", \
+            "39.12678, 42.88068, 50.43600, 68.43204, 112.51980");
+        }
+        fall_power (power_5x5) {
+          values ("4.61034, 2.31392, -1.00000, -1.00000, -1.00000", \
+            "3.58159, 1.26254, -1.00000, -1.00000, -1.00000", \
+            "2.11979, -0.86742, -1.00000, -1.00000, -1.00000", \
+            "1.00690, -1.00000, -1.00000, -1.00000, -1.00000", \
+            "0.96241, -1.00000, -1.00000, -1.00000, -1.00000");
+        }
+      }
+    }
+    pin (X_N) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.05000;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_fall (delay_5x5) {
+          values ("0.15100, 0.19650, 0.28220, 0.47830, 0.94710", \
+            "0.17010, 0.21170, 0.29420, 0.48770, 0.95460", \
+            "0.19930, 0.23380, 0.31070, 0.50000, 0.96330", \
+            "0.22700, 0.25830, 0.33320, 0.51780, 0.97410", \
+            "0.19360, 0.23790, 0.32490, 0.52360, 0.96880");
+        }
+        fall_transition (delay_5x5) {
+          values ("0.25780, 0.33110, 0.46620, 0.77020, 1.49010", \
+            "0.27990, 0.34200, 0.46750, 0.76460, 1.48030", \
+            "0.30740, 0.34880, 0.45670, 0.74280, 1.45140", \
+            "0.30620, 0.32480, 0.41210, 0.67540, 1.36090", \
+            "0.23000, 0.26700, 0.35250, 0.58040, 1.19050");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          values ("0.15880, 0.18820, 0.24580, 0.38170, 0.71870", \
+            "0.17460, 0.20410, 0.26190, 0.39800, 0.73500", \
+            "0.21110, 0.24050, 0.29830, 0.43450, 0.77160", \
+            "0.31650, 0.34560, 0.40230, 0.53770, 0.87400", \
+            "0.48100, 0.52350, 0.59930, 0.74920, 1.08260");
+        }
+        rise_transition (delay_5x5) {
+          values ("0.21490, 0.25860, 0.34470, 0.54740, 1.05140", \
+            "0.21450, 0.25840, 0.34460, 0.54730, 1.05140", \
+            "0.21270, 0.25700, 0.34410, 0.54720, 1.05140", \
+            "0.24220, 0.27950, 0.35580, 0.54770, 1.05120", \
+            "0.34360, 0.38000, 0.44580, 0.60760, 1.02110");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          values ("38.34018, 42.38298, 50.47722, 69.88086, 119.69640", \
+            "38.02338, 42.08436, 50.20686, 69.64272, 119.67840", \
+            "37.87938, 41.92830, 50.05332, 69.50412, 119.81880", \
+            "38.25216, 42.19848, 50.18886, 69.42168, 120.09420", \
+            "39.87738, 43.63884, 51.21342, 69.10272, 119.77200");
+        }
+        fall_power (power_5x5) {
+          values ("7.30724, 6.44787, 4.34225, -1.00000, -1.00000", \
+            "7.34026, 6.37688, 4.16241, -1.00000, -1.00000", \
+            "7.26602, 6.10666, 3.62021, -1.00000, -1.00000", \
+            "6.56248, 4.75718, 1.59752, -1.00000, -1.00000", \
+            "4.13995, 1.77134, -1.00000, -1.00000, -1.00000");
         }
       }
     }

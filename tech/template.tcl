@@ -5,6 +5,10 @@ source [file join [file dirname [info script]] template_edges.tcl]
 # Rows and grid (um)
 set tpl(row_h)      2.72   ;# unithd row
 set tpl(dh_h)       5.44   ;# double-height row
+# Double-height cells (site meterflop_dh): VGND rails at 0 and 5.44, VPWR shared
+# at 2.72; the lower half is the single-height row, the upper half the same row
+# mirrored about 2.72 (y' = 5.44 - y): wells and implants from the same edges,
+# li1 grid y = 0.17 + 0.34 k continuing upwards.  No taps inside.
 set tpl(site_w)     0.46   ;# placement and li1 x pitch
 set tpl(grid_y)     0.34   ;# li1 y pitch
 set tpl(grid_x0)    0.23   ;# first li1 x track

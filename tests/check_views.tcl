@@ -86,3 +86,28 @@ foreach c $CI_CORNERS_LIB {
         puts "PASS views sta $c: OpenSTA reads meterflop__$c.lib ($n cells, no error)"
     }
 }
+# cells modelled as a Liberty latch with preset/clear (bench kind seqlatch): OpenSTA must build
+# every preset/clear arc the file names (an arc it cannot interpret is dropped without an error)
+foreach c $CI_CORNERS_LIB {
+    set f $libdir/meterflop__$c.lib
+    set txt [read_file $f]
+    foreach cell [lib_cells] {
+        if {![regexp [format {\n  cell \(%s\) \{\n(.*?)\n  \}\n} $cell] $txt -> body]} continue
+        if {![regexp {\n    latch \(} $body]} continue
+        # every timing group of Q must come out as a preset/clear arc
+        set want {}
+        regexp {\n    pin \(Q\) \{(.*?)\n    \}} $body -> qbody
+        foreach {- rel} [regexp -all -inline {timing \(\) \{\s*related_pin : "(\w+)";} $qbody] { lappend want $rel }
+        set want [lsort -unique $want]
+        write_file $ROOT/build/sta_arcs_$c.tcl "read_liberty $f\nreport_lib_cell meterflop__$c/$cell\nexit\n"
+        catch {exec sta -no_splash -exit $ROOT/build/sta_arcs_$c.tcl 2>@1} log
+        set got {}
+        foreach {- rel} [regexp -all -inline -line {^ (\w+) -> Q\n  Reg Set/Clr} $log] { lappend got $rel }
+        set got [lsort -unique $got]
+        if {$want ne "" && $got eq $want} {
+            puts "PASS $cell sta $c: OpenSTA builds the latch's preset/clear arcs ([join $want {, }] -> Q)"
+        } else {
+            puts "FAIL $cell sta $c: preset/clear arcs in the Liberty: ([join $want {, }]), built by OpenSTA: ([join $got {, }])"
+        }
+    }
+}

@@ -13,7 +13,7 @@ if {$cell eq "--pending"} {
         "a Liberty delay halved (Liberty check)" lib/meterflop__tt_025C_1v80.lib
         "D and CLK swapped on me_edff_1" cells/me_edff_1
         "one cross-coupled gate opened in me_saff_1" cells/me_saff_1
-        "a double-height copy with VPWR on an outer rail (abutment check)" cells/me_edff_1
+        "a double-height copy with VPWR on an outer rail (abutment check)" cells/me_errlatch_1
     } {
         if {![file exists $ROOT/$needs]} { puts "PENDING damage: $what: $needs does not exist yet" }
     }
@@ -112,6 +112,27 @@ source [cell_dir $cell]/$cell.bench
 set src [build_dir $cell]/$cell.mag
 set base $ROOT/build/damage/$cell
 file delete -force $base
+
+# double height: a copy whose VPWR port is on an outer rail (the top VGND rail's
+# label moved to the middle rail and VPWR's to the top), as a cell drawn with its
+# rails the wrong way round would be; the abutment extraction must flag it.
+set t [read_file $src]
+if {[regexp -line {^string LEFsite meterflop_dh$} $t]} {
+    set re {^rlabel metal1 (\S+) (\S+) (\S+) (\S+) 0 (VPWR|VGND)$}
+    set top -1e9
+    foreach {l x1 y1 x2 y2 n} [regexp -all -inline -line $re $t] {
+        if {$n eq "VPWR"} { set mid "$x1 $y1 $x2 $y2" }
+        if {$n eq "VGND" && $y1 > $top} { set top $y1; set outer "$x1 $y1 $x2 $y2" }
+    }
+    if {![info exists mid] || ![info exists outer]} { die $cell damage "no VPWR/VGND rail labels in $src" }
+    set t [string map [list "rlabel metal1 $mid 0 VPWR" "rlabel metal1 $outer 0 @@P@@" "rlabel metal1 $outer 0 VGND" "rlabel metal1 $mid 0 VGND"] $t]
+    set t [string map [list @@P@@ VPWR] $t]
+    set out $base/vpwr_outer
+    file mkdir $out
+    write_file $out/$cell.mag $t
+    set ::env(MAG) $out/$cell.mag; set ::env(CELL) $cell
+    caught vpwr_outer abut [verdicts [list {*}$MAGIC $ROOT/flow/abut.tcl]]
+}
 
 foreach kind {drc_spacing contact_removed gate_cut inputs_swapped} {
     if {![info exists bench(damage,$kind)]} { continue }

@@ -68,8 +68,12 @@ All versions asked for are served (xschem 3.4.7 for 3.4.x).
 
 Per cell: committed .mag equals regeneration; Magic DRC (drc(full)) of the cell
 between two kit taps and in a 3x2 abutment array (second row flipped; each row
-tap, cell, cell, tap, cell, tap), flattened, zero errors; the kit's KLayout deck (feol, beol,
-offgrid) on the same contexts built as plain instances, zero items; netgen LVS
+tap, cell, cell, tap, cell, tap), flattened, zero errors (a double-height cell:
+between stacked taps, and in a mixed array of `flow/contexts.tcl` with kit cells
+and taps in both rows it spans, kit rows above and below, R0 and MX rows); the kit's KLayout deck (feol, beol,
+offgrid) on the same contexts built as plain instances, zero items; the
+abutment check (the array extracted: VPWR and VGND separate, every cell's rail
+ports on their nets); netgen LVS
 (report parsed: unique match, no property errors); port order of the
 extractions; extracted simulation at tt and ss with the cell's bench and
 agreement with the Verilog model; dynamic-node margins (keeper, charge sharing,
@@ -113,5 +117,13 @@ A new cell needs only its folder `cells/<cell>/`:
   in adjacent columns alternate contact levels lo/hi; one gate net per column
   (an n and a p gate in one column share their poly); one empty terminal slot
   between two diffusions.
+- Double height (site `meterflop_dh`, 0.46 x 5.44: VGND at both outer edges,
+  VPWR shared at 2.72): `mf::begin <cell> <sites> 2`, then `mf::half lower|upper`
+  before the calls of each half; the upper half takes the same calls as a
+  single-height row, mirrored about 2.72 by the generator.  `mf::at_*` options
+  carry their half, so one `mf::net` may join pins of both halves (a met2
+  vertical across the middle rail); call `mf::route` once, after both halves.
+  Checked additionally by the abutment check (`flow/abut.tcl`: the mixed array
+  of `flow/contexts.tcl`, extracted, rails on the right nets).
 - `<cell>.v`: the Verilog model, `<cell>.bench`: the bench kind
   (`flow/benches/<kind>.tcl`) and the damage boxes for `tests/damage.tcl`.

@@ -13,7 +13,8 @@ Kit xor2_1: delay = input 50 % to X 50 %, per single-input transition (8 transit
 | me_dcsl_xor2_1 | 115 | 115 | 115 | 111 | 115 | 210 | 41.8/42.1/42.2/42.0 | 17.6 | 21.0 | 12.7 | 44.6 / 54.8 | 29.1/41.5/41.5/53.9 | 26.28 | 21 | 14+6=20 (23) |
 | me_dcvsl_xor2_1 | 128 | 129 | 123 | 122 | 129 | 176 | 45.6/46.0/44.8/44.4 | 16.6 | 22.6 | 5.9 | 46.4 / 51.1 | 32.0/82.9/82.9/133.7 | 21.27 | 17 | 10+6=16 (-) |
 | me_edcvsl_xor2_1 | 133 | 182 | 189 | 133 | 189 | 223 | 38.9/59.1/59.1/39.0 | 20.8 | 24.5 | 7.6 | 50.5 / 56.6 | 215.2/156.6/157.5/316.1 | 22.52 | 18 | 11+6=17 (17) |
-| me_ssdl_xor2_1 | 77 | 76 | 76 | 77 | 77 | 125 | 2103.2/2103.5/2114.9/2104.7 | 37.6 | 1053.3 | 14.5 | 2109.5 / 2121.1 | 75.3/86.6/86.6/98.7 | 36.28 | 29 | 18+11=29 (24) |
+| me_npmix_xor2_1 | 173 | 244 | 151 | 111 | 244 | 274 | 68.3/74.0/68.2/63.1 | 18.2 | 34.2 | 1.9 | 68.8 / 70.3 | 68.1/130.2/wrong state*/129.2 | 20.02 | 16 | 6+7=13 (17) |
+| me_ssdl_xor2_1 | 77 | 76 | 76 | 77 | 77 | 125 | 2103.2/2103.5/2114.9/2104.7 | 37.6 | 1053.3 | 14.5 | 2109.5 / 2121.1 | wrong state*/86.6/86.6/98.7 | 36.28 | 29 | 18+11=29 (24) |
 | sky130_fd_sc_hd__xor2_1 (input to X) | - | - | - | - | 231 | 427 | - | - | 19.4 | - | 3.9 / 19.4 | 0.4/0.3/0.3/0.2 | 8.76 | 7 | 5+5=10 |
 
 ## ss_100C_1v60
@@ -23,6 +24,7 @@ Kit xor2_1: delay = input 50 % to X 50 %, per single-input transition (8 transit
 | me_dcsl_xor2_1 | 185 | 184 | 185 | 180 | 185 | 347 | 33.2/33.4/33.5/33.4 | 13.8 | 16.7 | 10.0 | 35.4 / 43.4 | 261.6/374.6/374.6/487.6 | 26.28 | 21 | 14+6=20 (23) |
 | me_dcvsl_xor2_1 | 216 | 218 | 209 | 206 | 218 | 328 | 35.9/36.2/35.3/35.1 | 12.9 | 17.8 | 4.8 | 36.6 / 40.5 | 277.6/707.2/707.2/1136.9 | 21.27 | 17 | 10+6=16 (-) |
 | me_edcvsl_xor2_1 | 244 | 293 | 302 | 244 | 302 | 401 | 30.9/45.4/45.4/30.9 | 16.3 | 19.1 | 5.9 | 39.3 / 44.1 | 9829.7/1320.5/1327.5/10682.2 | 22.52 | 18 | 11+6=17 (17) |
+| me_npmix_xor2_1 | 274 | 449 | 238 | 179 | 449 | 578 | 53.8/58.2/53.8/50.0 | 14.3 | 27.0 | 1.5 | 54.3 / 55.5 | 567.1/1085.0/wrong state*/1078.7 | 20.02 | 16 | 6+7=13 (17) |
 | me_ssdl_xor2_1 | 126 | 123 | 123 | 126 | 126 | 242 | 1190.7/1190.6/1194.8/1191.5 | 29.3 | 596.0 | 8.1 | 1193.5 / 1200.0 | 653.9/764.4/764.4/874.9 | 36.28 | 29 | 18+11=29 (24) |
 | sky130_fd_sc_hd__xor2_1 (input to X) | - | - | - | - | 321 | 539 | - | - | 15.6 | - | 3.1 / 15.6 | 9.8/9.2/9.0/3.6 | 8.76 | 7 | 5+5=10 |
 
@@ -34,4 +36,6 @@ CLK-to-output does not include the time A and B need before CLK (setup, mostly t
 
 Study figures (Table 20, 90 nm, 1.2 V, other load and edges; for reference only): SSDL 24 devices, 4.61 nW, 75.5 ps; DCSL 23, 7.03 nW, 16.6 ps; EDCVSL 17, 6.96 nW, 64.4 ps; NP-mixed 17, 6.65 nW, 78.6 ps. The study gives no figures for plain dynamic DCVSL.
 
-ngspice time: 226 s for the comparators, 2 s for the kit cell (one session each).
+* wrong state: the DC operating point of that case settled in the latch state opposite to the evaluated one (no precharge precedes a DC solution), so its supply current is not the leakage of the cell as used; not reported.
+
+ngspice time: 155 s for the comparators, 3 s for the kit cell (one session each).
