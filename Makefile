@@ -173,6 +173,25 @@ build/kit/%.pex.spice: flow/kit_cell.py flow/extract.tcl | build/setup.stamp
 	@test -s $@ || { echo "meterflop: $*: extract: no netlist written"; exit 1; }
 reports/comparators.md: $(foreach c,$(COMPARATORS),build/$(c)/extract.stamp build/$(c)/netlist.stamp) build/kit/sky130_fd_sc_hd__xor2_1.pex.spice flow/compare_comparators.tcl
 	tclsh flow/compare_comparators.tcl $(COMPARATORS)
+# the error collector beside the kit's or4_1 (extracted by the same script), into its datasheet
+build/me_err4_1/compare_or4.dict: build/me_err4_1/extract.stamp build/kit/sky130_fd_sc_hd__or4_1.pex.spice flow/compare_or4.tcl flow/benches/or4.tcl
+	tclsh flow/compare_or4.tcl me_err4_1
+reports/me_err4_1.md: build/me_err4_1/compare_or4.dict
 
 clean:
 	rm -rf build
+
+# ---- demonstration block acc8 (block/, issue 8): `make block` builds and checks it
+# into build/block/ and writes reports/block.md; `make test` runs the same checks.
+# A library cell the block needs that is missing gives a PENDING line, not a failure.
+BLOCK_CELLS := me_dcvsl_xor2_1 me_dcsl_xor2_1 me_ssdl_xor2_1 me_npmix_xor2_1 me_errlatch_1
+BLOCK_DEPS := $(wildcard block/*.tcl block/*.v block/*.py block/*.sdc) flow/env.tcl \
+  $(wildcard lib/meterflop.lef lib/meterflop.v lib/meterflop.spice lib/meterflop__*.lib) \
+  $(foreach c,$(filter $(ALL_CELLS),$(BLOCK_CELLS)),build/$(c)/layout.stamp)
+.PHONY: block
+block: $(R)/block.txt
+	@cat $<
+	@if [ -f build/block/block.md ]; then cmp -s build/block/block.md reports/block.md || cp build/block/block.md reports/block.md; fi
+$(R)/block.txt: $(BLOCK_DEPS) | build/setup.stamp
+	@mkdir -p $(R); tclsh tests/check.tcl $@ block tclsh block/run.tcl > /dev/null
+test-results: $(R)/block.txt

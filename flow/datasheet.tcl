@@ -67,6 +67,105 @@ if {$bench(kind) eq "seqlatch"} {
     update_file $ROOT/reports/$cell.md $md
     exit
 }
+if {$bench(kind) eq "delay"} {
+    # delay element (pins A X): X = A delayed
+    append md "## Function\n\nDelay element: X = A, delayed; no other function. Meant to sit in front of a canary flop's D input so that the canary samples a later copy of the data and misses before the main flop does.\n\n"
+    append md "| A | X |\n|---|---|\n| 0 | 0 |\n| 1 | 1 |\n\n"
+    append md "Pins (netlist order): $ports. Size: [format %.2f $w] x [format %.2f $h] um, [expr {round($w/0.46)}] sites of unithd ([format %.2f [expr {$w*$h}]] um2). Devices: $n nfet + $p pfet = [expr {$n+$p}].\n\n"
+    append md "## Timing and power per corner\n\nFrom the Liberty tables (flow/char/delay.tcl) at input slew [lindex $char(slews) 1] ns and load [lindex $char(loads) 1] pF, 50 % to 50 %; transitions 20-80 %.\n\n"
+    append md "| corner | A->X rise ns | A->X fall ns | X rise / fall transition ns | internal energy rise / fall fJ | pin cap A fF | leakage nW A=0 / A=1 |\n|---|---|---|---|---|---|---|\n"
+    foreach corner [concat $CI_CORNERS_LIB $EXTRA_CORNERS_LIB] {
+        if {![file exists $d/char_$corner.dict]} continue
+        set c [read_file $d/char_$corner.dict]
+        append md [format "| %s | %.4f | %.4f | %.4f / %.4f | %.2f / %.2f | %.2f | %.4f / %.4f |\n" $corner \
+            [lindex [dict get $c arc rise d] 6] [lindex [dict get $c arc fall d] 6] [lindex [dict get $c arc rise t] 6] [lindex [dict get $c arc fall t] 6] \
+            [lindex [dict get $c arc rise en] 6] [lindex [dict get $c arc fall en] 6] [expr {1000*[dict get $c cap A]}] [dict get $c leak 0] [dict get $c leak 1]]
+    }
+    append md "\n## Margins (the cell is static)\n\nNo node of the cell is dynamic (both stages are static CMOS, every node driven in both states of A), so no keeper, precharge or charge-sharing margin is meaningful. Checked instead (flow/margin/delay.tcl, 4 fF plus a kit inv_1 on X): X within 1 % VDD of its rail with A at either rail, and the DC switching threshold (A swept both ways) within 30-70 % VDD with X monotonic in A.\n\n"
+    append md "| corner | X with A=0 V | X with A=VDD V | threshold up / down V |\n|---|---|---|---|\n"
+    foreach corner [concat $CI_CORNERS_LIB $EXTRA_CORNERS_LIB] {
+        if {![file exists $d/margins_$corner.dict]} continue
+        set m [read_file $d/margins_$corner.dict]
+        lassign [dict get $m levels] x0 x1
+        append md [format "| %s | %.5f | %.5f | %.4f / %.4f |\n" $corner $x0 $x1 [dict get $m thr up] [dict get $m thr down]]
+    }
+    append md "\n## Bench (flow/benches/delay.tcl)\n\nA vector of pulses on A (widths 5, 2, 1 and 4 ns, 0.1 ns edges), load 4 fF plus a kit inv_1; X sampled 1 ns after each edge and 0.1 ns before the next and compared with X = A and with the Verilog model; A->X delays of the first rising and falling edge against the stated bounds of cells/$cell/$cell.bench, and ordered ff < tt < ss.\n\n"
+    append md "| corner | A->X rise ps | A->X fall ps | stated bounds ps | supply energy of the vector fJ | leakage nA A=0 / A=1 |\n|---|---|---|---|---|---|\n"
+    foreach corner $bench(corners) {
+        set r [dict get $res $corner]
+        lassign [dict get $r bounds] blo bhi
+        append md [format "| %s | %.1f | %.1f | %g-%g | %.1f | %.4f / %.4f |\n" $corner [dict get $r delay rise] [dict get $r delay fall] $blo $bhi \
+            [dict get $r energy_fj] [dict get $r leak 0] [dict get $r leak 1]]
+    }
+    if {[file exists [cell_dir $cell]/$cell.notes.md]} {
+        append md "\n## Design note\n\n" [regsub {^#[^\n]*\n+} [read_file [cell_dir $cell]/$cell.notes.md] {}]
+    }
+    update_file $ROOT/reports/$cell.md $md
+    exit
+}
+if {$bench(kind) eq "or4"} {
+    # dynamic differential OR4 (pins A B C D CLK X X_N)
+    append md "## Function\n\nDynamic differential OR4 with complementary outputs, collecting ERR signals. CLK low: precharge, X = X_N = 1. CLK rising: evaluate, X = A | B | C | D, X_N = its complement, held until CLK falls. A..D must be stable from the setup time before CLK rises until the hold time around CLK falling.\n\n"
+    append md "| CLK | A | B | C | D | X | X_N |\n|---|---|---|---|---|---|---|\n| 0 | x | x | x | x | 1 | 1 |\n| 1 | 0 | 0 | 0 | 0 | 0 | 1 |\n| 1 | any one or more = 1 |||| 1 | 0 |\n\n"
+    append md "Pins (netlist order): $ports. Size: [format %.2f $w] x [format %.2f $h] um, [expr {round($w/0.46)}] sites of unithd, [format %.2f [expr {$w*$h}]] um2. Devices: $n nfet + $p pfet = [expr {$n+$p}].\n\n"
+    append md "## Timing, power and margins per corner\n\nDelays from the Liberty tables at CLK slew [lindex $char(slews) 1] ns and load [lindex $char(loads) 1] pF (CLK->X fall: case 0000 through the 4-high stack and its foot; CLK->X_N fall: worst one-input case); setup/hold worst over A..D rising/falling (hold is to the falling CLK edge). Leakage: min-max over the 16 input states with CLK low / CLK high (operating points, each checked to hold the state the cell holds in use).\n\n"
+    append md "| corner | CLK->X fall ns | CLK->X_N fall ns | CLK->X / X_N rise (precharge) ns | setup ns | hold ns | min CLK high / low ns | pin cap A / B / C / D / CLK fF | keeper: node after 1 us / extra current | charge-sharing min V (trip) | noise pulse V | precharge width ns | leakage nW CLK=0 / CLK=1 |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach corner [concat $CI_CORNERS_LIB $EXTRA_CORNERS_LIB] {
+        if {![file exists $d/char_$corner.dict]} continue
+        set c [read_file $d/char_$corner.dict]
+        set su -1e9; set ho -1e9
+        foreach pin {A B C D} { foreach e {rise fall} {
+            set su [expr {max($su, [dict get $c setup $pin $e])}]; set ho [expr {max($ho, [dict get $c hold $pin $e])}] } }
+        set l0 {}; set l1 {}
+        dict for {st v} [dict get $c leak] { if {[string index $st 0]} { lappend l1 $v } else { lappend l0 $v } }
+        set l0 [lsort -real $l0]; set l1 [lsort -real $l1]
+        set mg "| - | - | - | - |"
+        if {[file exists $d/margins_$corner.dict]} {
+            set m [read_file $d/margins_$corner.dict]
+            set imin 1; dict for {k v} [dict get $m ifail] { set imin [expr {min($imin,$v)}] }
+            set mg [format "| %.3f V / %s | %.3f (%.3f) | %.3f | %.3f |" [dict get $m keep_min] \
+                [expr {$imin >= 1 ? ">100 uA" : [format "%.2f uA" [expr {$imin*1e6}]]}] [dict get $m share_min] [dict get $m trip] [dict get $m noise_min] [dict get $m prew]]
+        }
+        set caps {}; foreach pin {A B C D CLK} { lappend caps [format %.2f [expr {1000*[dict get $c cap $pin]}]] }
+        append md [format "| %s | %.4f | %.4f | %.4f / %.4f | %.4f | %.4f | %.4f / %.4f | %s %s %.4f-%.4f / %.4f-%.4f |\n" $corner \
+            [lindex [dict get $c arc x cf] 6] [lindex [dict get $c arc x_n cf] 6] [lindex [dict get $c arc x cr] 6] [lindex [dict get $c arc x_n cr] 6] \
+            $su $ho [dict get $c mpw high] [dict get $c mpw low] [join $caps " / "] $mg [lindex $l0 0] [lindex $l0 end] [lindex $l1 0] [lindex $l1 end]]
+    }
+    append md "\nMargin bounds (flow/margin/or4.tcl, the comparators' bounds): a held-high node stays above 0.8 VDD for 1 us of evaluate (cases 0000 for X_N; one input high, the leakiest for X, and 1111); charge sharing (every previous case -> 0000 and the four one-input cases, inputs changed in mid-precharge) leaves it above the trip point of the next stage (a kit inv_1, measured); the largest harmless 0.2 ns input pulse during evaluate is at least 0.25 VDD; the precharge width (worst of X and X_N) is at most 1.0 ns.\n\n"
+    append md "## Bench (flow/benches/or4.tcl)\n\nCLK period 10 ns (4.8 ns high, 0.2 ns edges); cycle k evaluates case k (A = bit 0 .. D = bit 3), all 16 cases, inputs changed in precharge; load 4 fF plus a kit inv_1 input on each output; outputs checked in every evaluate and precharge and compared with the Verilog model (iverilog) at 32 points per corner.\n\n"
+    append md "| corner | CLK->X fall ps (0000) | CLK->X_N fall ps, min-max over the 15 other cases | supply energy per cycle fJ (mean of the 16) | leakage nA, CLK high, min-max over the 16 cases |\n|---|---|---|---|---|\n"
+    foreach corner $bench(corners) {
+        set r [dict get $res $corner]
+        set dx {}
+        dict for {cs v} [dict get $r case] { if {$cs ne "0000"} { lappend dx [lindex $v 1] } }
+        set dx [lsort -real $dx]
+        set lk [lsort -real [dict values [dict get $r leak]]]
+        append md [format "| %s | %.0f | %.0f-%.0f | %.1f | %.3f-%.3f |\n" $corner [lindex [dict get $r case 0000] 1] [lindex $dx 0] [lindex $dx end] \
+            [dict get $r energy_fj] [lindex $lk 0] [lindex $lk end]]
+    }
+    if {[file exists $d/compare_or4.dict]} {
+        set cmp [read_file $d/compare_or4.dict]
+        append md "\n## Beside sky130_fd_sc_hd__or4_1\n\nGenerated by `tclsh flow/compare_or4.tcl` (build/$cell/compare_or4.dict): both cells after Magic extraction with R and C (the kit cell cut from the kit GDS by flow/kit_cell.py and extracted by the same flow/extract.tcl); load 4 fF plus a kit inv_1 input on each output; 0.1 ns edges. "
+        append md "Ours: CLK 50 % to the falling output's 50 % over the 16 cases (the bench's sequence, 10 ns cycle); energy = supply energy per cycle with the inputs changing as in that sequence (every cycle moves one output down and up, whatever the inputs do), CLK input energy apart. "
+        append md "Kit: input 50 % to X 50 %, each input alone rising and falling (others low), energy per output transition = supply integral over the 8 ns after the edge. Leakage: operating points (ours: CLK high with 0000, A, 1111, and CLK low; kit: min-max over the 16 input states).\n\n"
+        append md "| corner | cell | delay ps | energy fJ | leakage nW | area um2 | devices |\n|---|---|---|---|---|---|---|\n"
+        foreach corner {tt_027C_1v80 ss_100C_1v60} {
+            if {![dict exists $cmp $corner]} continue
+            set o [dict get $cmp $corner ours]; set k [dict get $cmp $corner kit]
+            lassign [dict get $o leak_nw] l0 l1 l15 lpre
+            append md [format "| %s | %s | CLK->X %.0f, CLK->X_N %.0f (precharge rise %.0f) | %.1f per cycle + %.1f CLK input | %.3f / %.3f / %.3f (CLK high: 0000 / A / 1111), %.3f (CLK low) | %.2f | %d |\n" \
+                $corner $cell [dict get $o delay_x] [dict get $o delay_xn] [dict get $o precharge] [dict get $o energy] [dict get $o clk_energy] $l0 $l1 $l15 $lpre [dict get $cmp area] [dict get $cmp devices]]
+            append md [format "| %s | sky130_fd_sc_hd__or4_1 | A..D->X rise %.0f, fall %.0f | %.1f per output transition | %.4f-%.4f | %.2f | %d |\n" \
+                $corner [dict get $k rise] [dict get $k fall] [dict get $k energy] [dict get $k leak_min] [dict get $k leak_max] [dict get $cmp kit_area] [dict get $cmp kit_devices]]
+        }
+        append md "\nCLK->output does not include the setup time before CLK (see the table above and the setup_rising groups in the Liberty).\n"
+    }
+    if {[file exists [cell_dir $cell]/$cell.notes.md]} {
+        append md "\n## Design note\n\n" [regsub {^#[^\n]*\n+} [read_file [cell_dir $cell]/$cell.notes.md] {}]
+    }
+    update_file $ROOT/reports/$cell.md $md
+    exit
+}
 append md "## Function\n\nDynamic differential XOR2 with complementary outputs. CLK low: precharge, X = X_N = 1. CLK rising: evaluate, X = A xor B, X_N = its complement, held until CLK falls. A and B must be stable from the setup time before CLK rises until the hold time around CLK falling.\n\n"
 append md "| CLK | A | B | X | X_N |\n|---|---|---|---|---|\n| 0 | x | x | 1 | 1 |\n| 1 | 0 | 0 | 0 | 1 |\n| 1 | 0 | 1 | 1 | 0 |\n| 1 | 1 | 0 | 1 | 0 |\n| 1 | 1 | 1 | 0 | 1 |\n\n"
 append md "Pins (netlist order): $ports. Size: [format %.2f $w] x [format %.2f $h] um, [expr {round($w/0.46)}] sites of unithd, [format %.2f [expr {$w*$h}]] um2. "

@@ -73,6 +73,88 @@ proc liberty_seqlatch {cell d} {
     return $L
 }
 
+# a delay element (bench kind delay): combinational X = A, one positive-unate arc A->X
+proc liberty_delay {cell d} {
+    global char
+    if {[dict get $d slews] ne $char(slews) || [dict get $d loads] ne $char(loads)} {
+        die $cell liberty "characterized on other axes than the library's template"
+    }
+    set L "  cell ($cell) {\n    /* delay element (flow/char/delay.tcl): X = A delayed; cell_rise/cell_fall from A's 50 % to X's 50 %;\n"
+    append L "       internal energy = supply energy of the edge less C_load VDD^2 when X rises; leakage per state of A. */\n"
+    append L "    area : [format %.4f [cell_area $cell]];\n"
+    set lk 0; set n 0
+    dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v}]; incr n }
+    append L "    cell_leakage_power : [f [expr {$lk / $n}]];\n"
+    dict for {st v} [dict get $d leak] {
+        append L "    leakage_power () {\n      when : \"[expr {$st ? "A" : "!A"}]\";\n      value : [f $v];\n    }\n"
+    }
+    foreach s {VPWR VPB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VPWR" ? "primary_power" : "nwell"}];\n      voltage_name : $s;\n    }\n" }
+    foreach s {VGND VNB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VGND" ? "primary_ground" : "pwell"}];\n      voltage_name : $s;\n    }\n" }
+    append L "    pin (A) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+    append L "      capacitance : [f [dict get $d cap A]];\n    }\n"
+    append L "    pin (X) {\n      direction : output;\n      function : \"A\";\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+    append L "      max_capacitance : [f [lindex $char(loads) end]];\n"
+    append L "      timing () {\n        related_pin : \"A\";\n        timing_type : combinational;\n        timing_sense : positive_unate;\n"
+    append L [table cell_rise delay_5x5 [dict get $d arc rise d] "        "]
+    append L [table rise_transition delay_5x5 [dict get $d arc rise t] "        "]
+    append L [table cell_fall delay_5x5 [dict get $d arc fall d] "        "]
+    append L [table fall_transition delay_5x5 [dict get $d arc fall t] "        "]
+    append L "      }\n      internal_power () {\n        related_pin : \"A\";\n"
+    append L [table rise_power power_5x5 [dict get $d arc rise en] "        "]
+    append L [table fall_power power_5x5 [dict get $d arc fall en] "        "]
+    append L "      }\n    }\n  }\n"
+    return $L
+}
+
+# a dynamic differential OR4 (bench kind or4): the comparators' cell group with inputs A..D
+proc liberty_or4 {cell d} {
+    global char
+    set L "  cell ($cell) {\n    /* dynamic differential OR4 (flow/char/or4.tcl): X = A|B|C|D, X_N its complement after CLK rises; both high\n"
+    append L "       while CLK is low. cell_fall of X from case 0000, of X_N the worst of the four one-input cases; leakage per\n"
+    append L "       state CLK,D,C,B,A (operating points checked to be in the state the cell holds). */\n"
+    append L "    area : [format %.4f [cell_area $cell]];\n"
+    set lk 0; set n 0
+    dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v}]; incr n }
+    append L "    cell_leakage_power : [f [expr {$lk / $n}]];\n"
+    dict for {st v} [dict get $d leak] {
+        set w {}
+        foreach p {CLK D C B A} b [split $st ""] { lappend w [expr {$b ? $p : "!$p"}] }
+        append L "    leakage_power () {\n      when : \"[join $w &]\";\n      value : [f $v];\n    }\n"
+    }
+    foreach s {VPWR VPB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VPWR" ? "primary_power" : "nwell"}];\n      voltage_name : $s;\n    }\n" }
+    foreach s {VGND VNB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VGND" ? "primary_ground" : "pwell"}];\n      voltage_name : $s;\n    }\n" }
+    foreach pin {A B C D} {
+        append L "    pin ($pin) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "      capacitance : [f [dict get $d cap $pin]];\n"
+        foreach {ttype key} {setup_rising setup hold_falling hold} {
+            append L "      timing () {\n        related_pin : \"CLK\";\n        timing_type : $ttype;\n"
+            append L "        rise_constraint (scalar) {\n          values (\"[f [dict get $d $key $pin rise]]\");\n        }\n"
+            append L "        fall_constraint (scalar) {\n          values (\"[f [dict get $d $key $pin fall]]\");\n        }\n      }\n"
+        }
+        append L "    }\n"
+    }
+    append L "    pin (CLK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+    append L "      capacitance : [f [dict get $d cap CLK]];\n"
+    append L "      min_pulse_width_high : [f [dict get $d mpw high]];\n      min_pulse_width_low : [f [dict get $d mpw low]];\n    }\n"
+    foreach o {x x_n} {
+        set tabs [dict get $d arc $o]
+        append L "    pin ([string toupper $o]) {\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "      max_capacitance : [f [lindex $char(loads) end]];\n"
+        append L "      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;\n        timing_sense : non_unate;\n"
+        append L [table cell_fall delay_5x5 [dict get $tabs cf] "        "]
+        append L [table fall_transition delay_5x5 [dict get $tabs ft] "        "]
+        append L "      }\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : falling_edge;\n        timing_sense : non_unate;\n"
+        append L [table cell_rise delay_5x5 [dict get $tabs cr] "        "]
+        append L [table rise_transition delay_5x5 [dict get $tabs rt] "        "]
+        append L "      }\n      internal_power () {\n        related_pin : \"CLK\";\n"
+        append L [table rise_power power_5x5 [dict get $tabs er] "        "]
+        append L [table fall_power power_5x5 [dict get $tabs ef] "        "]
+        append L "      }\n    }\n"
+    }
+    append L "  }\n"
+    return $L
+}
+
 set cells {}
 foreach c [lib_cells] {
     if {![file exists $ROOT/build/$c/char_$corner.dict]} { die $c liberty "not characterized at $corner" }
@@ -116,6 +198,8 @@ append L "    index_1 ([row $char(slews)]);\n    index_2 ([row $char(loads)]);\n
 foreach cell $cells {
     set d [read_file $ROOT/build/$cell/char_$corner.dict]
     if {[dict get $d kind] eq "seqlatch"} { append L [liberty_seqlatch $cell $d]; continue }
+    if {[dict get $d kind] eq "or4"} { append L [liberty_or4 $cell $d]; continue }
+    if {[dict get $d kind] eq "delay"} { append L [liberty_delay $cell $d]; continue }
     append L "  cell ($cell) {\n    area : [format %.4f [cell_area $cell]];\n"
     set lk 0
     dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v / 8.0}] }

@@ -443,6 +443,98 @@ MACRO me_dcvsl_xor2_1
   END
 END me_dcvsl_xor2_1
 
+MACRO me_dlymon_1
+  CLASS CORE ;
+  FOREIGN me_dlymon_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.760 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.535 1.545 1.705 ;
+        RECT 0.755 1.105 1.235 1.275 ;
+      LAYER met1 ;
+        RECT 0.990 1.075 1.310 1.735 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.252000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 2.125 2.155 2.465 ;
+        RECT 1.985 0.255 2.155 0.595 ;
+      LAYER met1 ;
+        RECT 1.910 0.395 2.230 2.325 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.635 2.760 2.805 ;
+        RECT 1.525 2.135 1.695 2.635 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 2.760 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 2.950 2.910 ;
+    END
+  END VPB
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.085 1.695 0.585 ;
+        RECT 0.000 -0.085 2.760 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.760 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.760 1.305 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.605 2.125 0.775 2.465 ;
+        RECT 1.065 2.135 1.235 2.465 ;
+        RECT 1.525 1.105 2.005 1.275 ;
+        RECT 0.605 0.255 0.775 0.595 ;
+        RECT 1.065 0.255 1.235 0.585 ;
+      LAYER met1 ;
+        RECT 0.530 0.380 0.850 2.325 ;
+        RECT 1.450 0.380 1.770 1.305 ;
+      LAYER met2 ;
+        RECT 0.530 0.580 0.850 0.640 ;
+        RECT 1.450 0.580 1.770 0.640 ;
+        RECT 0.530 0.440 1.770 0.580 ;
+        RECT 0.530 0.380 0.850 0.440 ;
+        RECT 1.450 0.380 1.770 0.440 ;
+  END
+END me_dlymon_1
+
 MACRO me_edcvsl_xor2_1
   CLASS CORE ;
   FOREIGN me_edcvsl_xor2_1 ;
@@ -643,6 +735,251 @@ MACRO me_edcvsl_xor2_1
   END
 END me_edcvsl_xor2_1
 
+MACRO me_err4_1
+  CLASS CORE ;
+  FOREIGN me_err4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.580 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.236250 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.755 1.105 1.235 1.275 ;
+        RECT 6.275 1.105 6.755 1.275 ;
+      LAYER met1 ;
+        RECT 0.990 1.060 1.310 1.320 ;
+        RECT 6.510 1.060 6.830 1.320 ;
+      LAYER met2 ;
+        RECT 0.990 1.260 1.310 1.320 ;
+        RECT 6.510 1.260 6.830 1.320 ;
+        RECT 0.990 1.120 6.830 1.260 ;
+        RECT 0.990 1.060 1.310 1.120 ;
+        RECT 6.510 1.060 6.830 1.120 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.236250 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.535 1.545 1.705 ;
+        RECT 6.585 1.535 7.065 1.705 ;
+        RECT 1.065 1.445 1.235 1.535 ;
+      LAYER met1 ;
+        RECT 0.990 1.505 1.310 2.000 ;
+        RECT 6.510 1.505 6.830 2.000 ;
+      LAYER met2 ;
+        RECT 0.990 1.940 1.310 2.000 ;
+        RECT 6.510 1.940 6.830 2.000 ;
+        RECT 0.990 1.800 6.830 1.940 ;
+        RECT 0.990 1.740 1.310 1.800 ;
+        RECT 6.510 1.740 6.830 1.800 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.236250 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.045 1.105 7.525 1.275 ;
+        RECT 9.035 1.105 9.515 1.275 ;
+      LAYER met1 ;
+        RECT 6.970 1.060 7.290 1.320 ;
+        RECT 9.270 1.060 9.590 1.320 ;
+      LAYER met2 ;
+        RECT 6.970 1.260 7.290 1.320 ;
+        RECT 9.270 1.260 9.590 1.320 ;
+        RECT 6.970 1.120 9.590 1.260 ;
+        RECT 6.970 1.060 7.290 1.120 ;
+        RECT 9.270 1.060 9.590 1.120 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.236250 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.505 1.535 7.985 1.705 ;
+        RECT 9.345 1.535 9.825 1.705 ;
+        RECT 9.345 1.445 9.515 1.535 ;
+      LAYER met1 ;
+        RECT 7.430 1.505 7.750 2.000 ;
+        RECT 9.270 1.505 9.590 2.000 ;
+      LAYER met2 ;
+        RECT 7.430 1.940 7.750 2.000 ;
+        RECT 9.270 1.940 9.590 2.000 ;
+        RECT 7.430 1.800 9.590 1.940 ;
+        RECT 7.430 1.740 7.750 1.800 ;
+        RECT 9.270 1.740 9.590 1.800 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.316500 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.895 1.535 5.375 1.705 ;
+        RECT 5.205 1.275 5.375 1.535 ;
+        RECT 5.205 1.105 5.685 1.275 ;
+    END
+  END CLK
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.320700 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.665 2.125 5.835 2.465 ;
+        RECT 4.435 1.105 4.765 1.275 ;
+        RECT 4.515 0.935 4.685 1.105 ;
+        RECT 2.445 0.765 5.835 0.935 ;
+        RECT 2.445 0.255 2.615 0.765 ;
+      LAYER met1 ;
+        RECT 5.590 0.735 5.910 2.325 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.523900 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.745 2.125 4.915 2.465 ;
+        RECT 5.815 1.535 6.295 1.705 ;
+        RECT 6.585 0.255 6.755 0.595 ;
+        RECT 7.505 0.255 7.675 0.595 ;
+      LAYER met1 ;
+        RECT 4.670 0.380 4.990 2.325 ;
+        RECT 6.050 0.380 6.370 1.735 ;
+        RECT 6.510 0.380 6.830 0.640 ;
+        RECT 7.430 0.380 7.750 0.640 ;
+      LAYER met2 ;
+        RECT 4.670 0.580 4.990 0.640 ;
+        RECT 6.050 0.580 6.370 0.640 ;
+        RECT 6.510 0.580 6.830 0.640 ;
+        RECT 7.430 0.580 7.750 0.640 ;
+        RECT 4.670 0.440 7.750 0.580 ;
+        RECT 4.670 0.380 4.990 0.440 ;
+        RECT 6.050 0.380 6.370 0.440 ;
+        RECT 6.510 0.380 6.830 0.440 ;
+        RECT 7.430 0.380 7.750 0.440 ;
+    END
+  END X_N
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.635 10.580 2.805 ;
+        RECT 1.065 2.135 1.235 2.635 ;
+        RECT 4.285 2.135 4.455 2.635 ;
+        RECT 5.205 2.135 5.375 2.635 ;
+        RECT 6.125 2.135 6.295 2.635 ;
+        RECT 9.345 2.135 9.515 2.635 ;
+      LAYER met1 ;
+        RECT 0.000 2.480 10.580 2.960 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 10.770 2.910 ;
+    END
+  END VPB
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.085 1.235 0.585 ;
+        RECT 5.205 0.085 5.375 0.585 ;
+        RECT 9.345 0.085 9.515 0.585 ;
+        RECT 0.000 -0.085 10.580 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 10.580 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 10.580 1.305 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.605 2.125 0.775 2.465 ;
+        RECT 1.525 2.125 1.695 2.465 ;
+        RECT 8.885 2.125 9.055 2.465 ;
+        RECT 9.805 2.125 9.975 2.465 ;
+        RECT 2.905 1.535 3.385 1.705 ;
+        RECT 3.825 1.535 4.305 1.705 ;
+        RECT 2.445 1.105 2.925 1.275 ;
+        RECT 3.365 1.105 3.845 1.275 ;
+        RECT 6.125 0.765 8.135 0.935 ;
+        RECT 0.605 0.255 0.775 0.595 ;
+        RECT 1.525 0.255 1.695 0.595 ;
+        RECT 2.905 0.255 3.075 0.585 ;
+        RECT 3.365 0.255 3.535 0.585 ;
+        RECT 3.825 0.255 3.995 0.585 ;
+        RECT 4.285 0.255 4.455 0.585 ;
+        RECT 4.745 0.255 4.915 0.585 ;
+        RECT 5.665 0.255 5.835 0.585 ;
+        RECT 6.125 0.255 6.295 0.765 ;
+        RECT 7.045 0.255 7.215 0.765 ;
+        RECT 7.965 0.255 8.135 0.765 ;
+        RECT 8.885 0.255 9.055 0.595 ;
+        RECT 9.805 0.255 9.975 0.595 ;
+      LAYER met1 ;
+        RECT 0.530 0.380 0.850 2.325 ;
+        RECT 1.450 0.395 1.770 2.325 ;
+        RECT 2.370 0.380 2.690 1.305 ;
+        RECT 2.830 0.720 3.150 1.735 ;
+        RECT 3.750 1.400 4.070 1.735 ;
+        RECT 3.290 0.720 3.610 1.305 ;
+        RECT 8.810 0.395 9.130 2.325 ;
+        RECT 9.730 0.395 10.050 2.325 ;
+      LAYER met2 ;
+        RECT 3.750 1.600 4.070 1.660 ;
+        RECT 9.730 1.600 10.050 1.660 ;
+        RECT 3.750 1.460 10.050 1.600 ;
+        RECT 3.750 1.400 4.070 1.460 ;
+        RECT 9.730 1.400 10.050 1.460 ;
+        RECT 1.450 0.920 1.770 0.980 ;
+        RECT 2.830 0.920 3.150 0.980 ;
+        RECT 1.450 0.780 3.150 0.920 ;
+        RECT 1.450 0.720 1.770 0.780 ;
+        RECT 2.830 0.720 3.150 0.780 ;
+        RECT 3.290 0.920 3.610 0.980 ;
+        RECT 8.810 0.920 9.130 0.980 ;
+        RECT 3.290 0.780 9.130 0.920 ;
+        RECT 3.290 0.720 3.610 0.780 ;
+        RECT 8.810 0.720 9.130 0.780 ;
+        RECT 0.530 0.580 0.850 0.640 ;
+        RECT 2.370 0.580 2.690 0.640 ;
+        RECT 0.530 0.440 2.690 0.580 ;
+        RECT 0.530 0.380 0.850 0.440 ;
+        RECT 2.370 0.380 2.690 0.440 ;
+  END
+END me_err4_1
+
 MACRO me_errlatch_1
   CLASS CORE ;
   FOREIGN me_errlatch_1 ;
@@ -675,7 +1012,7 @@ MACRO me_errlatch_1
     ANTENNAGATEAREA 0.157500 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 4.165 1.085 4.335 ;
+        RECT 0.145 4.165 1.085 4.335 ;
     END
   END CLR_B
   PIN Q

@@ -45,6 +45,16 @@ XMFOOT1 f1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMFOOT2 f2 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 .ends
 
+.subckt me_dlymon_1 A X VPWR VPB VGND VNB
+*.PININFO A:I X:O VPWR:B VPB:B VGND:B VNB:B
+XMN1A O1 A n1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN1B n1 A VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP1A p1 A O1 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP1B VPWR A p1 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN2 X O1 VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP2 VPWR O1 X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+
 .subckt me_edcvsl_xor2_1 A B CLK X X_N VPWR VPB VGND VNB
 *.PININFO A:I B:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
 XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
@@ -64,6 +74,32 @@ XMFOOT f1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
 XMR_XN X X_N m1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
 XMR_CLK m1 CLK m2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
 XMR_N m2 N VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+.ends
+
+.subckt me_err4_1 A B C D CLK X X_N VPWR VPB VGND VNB
+*.PININFO A:I B:I C:I D:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
+XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMINA_P VPWR A AN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMINB_N BN B VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMINB_P VPWR B BN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMINC_N CN C VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMINC_P VPWR C CN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMIND_N DN D VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMIND_P VPWR D DN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMN_X_AN X AN s1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_X_BN s1 BN s2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_X_CN s2 CN s3 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_X_DN s3 DN f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMFOOT1 f1 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_XN_A X_N A f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_XN_B X_N B f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_XN_C X_N C f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMN_XN_D X_N D f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMFOOT2 f2 CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.635 nf=1 m=1
+XMPRE_X VPWR CLK X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPRE_XN VPWR CLK X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPU_X VPWR X_N X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPU_XN VPWR X X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 .ends
 
 .subckt me_errlatch_1 E CLK CLR_B Q VPWR VPB VGND VNB

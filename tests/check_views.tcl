@@ -111,3 +111,28 @@ foreach c $CI_CORNERS_LIB {
         }
     }
 }
+# cells with combinational arcs (bench kind delay): OpenSTA must build each one, both edges
+# for a positive-unate arc (an arc it cannot interpret is dropped without an error)
+foreach c $CI_CORNERS_LIB {
+    set f $libdir/meterflop__$c.lib
+    set txt [read_file $f]
+    foreach cell [lib_cells] {
+        if {![regexp [format {\n  cell \(%s\) \{\n(.*?)\n  \}\n} $cell] $txt -> body]} continue
+        if {![regexp {timing_type : combinational;} $body]} continue
+        set want {}
+        foreach {- out pbody} [regexp -all -inline {\n    pin \((\w+?)\) \{(.*?)\n    \}} $body] {
+            foreach {- rel} [regexp -all -inline {timing \(\) \{\s*related_pin : "(\w+)";\s*timing_type : combinational;\s*timing_sense : positive_unate;} $pbody] { lappend want "$rel -> $out" }
+        }
+        write_file $ROOT/build/sta_comb_$c.tcl "read_liberty $f\nreport_lib_cell meterflop__$c/$cell\nexit\n"
+        catch {exec sta -no_splash -exit $ROOT/build/sta_comb_$c.tcl 2>@1} log
+        set bad {}
+        foreach arc $want {
+            if {![regexp [format {\n %s\n  combinational\n  \^ -> \^\n  v -> v} $arc] $log]} { lappend bad $arc }
+        }
+        if {$want ne "" && $bad eq ""} {
+            puts "PASS $cell sta $c: OpenSTA builds the combinational arcs ([join $want {, }]; rise->rise, fall->fall)"
+        } else {
+            puts "FAIL $cell sta $c: combinational positive-unate arcs in the Liberty: ([join $want {, }]), not built by OpenSTA: ([join $bad {, }])"
+        }
+    }
+}

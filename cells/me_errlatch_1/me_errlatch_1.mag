@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797402452
+timestamp 1797405360
 << checkpaint >>
 rect -1260 2087 1996 2396
 rect -1298 -999 2034 2087
@@ -172,7 +172,7 @@ rect 121 1021 155 1037
 rect 213 1021 247 1071
 rect 213 971 247 987
 rect 305 1021 339 1037
-rect 121 833 167 867
+rect 29 833 167 867
 rect 201 833 217 867
 rect 427 833 443 867
 rect 477 833 493 867
@@ -451,7 +451,7 @@ rlabel locali 121 221 201 255 0 E
 port 1 nsew signal input
 rlabel locali 213 307 293 341 0 CLK
 port 2 nsew signal input
-rlabel locali 121 833 201 867 0 CLR_B
+rlabel locali 29 833 217 867 0 CLR_B
 port 3 nsew signal input
 rlabel locali 305 969 339 987 0 Q
 port 4 nsew signal output

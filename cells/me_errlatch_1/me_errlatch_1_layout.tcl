@@ -42,7 +42,10 @@ mf::half lower
 mf::pin_pad E input signal 2
 mf::pin_pad CLK input signal 3
 mf::half upper
-mf::pin_pad CLR_B input signal 2
+# CLR_B: the met1 of S and Q covers columns 1 and 2, so the pin's bar runs on li1
+# to column 0, whose met1 is free: the placer's router lands there (grid point 4.25)
+mf::wire locali 0.17 [list [mf::x 0] 1.19 [mf::gx 2] 1.19]
+mf::pin CLR_B input signal [expr {[mf::x 0] - 0.085}] 1.105 [expr {[mf::gx 2] + 0.165}] 1.275
 mf::pin_term Q output signal 3 n
 mf::half lower
 mf::finish $outdir

@@ -1,0 +1,123 @@
+# openroad -exit block/pnr.tcl : place and route acc8 beside the kit's cells.
+# env: NETLIST (yosys output), OUT (build/block), PLATFORM_DIR (ORFS sky130hd), MF_LEF, MIN_LAYER, DENS, PAD, DRT_ITER, THREADS
+# Writes OUT/acc8.def, acc8.odb, acc8.pwr.v, acc8.v, times.txt, route_drc.rpt.
+# the ORFS platform folder: $PLATFORM_DIR, or found under $FLOW_HOME
+set P [expr {[info exists ::env(PLATFORM_DIR)] ? $::env(PLATFORM_DIR) : "/opt/orfs/flow/platforms/sky130hd"}]
+set PDK [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]/sky130A
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out $::env(OUT)
+set_thread_count [expr {[info exists ::env(THREADS)] ? $::env(THREADS) : 4}]
+set times [open $out/times.txt w]
+proc step {name body} {
+    set t0 [clock milliseconds]
+    uplevel 1 $body
+    puts $::times [format "%s %.2f" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    flush $::times
+}
+
+step read {
+    read_lef $P/lef/sky130_fd_sc_hd.tlef
+    read_lef $P/lef/sky130_fd_sc_hd_merged.lef
+    read_lef [expr {[info exists ::env(MF_LEF)] ? $::env(MF_LEF) : "$root/lib/meterflop.lef"}]
+    read_liberty $PDK/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+    read_liberty $root/lib/meterflop__tt_025C_1v80.lib
+    read_verilog $::env(NETLIST)
+    link_design acc8
+}
+
+# core: 105 unithd sites (48.30 um) by 9 double rows (18 single rows, 48.96 um)
+step floorplan {
+    initialize_floorplan -site unithd {*}[expr {[info exists ::env(NO_DH)] ? {} : {-additional_sites meterflop_dh}}] \
+        -die_area {0 0 59.34 59.84} -core_area {5.52 5.44 53.82 54.40}
+    source $P/make_tracks.tcl
+    place_pins -hor_layers met3 -ver_layers met2
+}
+set block [ord::get_db_block]
+set nsingle 0; set ndouble 0
+foreach row [$block getRows] {
+    if {[[$row getSite] getName] eq "meterflop_dh"} { incr ndouble } else { incr nsingle }
+}
+puts "acc8: rows unithd $nsingle, meterflop_dh $ndouble"
+if {$nsingle != 18 || ($ndouble != 9 && ![info exists ::env(NO_DH)])} { puts "meterflop: acc8: pnr: expected 18 + 9 rows"; exit 1 }
+
+step tapcell {
+    tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1
+}
+
+# power grid: the platform's stripes with the design's own net names.  The
+# double rows are taken away during pdngen (TOOLNOTES: -followpins would follow
+# them too and turn every second VGND rail into VPWR) and put back unchanged.
+step pdn {
+    add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+    add_global_connection -net VPWR -pin_pattern {^VPB$}
+    add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+    add_global_connection -net VGND -pin_pattern {^VNB$}
+    global_connect
+    set saved {}
+    foreach row [$block getRows] {
+        set site [$row getSite]
+        if {[$site getName] ne "meterflop_dh"} continue
+        lassign [$row getOrigin] x y
+        lappend saved [list [$row getName] $site $x $y [$row getOrient] [$row getDirection] [$row getSiteCount] [$row getSpacing]]
+        odb::dbRow_destroy $row
+    }
+    set_voltage_domain -name CORE -power VPWR -ground VGND
+    define_pdn_grid -name grid -voltage_domains CORE -pins {met5}
+    add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 5.44 -offset 0 -followpins
+    add_pdn_stripe -grid grid -layer met4 -width 1.600 -pitch 27.140 -offset 13.570
+    add_pdn_stripe -grid grid -layer met5 -width 1.600 -pitch 27.200 -offset 13.600
+    add_pdn_connect -grid grid -layers {met1 met4}
+    add_pdn_connect -grid grid -layers {met4 met5}
+    pdngen
+    foreach r $saved {
+        lassign $r name site x y orient dir count spacing
+        odb::dbRow_create $block $name $site $x $y $orient $dir $count $spacing
+    }
+}
+set nd 0
+foreach row [$block getRows] { if {[[$row getSite] getName] eq "meterflop_dh"} { incr nd } }
+if {$nd != $ndouble} { puts "meterflop: acc8: pnr: double rows not restored ($nd of $ndouble)"; exit 1 }
+
+source $P/setRC.tcl
+if {![info exists ::env(DENS)]} { set ::env(DENS) 0.5 }
+# routing room around the comparators (their pins are met1 bars between met1/met2 obstructions)
+set pad [expr {[info exists ::env(PAD)] ? $::env(PAD) : 2}]
+set ours {}
+foreach inst [$block getInsts] { set mn [[$inst getMaster] getName]; if {[string match me_* $mn] && $mn ni $ours} { lappend ours $mn } }
+set_placement_padding -masters $ours -left $pad -right $pad
+step global_place {
+    global_placement -density $::env(DENS) -skip_io
+    place_pins -hor_layers met3 -ver_layers met2
+    global_placement -density $::env(DENS)
+}
+step detailed_place {
+    detailed_placement
+    optimize_mirroring
+    check_placement -verbose
+    filler_placement {sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8}
+    global_connect
+    check_placement -verbose
+}
+step global_route {
+    set minl [expr {[info exists ::env(MIN_LAYER)] ? $::env(MIN_LAYER) : "met1"}]
+    set_routing_layers -signal $minl-met5 -clock $minl-met5
+    set_global_routing_layer_adjustment $minl-met5 0.2
+    global_route -allow_congestion -verbose
+}
+step detailed_route {
+    detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter [expr {[info exists ::env(DRT_ITER)] ? $::env(DRT_ITER) : 64}]
+}
+# route DRC count from the detailed router's report
+set nviol 0
+if {[file exists $out/route_drc.rpt]} {
+    set h [open $out/route_drc.rpt]; foreach l [split [read $h] \n] { if {[string match "violation type*" $l]} { incr nviol } }; close $h
+}
+puts "acc8: detailed route violations $nviol"
+report_design_area
+step write {
+    write_db $out/acc8.odb
+    write_def $out/acc8.def
+    write_verilog -include_pwr_gnd $out/acc8.pwr.v
+    write_verilog $out/acc8.v
+}
+close $times

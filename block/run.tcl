@@ -1,0 +1,191 @@
+# tclsh block/run.tcl : build and check the demonstration block acc8 into build/block/.
+# Steps (each timed into build/block/steps.txt): synth (yosys), pnr (OpenROAD),
+# rails, sta tt/ss (OpenSTA), merge (KLayout), drc_klayout (kit deck), drc_magic,
+# extract (Magic), lvs (netgen), sim (iverilog) and the sim damage cases.
+# Prints one PASS/FAIL line a check; PENDING when a cell the block needs is not
+# in the library yet (nothing is built then).  Writes build/block/block.md.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source $root/flow/env.tcl
+# the ORFS sky130hd platform, used where it lies: $FLOW_HOME is either the platform
+# folder itself or ORFS's flow/ folder
+set P /opt/orfs/flow/platforms/sky130hd
+if {[info exists ::env(FLOW_HOME)]} {
+    foreach d [list $::env(FLOW_HOME) $::env(FLOW_HOME)/platforms/sky130hd] { if {[file exists $d/lef/sky130_fd_sc_hd.tlef]} { set P $d; break } }
+}
+set ::env(PLATFORM_DIR) $P
+set KIT $PDK/libs.ref/sky130_fd_sc_hd
+set out $ROOT/build/block
+file mkdir $out
+set MAGIC [list magic -dnull -noconsole -rcfile $MAGICRC]
+
+# the library cells the RTL instantiates (block/acc8.v defaults)
+set need {me_dcvsl_xor2_1 me_dcsl_xor2_1 me_ssdl_xor2_1 me_npmix_xor2_1 me_errlatch_1}
+set lef [read_file $ROOT/lib/meterflop.lef]
+foreach c $need {
+    set why ""
+    if {![file isdirectory $ROOT/cells/$c]} { set why "not in cells/" } \
+    elseif {![regexp "\nMACRO $c\n" $lef]} { set why "not in lib/meterflop.lef" } \
+    elseif {![file exists $ROOT/build/$c/$c.gds]} { set why "no build/$c/$c.gds" }
+    if {$why ne ""} { puts "PENDING acc8 block: $c $why"; exit 0 }
+}
+
+set steps {}
+proc run {name args} {
+    set t0 [clock milliseconds]
+    set rc [catch {exec {*}$args 2>@1} log]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lappend ::steps [list $name $dt]
+    write_file $::out/$name.log $log
+    return [list $rc $log]
+}
+proc fail {msg} { puts "FAIL acc8 $msg"; write_steps; exit 0 }
+proc write_steps {} {
+    set h [open $::out/steps.txt w]; foreach s $::steps { puts $h [join $s " "] }; close $h
+}
+
+# 1 synthesis
+set ::env(KIT_TT) $KIT/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set ::env(MF_TT) $ROOT/lib/meterflop__tt_025C_1v80.lib
+set ::env(OUT) $out/acc8.syn.v
+lassign [run synth yosys -q -c $ROOT/block/synth.tcl -l $out/synth.full.log] rc log
+if {$rc} { fail "synth: [lindex [split [string trim $log] \n] end]" }
+
+# 2 place and route: the router's view of our LEF (met2 pin straps as OBS) and li1 as a routing layer
+exec tclsh $ROOT/block/lef_pnr.tcl $ROOT/lib/meterflop.lef $out/meterflop_pnr.lef
+set ::env(MF_LEF) $out/meterflop_pnr.lef
+set ::env(MIN_LAYER) li1
+set ::env(NETLIST) $out/acc8.syn.v
+set ::env(OUT) $out
+if {![info exists ::env(DRT_ITER)]} { set ::env(DRT_ITER) 20 }
+file delete -force $out/route_drc.rpt $out/acc8.def
+lassign [run pnr openroad -exit -no_init $ROOT/block/pnr.tcl] rc log
+if {$rc || ![file exists $out/acc8.def]} { fail "pnr: [lindex [split [string trim $log] \n] end]" }
+set nviol 0
+regexp {acc8: detailed route violations (\d+)} $log -> nviol
+if {$nviol == 0} { puts "PASS acc8 route: detailed route with 0 violations" } else { puts "FAIL acc8 route: $nviol detailed-route violations ($out/route_drc.rpt)" }
+
+# 3 rails
+set ::env(ODB) $out/acc8.odb
+lassign [run rails openroad -exit -no_init $ROOT/block/rails.tcl] rc log
+foreach l [split $log \n] { if {[regexp {^(PASS|FAIL) } $l]} { puts $l } }
+if {![regexp {PASS acc8 pin_on_rail damage} $log]} { puts "FAIL acc8 rails: [lindex [split [string trim $log] \n] end]" }
+
+# 4 STA at tt and ss (parasitics: none; the routed netlist)
+set ::env(NETLIST) $out/acc8.v
+array set slack {}
+foreach k {tt_025C_1v80 ss_100C_1v60} {
+    set ::env(CORNER) $k
+    lassign [run sta_$k sta -no_init -exit $ROOT/block/sta.tcl] rc log
+    if {[regexp "acc8 sta $k setup (\\S+) hold (\\S+) unconstrained (\\d+)" $log -> s h u]} {
+        set slack($k) [list $s $h]
+        if {$s >= 0 && $h >= 0 && $u == 0} { puts "PASS acc8 sta $k: worst setup slack $s ns, hold $h ns (20 ns clock)" } \
+        else { puts "FAIL acc8 sta $k: worst setup slack $s ns, hold $h ns, $u unconstrained (20 ns clock)" }
+    } else { puts "FAIL acc8 sta $k: no slack reported" }
+}
+
+# 5 merged GDS
+set gds {}
+foreach c $need { lappend gds $ROOT/build/$c/$c.gds }
+file delete -force $out/acc8.gds
+lassign [run merge klayout -b -r $ROOT/block/merge_gds.py -rd lyt=$P/sky130hd.lyt \
+    -rd "lefs=$P/lef/sky130_fd_sc_hd.tlef $P/lef/sky130_fd_sc_hd_merged.lef $ROOT/lib/meterflop.lef" \
+    -rd def_in=$out/acc8.def -rd "gds=$KIT_GDS [join $gds]" -rd top=acc8 -rd out=$out/acc8.gds] rc log
+if {$rc || ![file exists $out/acc8.gds]} { fail "merge: [lindex [split [string trim $log] \n] end]" }
+
+# 6 KLayout kit deck: count the items
+file delete -force $out/acc8.lyrdb
+run drc_klayout klayout -b -r $PDK/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$out/acc8.gds -rd top_cell=acc8 \
+    -rd report=$out/acc8.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=4
+if {![file exists $out/acc8.lyrdb]} { puts "FAIL acc8 drc_klayout: no report" } else {
+    set n [regexp -all {<item>} [read_file $out/acc8.lyrdb]]
+    set ncat [regexp -all {<category>} [read_file $out/acc8.lyrdb]]
+    if {$n == 0 && $ncat > 0} { puts "PASS acc8 drc_klayout: kit deck (feol beol offgrid), 0 items in $ncat rule categories" } \
+    else { puts "FAIL acc8 drc_klayout: $n items ($out/acc8.lyrdb)" }
+}
+
+# 7 Magic DRC (drc(full), flattened)
+set ::env(GDS) $out/acc8.gds
+file delete -force $out/drc_magic.txt
+run drc_magic {*}$MAGIC $ROOT/block/drc_magic.tcl
+if {![file exists $out/drc_magic.txt]} { puts "FAIL acc8 drc_magic: no result" } else {
+    regexp {boxes (\d+)} [read_file $out/drc_magic.txt] -> nb
+    if {$nb == 0} { puts "PASS acc8 drc_magic: drc(full) on the flattened block, 0 error boxes" } else { puts "FAIL acc8 drc_magic: $nb error boxes ($out/drc_magic.txt)" }
+}
+
+# 8 extraction and LVS
+file delete -force $out/acc8.ext.spice
+run extract {*}$MAGIC $ROOT/block/extract.tcl
+set ninst [regexp -all -line {^\s*(sky130_fd_sc_hd__(?!fill_|tapvpwrvgnd_1)|me_)\w+ } [read_file $out/acc8.v]]
+set ::env(LVS_INSTANCES) $ninst
+lassign [run lvs tclsh $ROOT/block/lvs.tcl $out/acc8.ext.spice $out/acc8.pwr.v $out] rc log
+foreach l [split $log \n] { if {[regexp {^(PASS|FAIL) } $l]} { puts $l } }
+
+# 9 gate-level simulation of the routed netlist, and two damages it must catch
+set V $KIT/verilog
+proc sim {name netlist} {
+    set vvp $::out/$name.vvp
+    file delete -force $vvp
+    lassign [run $name iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp $::ROOT/block/tb_acc8.v $netlist \
+        $::ROOT/lib/meterflop.v $::V/primitives.v $::V/sky130_fd_sc_hd.v] rc log
+    if {![file exists $vvp]} { return "FAIL acc8 sim: iverilog: [lindex [split [string trim $log] \n] end]" }
+    set log [exec vvp -n $vvp]
+    if {[regexp -line {^(PASS|FAIL) acc8 sim.*$} $log line]} { return $line }
+    return "FAIL acc8 sim: no verdict"
+}
+set r [sim sim $out/acc8.v]
+puts $r
+set ok [string match PASS* $r]
+# damage 1: each comparator's X and X_N nets swapped; damage 2: one adder input moved to the next bit
+set net [read_file $out/acc8.v]
+set d1 [regsub -all {\.X\(x\[} $net {.X(TMP[}]
+set d1 [regsub -all {\.X_N\(xn\[} $d1 {.X_N(x[}]
+set d1 [regsub -all {\.X\(TMP\[} $d1 {.X(xn[}]
+set d2 [regsub {(\.B\()l\[2\](\))} $net {\1l[3]\2}]
+set d2 [regsub {(\.A\()l\[2\](\))} $d2 {\1l[3]\2}]
+write_file $out/acc8_damage1.v $d1; write_file $out/acc8_damage2.v $d2
+foreach {d what} {1 "comparator outputs swapped" 2 "adder input l[2] moved to l[3]"} {
+    if {[read_file $out/acc8_damage$d.v] eq $net} { puts "FAIL acc8 sim damage $d: the damage ($what) changed nothing"; continue }
+    set r [sim sim_damage$d $out/acc8_damage$d.v]
+    if {[string match FAIL* $r]} { puts "PASS acc8 sim damage $d: $what is caught" } else { puts "FAIL acc8 sim damage $d: $what is not caught" }
+}
+write_steps
+
+# report
+set cnt {}
+foreach l [split [read_file $out/acc8.v] \n] {
+    if {[regexp {^\s*((?:sky130_fd_sc_hd__|me_)\w+) } $l -> m]} { dict incr cnt $m }
+}
+set md "# acc8: the demonstration block (issue 8, first version)\n\n"
+append md "Generated by `make block` (block/run.tcl) from the routed netlist build/block/acc8.v.\n\n"
+append md "## Cells\n\n| cell | count |\n|---|---|\n"
+foreach m [lsort [dict keys $cnt]] { append md "| $m | [dict get $cnt $m] |\n" }
+set pl [read_file $out/pnr.log]
+append md "\n## Area\n\n"
+foreach l [split $pl \n] { if {[regexp {^(Design area|acc8:)} $l]} { append md "    $l\n" } }
+append md "\n## Worst slack (20 ns clock, no parasitics)\n\n| corner | setup ns | hold ns |\n|---|---|---|\n"
+foreach k {tt_025C_1v80 ss_100C_1v60} { if {[info exists slack($k)]} { append md "| $k | [lindex $slack($k) 0] | [lindex $slack($k) 1] |\n" } }
+append md "\n## Runtime of each step (s)\n\n| step | s |\n|---|---|\n"
+foreach s $steps { append md "| [lindex $s 0] | [lindex $s 1] |\n" }
+if {[file exists $out/times.txt]} {
+    append md "\nInside OpenROAD:\n\n| step | s |\n|---|---|\n"
+    foreach l [split [string trim [read_file $out/times.txt]] \n] { append md "| [lindex $l 0] | [lindex $l 1] |\n" }
+}
+append md "
+## How it is built
+
+- Design: block/acc8.v (8 bits; main flop dfrtp_1, shadow latch dlxtp_1 open while CLK is high,
+  feedback latch dlxtn_1, one meterflop comparator a bit on CLKN, mismatch = X & ~X_N, ERR = OR).
+  Comparators: me_dcvsl_xor2_1 bits 0 4, me_dcsl_xor2_1 bits 1 5, me_ssdl_xor2_1 bits 2 6,
+  me_npmix_xor2_1 bits 3 7; ERR sets me_errlatch_1 (double height) while CLKN is high,
+  cleared by RST_N: ERR_STICKY.
+- Floorplan: unithd rows plus meterflop_dh double rows (removed around pdngen, restored after).
+- The router reads block/lef_pnr.tcl's view of lib/meterflop.lef (met2 straps of signal pins as
+  obstructions) and routes from li1 up; the GDS is the library's, and DRC and LVS run on it.
+- Merge: kit fill cells carry hvtp; where a fill in one row meets a fill in the next only at a
+  corner, block/merge_gds.py fills one free quadrant (0.38 um square, over no diffusion, tap or
+  poly) at the top level; the kit deck then runs on the result with no waiver.
+- Slack: OpenSTA on the routed netlist without wire parasitics (the platform has no extraction rules).
+- Not in the block yet: me_edcvsl_xor2_1 (no access point on its B pin for the detailed router),
+  me_dlymon_1 and me_err4_1 (newer than the block), the error flops (do not exist).
+"
+write_file $out/block.md $md

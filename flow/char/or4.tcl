@@ -1,0 +1,230 @@
+# Characterization of a dynamic differential OR4 (pins A B C D CLK X X_N): a
+# clocked cell whose outputs fall on the rising CLK edge (evaluate: X when all
+# inputs are low, X_N when any is high) and rise on the falling edge (precharge).
+# The comparators' method (flow/char/comparator.tcl) with four inputs: one ngspice
+# session per corner: 5 x 5 delay/transition/energy points, pin capacitances,
+# leakage per state (CLK and the 16 input cases, outputs' state checked), setup
+# (rising CLK) and hold (falling CLK) of A..D, CLK minimum pulse widths.
+
+set char(slews) {0.02 0.06 0.15 0.40 0.90}          ;# ns, 20-80 %
+set char(loads) {0.0005 0.0030 0.0080 0.0200 0.0500} ;# pF
+set char(period) 8.0                                 ;# ns per case cycle
+set char(edge) 0.05                                  ;# ns 20-80 slew of data edges in constraint runs
+set char(bisect) 9
+set char(pins) {A B C D}
+# table cycles: k = 0 evaluates DCBA = 0000 (X falls); k = 1..4 one input high,
+# A, B, C, D in turn (X_N falls through one parallel nfet, its slowest case)
+set char(cycles) 5
+
+proc ramp {slew} { return [expr {$slew / 0.6}] }  ;# 20-80 % slew -> 0-100 % linear ramp
+proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\n" }
+proc src_level {pin v} { return "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 1n 50p 50p 1n 40n \]\n" }
+
+proc char_deck {cell pex ports corner file} {
+    global CORNER
+    lassign $CORNER($corner) lib temp vdd
+    set d "* $cell characterization $corner\n.include [model_file $lib]\n.include $pex\n.temp $temp\n.option gmin=1e-15\n"
+    append d "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\n"
+    append d "VCLK clk 0 PULSE(0 $vdd 4n 50p 50p 4n 8n)\n"
+    foreach p {A B C D} { append d "V$p [string tolower $p] 0 PULSE(0 0 1n 50p 50p 1n 40n)\n" }
+    append d "XDUT [string tolower $ports] $cell\nCX x 0 1f\nCXN x_n 0 1f\n.end\n"
+    write_file $file $d
+}
+
+# inputs of the table runs: input number i (A = 1 .. D = 4) high in cycle i only,
+# rising a quarter period into the precharge before it
+proc case_inputs {vdd} {
+    global char
+    set P $char(period)
+    set c ""
+    foreach p {A B C D} i {1 2 3 4} {
+        append c "alter @v[string tolower $p]\[pulse\] = \[ 0 $vdd [expr {$i*$P + $P/4}]n 20p 20p [expr {$P - 0.02}]n [expr {10*$P}]n \]\n"
+    }
+    return $c
+}
+
+# one table point: CLK slew sl (ns), load ld (pF)
+proc table_point {i j sl ld vdd} {
+    global char
+    set P $char(period)
+    set r [ramp $sl]
+    set vh [expr {$vdd/2.0}]; set v2 [expr {0.2*$vdd}]; set v8 [expr {0.8*$vdd}]
+    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n"
+    append c "alter cx = ${ld}p\nalter cxn = ${ld}p\ntran 10p [expr {$char(cycles)*$P}]n 0 $::TMAX\n"
+    for {set k 0} {$k < $char(cycles)} {incr k} {
+        set tr [expr {$k*$P + $P/2}]
+        set tf [expr {$k*$P + $P + $r/2}]
+        append c [ctl_meas tc_${i}_${j}_$k when v(clk)=$vh td=${tr}n rise=1]
+        append c [ctl_meas tcf_${i}_${j}_$k when v(clk)=$vh td=${tr}n fall=1]
+        set o [expr {$k == 0 ? "x" : "x_n"}]
+        append c [ctl_meas f50_${o}_${i}_${j}_$k when v($o)=$vh td=${tr}n fall=1]
+        append c [ctl_meas f8_${o}_${i}_${j}_$k when v($o)=$v8 td=${tr}n fall=1]
+        append c [ctl_meas f2_${o}_${i}_${j}_$k when v($o)=$v2 td=${tr}n fall=1]
+        append c [ctl_meas r50_${o}_${i}_${j}_$k when v($o)=$vh td=${tf}n rise=1]
+        append c [ctl_meas r2_${o}_${i}_${j}_$k when v($o)=$v2 td=[expr {$tf - $r}]n rise=1]
+        append c [ctl_meas r8_${o}_${i}_${j}_$k when v($o)=$v8 td=[expr {$tf - $r}]n rise=1]
+        append c [ctl_meas qe_${i}_${j}_$k integ i(vpwr) from=${tr}n to=[expr {$tr + $P/2}]n]
+        append c [ctl_meas qp_${i}_${j}_$k integ i(vpwr) from=[expr {$tr + $P/2}]n to=[expr {$tr + $P}]n]
+    }
+    return $c
+}
+
+# values of one table point for output o: {cf ft cr rt ef er} (ns, fJ), worst over its cycles
+proc point_values {cell res i j o ld vdd} {
+    global char
+    set P $char(period)
+    set ks [expr {$o eq "x" ? {0} : {1 2 3 4}}]
+    set cf -1; set ft -1; set cr -1; set rt -1; set ef -1; set er -1
+    set g {{k} { upvar res res; if {![dict exists $res $k]} { error "no measurement $k" }; return [dict get $res $k] }}
+    foreach k $ks {
+        set tr [expr {($k*$P + $P/2)*1e-9}]
+        set tc [apply $g tc_${i}_${j}_$k]; set tcf [apply $g tcf_${i}_${j}_$k]
+        set f50 [apply $g f50_${o}_${i}_${j}_$k]
+        if {$f50 < 0 || $f50 > $tr + $P/2*1e-9} { error "$cell: $o did not fall in case $k at point $i,$j" }
+        set cf [expr {max($cf, ($f50 - $tc)*1e9)}]
+        set ft [expr {max($ft, ([apply $g f2_${o}_${i}_${j}_$k] - [apply $g f8_${o}_${i}_${j}_$k])*1e9)}]
+        set cr [expr {max($cr, ([apply $g r50_${o}_${i}_${j}_$k] - $tcf)*1e9)}]
+        set rt [expr {max($rt, ([apply $g r8_${o}_${i}_${j}_$k] - [apply $g r2_${o}_${i}_${j}_$k])*1e9)}]
+        set half [expr {0.5 * $ld*1e-12 * $vdd*$vdd * 1e15}]
+        set ef [expr {max($ef, -[apply $g qe_${i}_${j}_$k]*$vdd*1e15 - $half)}]
+        set er [expr {max($er, -[apply $g qp_${i}_${j}_$k]*$vdd*1e15 - $half)}]
+    }
+    return [list $cf $ft $cr $rt $ef $er]
+}
+
+proc char_point_control {cell deck corner sl ld} {
+    global CORNER
+    lassign $CORNER($corner) lib temp vdd
+    set c "* $cell $corner point\n.control\nset noaskquit\nsource $deck\n"
+    append c [case_inputs $vdd]
+    append c [table_point 99 99 $sl $ld $vdd]
+    append c "quit\n.endc\n.end\n"
+    return $c
+}
+
+# bisection inside the session, as flow/char/comparator.tcl
+proc bisect {name lo hi run cond} {
+    global char
+    set c "let mid = $lo\n$run if ($cond)\n  echo RES ${name}_endok 1\n else\n  echo RES ${name}_nopass 1\n end\n"
+    append c "set lo = $lo\nset hi = $hi\nrepeat $char(bisect)\n let mid = (\$lo + \$hi) / 2\n set midv = \"\$&mid\"\n$run"
+    append c " if ($cond)\n  set lo = \"\$midv\"\n else\n  set hi = \"\$midv\"\n end\nend\necho RES $name \$lo\n"
+    return $c
+}
+
+proc char_control {cell deck corner} {
+    global char CORNER
+    lassign $CORNER($corner) lib temp vdd
+    set vh [expr {$vdd/2.0}]; set v1 [expr {0.1*$vdd}]; set v9 [expr {0.9*$vdd}]
+    set c "* $cell $corner\n.control\nset noaskquit\nsource $deck\n"
+    append c [case_inputs $vdd]
+    set i 0
+    foreach sl $char(slews) {
+        set j 0
+        foreach ld $char(loads) { append c [table_point $i $j $sl $ld $vdd]; incr j }
+        incr i
+    }
+    # pin capacitance: charge drawn from each input source over its 0->VDD edge (others low, CLK low)
+    append c "alter cx = 1f\nalter cxn = 1f\n"
+    foreach p {A B C D} { append c [src_level $p 0] }
+    append c "alter @vclk\[pulse\] = \[ 0 $vdd 2n 100p 100p 3n 8n \]\ntran 5p 4n 0 $::TMAX\n[ctl_meas qin_CLK integ i(vclk) from=1.9n to=2.4n]"
+    append c "alter @vclk\[pulse\] = \[ 0 0 2n 100p 100p 3n 8n \]\n"
+    foreach p {A B C D} {
+        set s v[string tolower $p]
+        append c "alter @$s\[pulse\] = \[ 0 $vdd 2n 100p 100p 3n 8n \]\ntran 5p 4n 0 $::TMAX\n[ctl_meas qin_$p integ i($s) from=1.9n to=2.4n]"
+        append c [src_level $p 0]
+    }
+    # constraints: one evaluate cycle, CLK rises at 2 ns, high 3 ns; the other inputs low
+    set e $char(edge); set r [ramp 0.06]; set re [ramp $e]
+    set tclk [expr {2 + $r/2}]
+    set tfall [expr {2 + $r + 3 + $r/2}]
+    set t0 [expr {$tclk - 1.5}]
+    append c "alter @vclk\[pulse\] = \[ 0 $vdd 2n ${r}n ${r}n 3n 20n \]\nalter cx = 0.003p\nalter cxn = 0.003p\n"
+    foreach pin {A B C D} {
+        set src v[string tolower $pin]
+        foreach dir {rise fall} {
+            # rising: X_N falls, X must hold; falling: X falls, X_N must hold
+            set fo [expr {$dir eq "rise" ? "x_n" : "x"}]
+            set ho [expr {$dir eq "rise" ? "x" : "x_n"}]
+            set from [expr {$dir eq "rise" ? 0 : $vdd}]; set to [expr {$dir eq "rise" ? $vdd : 0}]
+            append c "alter @$src\[pulse\] = \[ $from $to ${t0}n ${re}n ${re}n 20n 40n \]\ntran 5p 6n 0 $::TMAX\n"
+            append c "let ref = -1\nmeas tran ref when v($fo)=$vh td=2n fall=1\nlet ref = ref - ${tclk}e-9\nset ref = \"\$&ref\"\necho RES refd_${pin}_$dir \$ref\n"
+            append c [bisect setup_${pin}_$dir 1.0e-9 -0.3e-9 \
+                " let td = ${tclk}e-9 - mid - ${re}e-9 / 2\n alter @$src\[pulse\] = \[ $from $to \$&td ${re}n ${re}n 20n 40n \]\n tran 5p 5.5n 0 $::TMAX\n let dly = -1\n meas tran dly when v($fo)=$vh td=2n fall=1\n let mn = 0\n meas tran mn min v($ho) from=2n to=[expr {$tfall - 0.1}]n\n" \
+                "(dly > 0) & (dly - ${tclk}e-9 <= 1.1 * \$ref) & (mn >= $vh)"]
+            append c [bisect hold_${pin}_$dir 1.0e-9 -2.5e-9 \
+                " let pwv = ${tfall}e-9 + mid - ${t0}e-9 - ${re}e-9\n alter @$src\[pulse\] = \[ $from $to ${t0}n ${re}n ${re}n \$&pwv 40n \]\n tran 5p 7n 0 $::TMAX\n let mn = 0\n meas tran mn min v($ho) from=2n to=${tfall}n\n let mx = 2\n meas tran mx max v($fo) from=[expr {$tclk + 1.0}]n to=${tfall}n\n" \
+                "(mn >= $vh) & (mx <= $vh)"]
+            append c [src_level $pin 0]
+        }
+    }
+    # minimum pulse widths on CLK, A high (X_N evaluates low through one nfet)
+    append c [src_level A $vdd]
+    append c [bisect mpw_high 3e-9 0.01e-9 \
+        " let pw = mid - ${r}e-9\n alter @vclk\[pulse\] = \[ 0 $vdd 2n ${r}n ${r}n \$&pw 20n \]\n tran 5p 5.5n 0 $::TMAX\n let mn = 2\n meas tran mn min v(x_n) from=2n to=5.4n\n let mx = 0\n meas tran mx min v(x) from=2n to=5.4n\n" \
+        "(mn <= $v1) & (mx >= $vh)"]
+    append c [bisect mpw_low 4e-9 0.01e-9 \
+        " let per = 2e-9 + mid + ${r}e-9\n let t2 = 0.5e-9 + per + ${r}e-9 / 2\n set t2v = \"\$&t2\"\n alter @vclk\[pulse\] = \[ 0 $vdd 0.5n ${r}n ${r}n [expr {2 - $r}]n \$&per \]\n tran 5p 9n 0 $::TMAX\n let a1 = 0\n meas tran a1 find v(x_n) at=\$t2v\n let a2 = 0\n meas tran a2 find v(x) at=\$t2v\n" \
+        "(a1 >= $v9) & (a2 >= $v9)"]
+    # leakage per state: CLK and DCBA, operating points; the outputs' levels recorded
+    foreach st [or4_states] {
+        set k [string index $st 0]
+        append c [src_level CLK [expr {$k*$vdd}]]
+        foreach p {D C B A} b [split [string range $st 1 end] ""] { append c [src_level $p [expr {$b*$vdd}]] }
+        append c "op\necho RES leak_$st \$&i(vpwr)\necho RES leakx_$st \$&v(x)\necho RES leakxn_$st \$&v(x_n)\n"
+    }
+    append c "quit\n.endc\n.end\n"
+    return $c
+}
+# states: CLK then D C B A, "00000" .. "11111"
+proc or4_states {} {
+    set o {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend o [format %d%d%d%d%d [expr {($k>>4)&1}] [expr {($k>>3)&1}] [expr {($k>>2)&1}] [expr {($k>>1)&1}] [expr {$k&1}]]
+    }
+    return $o
+}
+
+proc char_collect {cell corner res} {
+    global char CORNER
+    lassign $CORNER($corner) lib temp vdd
+    foreach k [dict keys $res *_nopass] {
+        error "[string range $k 0 end-7]: the pass criterion fails even at the easy end of the search"
+    }
+    set keys {mpw_high mpw_low}
+    foreach p {A B C D} { foreach k {setup hold} { foreach d {rise fall} { lappend keys ${k}_${p}_$d } } }
+    foreach k $keys { if {![dict exists $res ${k}_endok]} { error "$k: no result (see the ngspice log)" } }
+    set out [dict create kind or4]
+    foreach o {x x_n} {
+        set tabs {}
+        for {set i 0} {$i < 5} {incr i} {
+            for {set j 0} {$j < 5} {incr j} {
+                foreach n {cf ft cr rt ef er} v [point_values $cell $res $i $j $o [lindex $char(loads) $j] $vdd] {
+                    dict lappend tabs $n $v
+                }
+            }
+        }
+        dict set out arc $o $tabs
+    }
+    foreach p {A B C D CLK} { dict set out cap $p [expr {abs([dict get $res qin_$p]) / $vdd * 1e12}] }
+    foreach pin {A B C D} {
+        foreach dir {rise fall} {
+            dict set out setup $pin $dir [expr {[dict get $res setup_${pin}_$dir]*1e9}]
+            dict set out hold $pin $dir [expr {[dict get $res hold_${pin}_$dir]*1e9}]
+        }
+    }
+    dict set out mpw high [expr {[dict get $res mpw_high]*1e9}]
+    dict set out mpw low [expr {[dict get $res mpw_low]*1e9}]
+    # leakage: an operating point counts only in the state the cell holds in use
+    # (CLK low: both outputs high; CLK high: X = A|B|C|D, X_N its complement)
+    foreach st [or4_states] {
+        set k [string index $st 0]
+        set x [expr {[string range $st 1 end] ne "0000"}]
+        set vx [dict get $res leakx_$st]; set vxn [dict get $res leakxn_$st]
+        set wx [expr {$k ? $x : 1}]; set wxn [expr {$k ? !$x : 1}]
+        if {($vx > $vdd/2) != $wx || ($vxn > $vdd/2) != $wxn} {
+            error [format "leakage state CLK,DCBA=%s: operating point in the wrong state (X=%.2f X_N=%.2f V)" $st $vx $vxn]
+        }
+        dict set out leak $st [expr {-[dict get $res leak_$st] * $vdd * 1e9}]
+    }
+    return $out
+}

@@ -16,7 +16,11 @@ tools from Debian's packages if absent; the sky130A kit must be under
 `$PDK_ROOT`, default `/opt/pdk`).  Use `make -j$(nproc)`.
 
 One cell: `make CELL=<cell>` builds its views, `make CELL=<cell> check` runs
-every check on it.  `make corners` characterizes the corners outside CI
+every check on it.  `make block` builds and checks the demonstration block
+(block/acc8.v, an 8-bit accumulator: yosys, OpenROAD with the double site,
+OpenSTA tt/ss, merged GDS through the kit deck and Magic DRC, Magic/netgen LVS,
+iverilog on the routed netlist) into build/block/ and reports/block.md; `make
+test` runs the same checks.  `make corners` characterizes the corners outside CI
 (ff_n40C_1v95, ss_125C_1v60, ff_125C_1v95, sf/fs at 25 C), writes their Liberty
 files, the corner report and the 125 C margins.  `tclsh tools/ci_time.tcl`
 measures `make test` on 2 cores into reports/ci_time.md.

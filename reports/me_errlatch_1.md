@@ -21,8 +21,8 @@ Delays from the Liberty tables at input slew 0.06 ns and load 0.0030 pF (50 % to
 
 | corner | CLK->Q rise ns | E->Q rise ns | CLR_B->Q fall ns | min overlap CLK / E ns | min CLR_B low ns | recovery to CLK / E fall ns | pin cap E / CLK / CLR_B fF | leakage nW Q=0 / Q=1 (min-max over states) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.2390 | 0.2354 | 0.2453 | 0.1732 / 0.1769 | 0.1956 | 0.1885 / 0.1982 | 0.60 / 1.02 / 1.82 | 0.133-0.134 / 0.021-0.021 |
-| ss_100C_1v60 | 0.3926 | 0.3825 | 0.3475 | 0.2892 / 0.2892 | 0.2668 | 0.3105 / 0.3203 | 0.61 / 0.99 / 1.77 | 1.163-1.171 / 0.198-0.198 |
+| tt_025C_1v80 | 0.2392 | 0.2355 | 0.2456 | 0.1732 / 0.1769 | 0.1956 | 0.1885 / 0.1982 | 0.60 / 1.02 / 1.90 | 0.133-0.134 / 0.021-0.021 |
+| ss_100C_1v60 | 0.3929 | 0.3828 | 0.3478 | 0.2892 / 0.2892 | 0.2668 | 0.3105 / 0.3203 | 0.61 / 0.99 / 1.85 | 1.163-1.171 / 0.198-0.198 |
 | ff_n40C_1v95 | 0.1633 | 0.1631 | 0.1814 | 0.1170 / 0.1208 | 0.1507 | 0.1250 / 0.1299 | 0.60 / 1.03 / 1.85 | 0.013-0.013 / 0.002-0.002 |
 | ss_125C_1v60 | 0.3987 | 0.3878 | 0.3406 | 0.2967 / 0.3005 | 0.2593 | 0.3203 / 0.3350 | 0.60 / 0.99 / 1.78 | 3.752-3.801 / 0.708-0.708 |
 
@@ -33,7 +33,7 @@ No node of the cell is dynamic: S is driven in every state (keeper or clear pfet
 | corner | Q set held, min V (worst E,CLK) | Q clear held, max V (worst E,CLK) | E pulse V | CLK pulse V | CLR_B dip V | next stage trip V |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1.7999 (10) | 0.0000 (01) | 1.195 | 1.097 | 1.062 | 0.797 |
-| ss_100C_1v60 | 1.6000 (10) | 0.0000 (01) | 1.194 | 1.106 | 1.012 | 0.733 |
+| ss_100C_1v60 | 1.6000 (10) | 0.0000 (01) | 1.194 | 1.106 | 1.019 | 0.733 |
 | ss_125C_1v60 | 1.5999 (10) | 0.0000 (01) | 1.206 | 1.113 | 0.981 | 0.744 |
 | ff_125C_1v95 | 1.9499 (10) | 0.0001 (10) | 1.257 | 1.127 | 1.089 | 0.893 |
 
@@ -43,8 +43,8 @@ One vector through every pin (clear, E pulse with CLK low, CLK pulse with E low,
 
 | corner | CLK->Q ps | E->Q ps | CLR_B->Q ps | CLR_B->Q with E, CLK high ps | shortest setting overlap ps | supply energy of the vector fJ |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 276 | 272 | 243 | 269 | 178 (176 does not set) | 244.1 |
-| ss_100C_1v60 | 437 | 429 | 359 | 386 | 295 (293 does not set) | 193.9 |
+| tt_025C_1v80 | 276 | 272 | 243 | 270 | 178 (176 does not set) | 243.7 |
+| ss_100C_1v60 | 437 | 429 | 359 | 386 | 295 (293 does not set) | 194.0 |
 
 In OpenSTA the preset and clear arcs (E->Q, CLK->Q, CLR_B->Q) are timed only with `set sta_preset_clear_arcs_enabled 1`.
 
