@@ -50,9 +50,8 @@ set ::env(OUT) $out/acc8.syn.v
 lassign [run synth yosys -q -c $ROOT/block/synth.tcl -l $out/synth.full.log] rc log
 if {$rc} { fail "synth: [lindex [split [string trim $log] \n] end]" }
 
-# 2 place and route: the router's view of our LEF (met2 pin straps as OBS) and li1 as a routing layer
-exec tclsh $ROOT/block/lef_pnr.tcl $ROOT/lib/meterflop.lef $out/meterflop_pnr.lef
-set ::env(MF_LEF) $out/meterflop_pnr.lef
+# 2 place and route: the library's LEF (met2 straps inside signal pins are OBS) and li1 as a routing layer
+set ::env(MF_LEF) $ROOT/lib/meterflop.lef
 set ::env(MIN_LAYER) li1
 set ::env(NETLIST) $out/acc8.syn.v
 set ::env(OUT) $out
@@ -179,8 +178,8 @@ append md "
   me_npmix_xor2_1 bits 3 7; ERR sets me_errlatch_1 (double height) while CLKN is high,
   cleared by RST_N: ERR_STICKY.
 - Floorplan: unithd rows plus meterflop_dh double rows (removed around pdngen, restored after).
-- The router reads block/lef_pnr.tcl's view of lib/meterflop.lef (met2 straps of signal pins as
-  obstructions) and routes from li1 up; the GDS is the library's, and DRC and LVS run on it.
+- The router reads lib/meterflop.lef (met2 straps inside signal pins are OBS there) and routes
+  from li1 up; the GDS is the library's, and DRC and LVS run on it.
 - Merge: kit fill cells carry hvtp; where a fill in one row meets a fill in the next only at a
   corner, block/merge_gds.py fills one free quadrant (0.38 um square, over no diffusion, tap or
   poly) at the top level; the kit deck then runs on the result with no waiver.

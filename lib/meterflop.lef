@@ -31,14 +31,6 @@ MACRO me_dcsl_xor2_1
         RECT 3.750 1.060 4.070 1.320 ;
         RECT 5.130 1.060 5.450 1.320 ;
         RECT 8.350 1.060 8.670 1.320 ;
-      LAYER met2 ;
-        RECT 3.750 1.260 4.070 1.320 ;
-        RECT 5.130 1.260 5.450 1.320 ;
-        RECT 8.350 1.260 8.670 1.320 ;
-        RECT 3.750 1.120 8.670 1.260 ;
-        RECT 3.750 1.060 4.070 1.120 ;
-        RECT 5.130 1.060 5.450 1.120 ;
-        RECT 8.350 1.060 8.670 1.120 ;
     END
   END A
   PIN B
@@ -55,12 +47,6 @@ MACRO me_dcsl_xor2_1
       LAYER met1 ;
         RECT 4.210 1.290 4.530 2.000 ;
         RECT 8.350 1.505 8.670 2.000 ;
-      LAYER met2 ;
-        RECT 4.210 1.940 4.530 2.000 ;
-        RECT 8.350 1.940 8.670 2.000 ;
-        RECT 4.210 1.800 8.670 1.940 ;
-        RECT 4.210 1.740 4.530 1.800 ;
-        RECT 8.350 1.740 8.670 1.800 ;
     END
   END B
   PIN CLK
@@ -74,12 +60,6 @@ MACRO me_dcsl_xor2_1
       LAYER met1 ;
         RECT 0.990 0.720 1.310 1.735 ;
         RECT 2.830 0.720 3.150 1.305 ;
-      LAYER met2 ;
-        RECT 0.990 0.920 1.310 0.980 ;
-        RECT 2.830 0.920 3.150 0.980 ;
-        RECT 0.990 0.780 3.150 0.920 ;
-        RECT 0.990 0.720 1.310 0.780 ;
-        RECT 2.830 0.720 3.150 0.780 ;
     END
   END CLK
   PIN X
@@ -96,14 +76,6 @@ MACRO me_dcsl_xor2_1
         RECT 0.530 1.075 0.850 2.000 ;
         RECT 2.370 0.395 2.690 2.000 ;
         RECT 2.830 1.740 3.150 2.325 ;
-      LAYER met2 ;
-        RECT 0.530 1.940 0.850 2.000 ;
-        RECT 2.370 1.940 2.690 2.000 ;
-        RECT 2.830 1.940 3.150 2.000 ;
-        RECT 0.530 1.800 3.150 1.940 ;
-        RECT 0.530 1.740 0.850 1.800 ;
-        RECT 2.370 1.740 2.690 1.800 ;
-        RECT 2.830 1.740 3.150 1.800 ;
     END
   END X
   PIN X_N
@@ -120,14 +92,6 @@ MACRO me_dcsl_xor2_1
         RECT 0.990 2.080 1.310 2.340 ;
         RECT 1.450 0.395 1.770 2.340 ;
         RECT 3.290 1.505 3.610 2.340 ;
-      LAYER met2 ;
-        RECT 0.990 2.280 1.310 2.340 ;
-        RECT 1.450 2.280 1.770 2.340 ;
-        RECT 3.290 2.280 3.610 2.340 ;
-        RECT 0.990 2.140 3.610 2.280 ;
-        RECT 0.990 2.080 1.310 2.140 ;
-        RECT 1.450 2.080 1.770 2.140 ;
-        RECT 3.290 2.080 3.610 2.140 ;
     END
   END X_N
   PIN VPWR
@@ -179,6 +143,38 @@ MACRO me_dcsl_xor2_1
     END
   END VNB
   OBS
+      LAYER met2 ;
+        RECT 3.750 1.260 4.070 1.320 ;
+        RECT 5.130 1.260 5.450 1.320 ;
+        RECT 8.350 1.260 8.670 1.320 ;
+        RECT 3.750 1.120 8.670 1.260 ;
+        RECT 3.750 1.060 4.070 1.120 ;
+        RECT 5.130 1.060 5.450 1.120 ;
+        RECT 8.350 1.060 8.670 1.120 ;
+        RECT 4.210 1.940 4.530 2.000 ;
+        RECT 8.350 1.940 8.670 2.000 ;
+        RECT 4.210 1.800 8.670 1.940 ;
+        RECT 4.210 1.740 4.530 1.800 ;
+        RECT 8.350 1.740 8.670 1.800 ;
+        RECT 0.990 0.920 1.310 0.980 ;
+        RECT 2.830 0.920 3.150 0.980 ;
+        RECT 0.990 0.780 3.150 0.920 ;
+        RECT 0.990 0.720 1.310 0.780 ;
+        RECT 2.830 0.720 3.150 0.780 ;
+        RECT 0.530 1.940 0.850 2.000 ;
+        RECT 2.370 1.940 2.690 2.000 ;
+        RECT 2.830 1.940 3.150 2.000 ;
+        RECT 0.530 1.800 3.150 1.940 ;
+        RECT 0.530 1.740 0.850 1.800 ;
+        RECT 2.370 1.740 2.690 1.800 ;
+        RECT 2.830 1.740 3.150 1.800 ;
+        RECT 0.990 2.280 1.310 2.340 ;
+        RECT 1.450 2.280 1.770 2.340 ;
+        RECT 3.290 2.280 3.610 2.340 ;
+        RECT 0.990 2.140 3.610 2.280 ;
+        RECT 0.990 2.080 1.310 2.140 ;
+        RECT 1.450 2.080 1.770 2.140 ;
+        RECT 3.290 2.080 3.610 2.140 ;
       LAYER li1 ;
         RECT 7.965 2.125 8.135 2.465 ;
         RECT 8.885 2.125 9.055 2.465 ;
@@ -253,12 +249,6 @@ MACRO me_dcvsl_xor2_1
       LAYER met1 ;
         RECT 0.990 1.060 1.310 1.320 ;
         RECT 4.210 1.060 4.530 1.320 ;
-      LAYER met2 ;
-        RECT 0.990 1.260 1.310 1.320 ;
-        RECT 4.210 1.260 4.530 1.320 ;
-        RECT 0.990 1.120 4.530 1.260 ;
-        RECT 0.990 1.060 1.310 1.120 ;
-        RECT 4.210 1.060 4.530 1.120 ;
     END
   END A
   PIN B
@@ -273,12 +263,6 @@ MACRO me_dcvsl_xor2_1
       LAYER met1 ;
         RECT 0.990 1.505 1.310 2.340 ;
         RECT 2.370 1.075 2.690 2.340 ;
-      LAYER met2 ;
-        RECT 0.990 2.280 1.310 2.340 ;
-        RECT 2.370 2.280 2.690 2.340 ;
-        RECT 0.990 2.140 2.690 2.280 ;
-        RECT 0.990 2.080 1.310 2.140 ;
-        RECT 2.370 2.080 2.690 2.140 ;
     END
   END B
   PIN CLK
@@ -292,12 +276,6 @@ MACRO me_dcvsl_xor2_1
       LAYER met1 ;
         RECT 4.670 0.380 4.990 1.735 ;
         RECT 6.510 0.380 6.830 1.305 ;
-      LAYER met2 ;
-        RECT 4.670 0.580 4.990 0.640 ;
-        RECT 6.510 0.580 6.830 0.640 ;
-        RECT 4.670 0.440 6.830 0.580 ;
-        RECT 4.670 0.380 4.990 0.440 ;
-        RECT 6.510 0.380 6.830 0.440 ;
     END
   END CLK
   PIN X
@@ -314,14 +292,6 @@ MACRO me_dcvsl_xor2_1
         RECT 2.830 0.395 3.150 2.340 ;
         RECT 5.130 2.080 5.450 2.340 ;
         RECT 5.590 1.505 5.910 2.340 ;
-      LAYER met2 ;
-        RECT 2.830 2.280 3.150 2.340 ;
-        RECT 5.130 2.280 5.450 2.340 ;
-        RECT 5.590 2.280 5.910 2.340 ;
-        RECT 2.830 2.140 5.910 2.280 ;
-        RECT 2.830 2.080 3.150 2.140 ;
-        RECT 5.130 2.080 5.450 2.140 ;
-        RECT 5.590 2.080 5.910 2.140 ;
     END
   END X
   PIN X_N
@@ -338,14 +308,6 @@ MACRO me_dcvsl_xor2_1
         RECT 3.750 0.395 4.070 1.660 ;
         RECT 5.130 1.075 5.450 1.660 ;
         RECT 6.050 1.400 6.370 2.325 ;
-      LAYER met2 ;
-        RECT 3.750 1.600 4.070 1.660 ;
-        RECT 5.130 1.600 5.450 1.660 ;
-        RECT 6.050 1.600 6.370 1.660 ;
-        RECT 3.750 1.460 6.370 1.600 ;
-        RECT 3.750 1.400 4.070 1.460 ;
-        RECT 5.130 1.400 5.450 1.460 ;
-        RECT 6.050 1.400 6.370 1.460 ;
     END
   END X_N
   PIN VPWR
@@ -397,6 +359,36 @@ MACRO me_dcvsl_xor2_1
     END
   END VNB
   OBS
+      LAYER met2 ;
+        RECT 0.990 1.260 1.310 1.320 ;
+        RECT 4.210 1.260 4.530 1.320 ;
+        RECT 0.990 1.120 4.530 1.260 ;
+        RECT 0.990 1.060 1.310 1.120 ;
+        RECT 4.210 1.060 4.530 1.120 ;
+        RECT 0.990 2.280 1.310 2.340 ;
+        RECT 2.370 2.280 2.690 2.340 ;
+        RECT 0.990 2.140 2.690 2.280 ;
+        RECT 0.990 2.080 1.310 2.140 ;
+        RECT 2.370 2.080 2.690 2.140 ;
+        RECT 4.670 0.580 4.990 0.640 ;
+        RECT 6.510 0.580 6.830 0.640 ;
+        RECT 4.670 0.440 6.830 0.580 ;
+        RECT 4.670 0.380 4.990 0.440 ;
+        RECT 6.510 0.380 6.830 0.440 ;
+        RECT 2.830 2.280 3.150 2.340 ;
+        RECT 5.130 2.280 5.450 2.340 ;
+        RECT 5.590 2.280 5.910 2.340 ;
+        RECT 2.830 2.140 5.910 2.280 ;
+        RECT 2.830 2.080 3.150 2.140 ;
+        RECT 5.130 2.080 5.450 2.140 ;
+        RECT 5.590 2.080 5.910 2.140 ;
+        RECT 3.750 1.600 4.070 1.660 ;
+        RECT 5.130 1.600 5.450 1.660 ;
+        RECT 6.050 1.600 6.370 1.660 ;
+        RECT 3.750 1.460 6.370 1.600 ;
+        RECT 3.750 1.400 4.070 1.460 ;
+        RECT 5.130 1.400 5.450 1.460 ;
+        RECT 6.050 1.400 6.370 1.460 ;
       LAYER li1 ;
         RECT 0.605 2.125 0.775 2.465 ;
         RECT 1.525 2.125 1.695 2.465 ;
@@ -554,12 +546,6 @@ MACRO me_edcvsl_xor2_1
       LAYER met1 ;
         RECT 0.990 1.505 1.310 2.340 ;
         RECT 4.670 1.505 4.990 2.340 ;
-      LAYER met2 ;
-        RECT 0.990 2.280 1.310 2.340 ;
-        RECT 4.670 2.280 4.990 2.340 ;
-        RECT 0.990 2.140 4.990 2.280 ;
-        RECT 0.990 2.080 1.310 2.140 ;
-        RECT 4.670 2.080 4.990 2.140 ;
     END
   END A
   PIN B
@@ -585,12 +571,6 @@ MACRO me_edcvsl_xor2_1
       LAYER met1 ;
         RECT 2.830 1.075 3.150 2.000 ;
         RECT 5.590 1.505 5.910 2.000 ;
-      LAYER met2 ;
-        RECT 2.830 1.940 3.150 2.000 ;
-        RECT 5.590 1.940 5.910 2.000 ;
-        RECT 2.830 1.800 5.910 1.940 ;
-        RECT 2.830 1.740 3.150 1.800 ;
-        RECT 5.590 1.740 5.910 1.800 ;
     END
   END CLK
   PIN X
@@ -606,12 +586,6 @@ MACRO me_edcvsl_xor2_1
       LAYER met1 ;
         RECT 6.050 0.395 6.370 2.325 ;
         RECT 7.430 1.505 7.750 2.000 ;
-      LAYER met2 ;
-        RECT 6.050 1.940 6.370 2.000 ;
-        RECT 7.430 1.940 7.750 2.000 ;
-        RECT 6.050 1.800 7.750 1.940 ;
-        RECT 6.050 1.740 6.370 1.800 ;
-        RECT 7.430 1.740 7.750 1.800 ;
     END
   END X
   PIN X_N
@@ -627,12 +601,6 @@ MACRO me_edcvsl_xor2_1
       LAYER met1 ;
         RECT 5.590 0.380 5.910 1.305 ;
         RECT 6.970 0.380 7.290 2.325 ;
-      LAYER met2 ;
-        RECT 5.590 0.580 5.910 0.640 ;
-        RECT 6.970 0.580 7.290 0.640 ;
-        RECT 5.590 0.440 7.290 0.580 ;
-        RECT 5.590 0.380 5.910 0.440 ;
-        RECT 6.970 0.380 7.290 0.440 ;
     END
   END X_N
   PIN VPWR
@@ -683,6 +651,27 @@ MACRO me_edcvsl_xor2_1
     END
   END VNB
   OBS
+      LAYER met2 ;
+        RECT 0.990 2.280 1.310 2.340 ;
+        RECT 4.670 2.280 4.990 2.340 ;
+        RECT 0.990 2.140 4.990 2.280 ;
+        RECT 0.990 2.080 1.310 2.140 ;
+        RECT 4.670 2.080 4.990 2.140 ;
+        RECT 2.830 1.940 3.150 2.000 ;
+        RECT 5.590 1.940 5.910 2.000 ;
+        RECT 2.830 1.800 5.910 1.940 ;
+        RECT 2.830 1.740 3.150 1.800 ;
+        RECT 5.590 1.740 5.910 1.800 ;
+        RECT 6.050 1.940 6.370 2.000 ;
+        RECT 7.430 1.940 7.750 2.000 ;
+        RECT 6.050 1.800 7.750 1.940 ;
+        RECT 6.050 1.740 6.370 1.800 ;
+        RECT 7.430 1.740 7.750 1.800 ;
+        RECT 5.590 0.580 5.910 0.640 ;
+        RECT 6.970 0.580 7.290 0.640 ;
+        RECT 5.590 0.440 7.290 0.580 ;
+        RECT 5.590 0.380 5.910 0.440 ;
+        RECT 6.970 0.380 7.290 0.440 ;
       LAYER li1 ;
         RECT 3.365 2.125 3.535 2.465 ;
         RECT 4.285 2.125 4.455 2.465 ;
@@ -753,12 +742,6 @@ MACRO me_err4_1
       LAYER met1 ;
         RECT 0.990 1.060 1.310 1.320 ;
         RECT 6.510 1.060 6.830 1.320 ;
-      LAYER met2 ;
-        RECT 0.990 1.260 1.310 1.320 ;
-        RECT 6.510 1.260 6.830 1.320 ;
-        RECT 0.990 1.120 6.830 1.260 ;
-        RECT 0.990 1.060 1.310 1.120 ;
-        RECT 6.510 1.060 6.830 1.120 ;
     END
   END A
   PIN B
@@ -773,12 +756,6 @@ MACRO me_err4_1
       LAYER met1 ;
         RECT 0.990 1.505 1.310 2.000 ;
         RECT 6.510 1.505 6.830 2.000 ;
-      LAYER met2 ;
-        RECT 0.990 1.940 1.310 2.000 ;
-        RECT 6.510 1.940 6.830 2.000 ;
-        RECT 0.990 1.800 6.830 1.940 ;
-        RECT 0.990 1.740 1.310 1.800 ;
-        RECT 6.510 1.740 6.830 1.800 ;
     END
   END B
   PIN C
@@ -792,12 +769,6 @@ MACRO me_err4_1
       LAYER met1 ;
         RECT 6.970 1.060 7.290 1.320 ;
         RECT 9.270 1.060 9.590 1.320 ;
-      LAYER met2 ;
-        RECT 6.970 1.260 7.290 1.320 ;
-        RECT 9.270 1.260 9.590 1.320 ;
-        RECT 6.970 1.120 9.590 1.260 ;
-        RECT 6.970 1.060 7.290 1.120 ;
-        RECT 9.270 1.060 9.590 1.120 ;
     END
   END C
   PIN D
@@ -812,12 +783,6 @@ MACRO me_err4_1
       LAYER met1 ;
         RECT 7.430 1.505 7.750 2.000 ;
         RECT 9.270 1.505 9.590 2.000 ;
-      LAYER met2 ;
-        RECT 7.430 1.940 7.750 2.000 ;
-        RECT 9.270 1.940 9.590 2.000 ;
-        RECT 7.430 1.800 9.590 1.940 ;
-        RECT 7.430 1.740 7.750 1.800 ;
-        RECT 9.270 1.740 9.590 1.800 ;
     END
   END D
   PIN CLK
@@ -863,16 +828,6 @@ MACRO me_err4_1
         RECT 6.050 0.380 6.370 1.735 ;
         RECT 6.510 0.380 6.830 0.640 ;
         RECT 7.430 0.380 7.750 0.640 ;
-      LAYER met2 ;
-        RECT 4.670 0.580 4.990 0.640 ;
-        RECT 6.050 0.580 6.370 0.640 ;
-        RECT 6.510 0.580 6.830 0.640 ;
-        RECT 7.430 0.580 7.750 0.640 ;
-        RECT 4.670 0.440 7.750 0.580 ;
-        RECT 4.670 0.380 4.990 0.440 ;
-        RECT 6.050 0.380 6.370 0.440 ;
-        RECT 6.510 0.380 6.830 0.440 ;
-        RECT 7.430 0.380 7.750 0.440 ;
     END
   END X_N
   PIN VPWR
@@ -924,6 +879,36 @@ MACRO me_err4_1
     END
   END VNB
   OBS
+      LAYER met2 ;
+        RECT 0.990 1.260 1.310 1.320 ;
+        RECT 6.510 1.260 6.830 1.320 ;
+        RECT 0.990 1.120 6.830 1.260 ;
+        RECT 0.990 1.060 1.310 1.120 ;
+        RECT 6.510 1.060 6.830 1.120 ;
+        RECT 0.990 1.940 1.310 2.000 ;
+        RECT 6.510 1.940 6.830 2.000 ;
+        RECT 0.990 1.800 6.830 1.940 ;
+        RECT 0.990 1.740 1.310 1.800 ;
+        RECT 6.510 1.740 6.830 1.800 ;
+        RECT 6.970 1.260 7.290 1.320 ;
+        RECT 9.270 1.260 9.590 1.320 ;
+        RECT 6.970 1.120 9.590 1.260 ;
+        RECT 6.970 1.060 7.290 1.120 ;
+        RECT 9.270 1.060 9.590 1.120 ;
+        RECT 7.430 1.940 7.750 2.000 ;
+        RECT 9.270 1.940 9.590 2.000 ;
+        RECT 7.430 1.800 9.590 1.940 ;
+        RECT 7.430 1.740 7.750 1.800 ;
+        RECT 9.270 1.740 9.590 1.800 ;
+        RECT 4.670 0.580 4.990 0.640 ;
+        RECT 6.050 0.580 6.370 0.640 ;
+        RECT 6.510 0.580 6.830 0.640 ;
+        RECT 7.430 0.580 7.750 0.640 ;
+        RECT 4.670 0.440 7.750 0.580 ;
+        RECT 4.670 0.380 4.990 0.440 ;
+        RECT 6.050 0.380 6.370 0.440 ;
+        RECT 6.510 0.380 6.830 0.440 ;
+        RECT 7.430 0.380 7.750 0.440 ;
       LAYER li1 ;
         RECT 0.605 2.125 0.775 2.465 ;
         RECT 1.525 2.125 1.695 2.465 ;
@@ -1031,18 +1016,6 @@ MACRO me_errlatch_1
         RECT 1.910 3.115 2.230 5.060 ;
         RECT 2.830 3.115 3.150 5.060 ;
         RECT 2.370 1.060 2.690 1.735 ;
-      LAYER met2 ;
-        RECT 1.450 5.000 1.770 5.060 ;
-        RECT 1.910 5.000 2.230 5.060 ;
-        RECT 2.830 5.000 3.150 5.060 ;
-        RECT 1.450 4.860 3.150 5.000 ;
-        RECT 1.450 4.800 1.770 4.860 ;
-        RECT 1.910 4.800 2.230 4.860 ;
-        RECT 2.830 4.800 3.150 4.860 ;
-        RECT 2.370 1.260 2.690 1.320 ;
-        RECT 2.920 1.260 3.060 4.800 ;
-        RECT 2.370 1.120 3.060 1.260 ;
-        RECT 2.370 1.060 2.690 1.120 ;
     END
   END Q
   PIN VPWR
@@ -1100,6 +1073,18 @@ MACRO me_errlatch_1
     END
   END VNB
   OBS
+      LAYER met2 ;
+        RECT 1.450 5.000 1.770 5.060 ;
+        RECT 1.910 5.000 2.230 5.060 ;
+        RECT 2.830 5.000 3.150 5.060 ;
+        RECT 1.450 4.860 3.150 5.000 ;
+        RECT 1.450 4.800 1.770 4.860 ;
+        RECT 1.910 4.800 2.230 4.860 ;
+        RECT 2.830 4.800 3.150 4.860 ;
+        RECT 2.370 1.260 2.690 1.320 ;
+        RECT 2.920 1.260 3.060 4.800 ;
+        RECT 2.370 1.120 3.060 1.260 ;
+        RECT 2.370 1.060 2.690 1.120 ;
       LAYER li1 ;
         RECT 0.605 4.845 0.775 5.185 ;
         RECT 2.135 4.165 2.465 4.335 ;
@@ -1176,12 +1161,6 @@ MACRO me_npmix_xor2_1
       LAYER met1 ;
         RECT 0.530 1.060 0.850 1.735 ;
         RECT 3.290 1.060 3.610 1.320 ;
-      LAYER met2 ;
-        RECT 0.530 1.260 0.850 1.320 ;
-        RECT 3.290 1.260 3.610 1.320 ;
-        RECT 0.530 1.120 3.610 1.260 ;
-        RECT 0.530 1.060 0.850 1.120 ;
-        RECT 3.290 1.060 3.610 1.120 ;
     END
   END B
   PIN CLK
@@ -1196,12 +1175,6 @@ MACRO me_npmix_xor2_1
       LAYER met1 ;
         RECT 2.370 1.075 2.690 2.340 ;
         RECT 4.670 1.075 4.990 2.340 ;
-      LAYER met2 ;
-        RECT 2.370 2.280 2.690 2.340 ;
-        RECT 4.670 2.280 4.990 2.340 ;
-        RECT 2.370 2.140 4.990 2.280 ;
-        RECT 2.370 2.080 2.690 2.140 ;
-        RECT 4.670 2.080 4.990 2.140 ;
     END
   END CLK
   PIN X
@@ -1219,12 +1192,6 @@ MACRO me_npmix_xor2_1
       LAYER met1 ;
         RECT 2.830 0.395 3.150 2.325 ;
         RECT 5.590 0.395 5.910 2.325 ;
-      LAYER met2 ;
-        RECT 2.830 1.600 3.150 1.660 ;
-        RECT 5.590 1.600 5.910 1.660 ;
-        RECT 2.830 1.460 5.910 1.600 ;
-        RECT 2.830 1.400 3.150 1.460 ;
-        RECT 5.590 1.400 5.910 1.460 ;
     END
   END X
   PIN X_N
@@ -1243,14 +1210,6 @@ MACRO me_npmix_xor2_1
         RECT 0.530 0.380 0.850 0.640 ;
         RECT 1.910 0.380 2.230 2.325 ;
         RECT 6.510 0.380 6.830 2.325 ;
-      LAYER met2 ;
-        RECT 0.530 0.580 0.850 0.640 ;
-        RECT 1.910 0.580 2.230 0.640 ;
-        RECT 6.510 0.580 6.830 0.640 ;
-        RECT 0.530 0.440 6.830 0.580 ;
-        RECT 0.530 0.380 0.850 0.440 ;
-        RECT 1.910 0.380 2.230 0.440 ;
-        RECT 6.510 0.380 6.830 0.440 ;
     END
   END X_N
   PIN VPWR
@@ -1297,6 +1256,29 @@ MACRO me_npmix_xor2_1
     END
   END VNB
   OBS
+      LAYER met2 ;
+        RECT 0.530 1.260 0.850 1.320 ;
+        RECT 3.290 1.260 3.610 1.320 ;
+        RECT 0.530 1.120 3.610 1.260 ;
+        RECT 0.530 1.060 0.850 1.120 ;
+        RECT 3.290 1.060 3.610 1.120 ;
+        RECT 2.370 2.280 2.690 2.340 ;
+        RECT 4.670 2.280 4.990 2.340 ;
+        RECT 2.370 2.140 4.990 2.280 ;
+        RECT 2.370 2.080 2.690 2.140 ;
+        RECT 4.670 2.080 4.990 2.140 ;
+        RECT 2.830 1.600 3.150 1.660 ;
+        RECT 5.590 1.600 5.910 1.660 ;
+        RECT 2.830 1.460 5.910 1.600 ;
+        RECT 2.830 1.400 3.150 1.460 ;
+        RECT 5.590 1.400 5.910 1.460 ;
+        RECT 0.530 0.580 0.850 0.640 ;
+        RECT 1.910 0.580 2.230 0.640 ;
+        RECT 6.510 0.580 6.830 0.640 ;
+        RECT 0.530 0.440 6.830 0.580 ;
+        RECT 0.530 0.380 0.850 0.440 ;
+        RECT 1.910 0.380 2.230 0.440 ;
+        RECT 6.510 0.380 6.830 0.440 ;
       LAYER li1 ;
         RECT 1.525 2.125 1.695 2.465 ;
         RECT 3.365 2.125 3.535 2.465 ;
@@ -1351,12 +1333,6 @@ MACRO me_ssdl_xor2_1
       LAYER met1 ;
         RECT 0.990 0.380 1.310 1.305 ;
         RECT 3.750 0.380 4.070 1.305 ;
-      LAYER met2 ;
-        RECT 0.990 0.580 1.310 0.640 ;
-        RECT 3.750 0.580 4.070 0.640 ;
-        RECT 0.990 0.440 4.070 0.580 ;
-        RECT 0.990 0.380 1.310 0.440 ;
-        RECT 3.750 0.380 4.070 0.440 ;
     END
   END A
   PIN B
@@ -1384,14 +1360,6 @@ MACRO me_ssdl_xor2_1
         RECT 0.990 1.505 1.310 2.340 ;
         RECT 7.430 1.505 7.750 2.340 ;
         RECT 11.570 1.505 11.890 2.340 ;
-      LAYER met2 ;
-        RECT 0.990 2.280 1.310 2.340 ;
-        RECT 7.430 2.280 7.750 2.340 ;
-        RECT 11.570 2.280 11.890 2.340 ;
-        RECT 0.990 2.140 11.890 2.280 ;
-        RECT 0.990 2.080 1.310 2.140 ;
-        RECT 7.430 2.080 7.750 2.140 ;
-        RECT 11.570 2.080 11.890 2.140 ;
     END
   END CLK
   PIN X
@@ -1405,12 +1373,6 @@ MACRO me_ssdl_xor2_1
       LAYER met1 ;
         RECT 10.650 0.380 10.970 0.640 ;
         RECT 11.110 0.380 11.430 2.325 ;
-      LAYER met2 ;
-        RECT 10.650 0.580 10.970 0.640 ;
-        RECT 11.110 0.580 11.430 0.640 ;
-        RECT 10.650 0.440 11.430 0.580 ;
-        RECT 10.650 0.380 10.970 0.440 ;
-        RECT 11.110 0.380 11.430 0.440 ;
     END
   END X
   PIN X_N
@@ -1424,12 +1386,6 @@ MACRO me_ssdl_xor2_1
       LAYER met1 ;
         RECT 12.030 0.380 12.350 2.325 ;
         RECT 12.490 0.380 12.810 0.640 ;
-      LAYER met2 ;
-        RECT 12.030 0.580 12.350 0.640 ;
-        RECT 12.490 0.580 12.810 0.640 ;
-        RECT 12.030 0.440 12.810 0.580 ;
-        RECT 12.030 0.380 12.350 0.440 ;
-        RECT 12.490 0.380 12.810 0.440 ;
     END
   END X_N
   PIN VPWR
@@ -1483,6 +1439,29 @@ MACRO me_ssdl_xor2_1
     END
   END VNB
   OBS
+      LAYER met2 ;
+        RECT 0.990 0.580 1.310 0.640 ;
+        RECT 3.750 0.580 4.070 0.640 ;
+        RECT 0.990 0.440 4.070 0.580 ;
+        RECT 0.990 0.380 1.310 0.440 ;
+        RECT 3.750 0.380 4.070 0.440 ;
+        RECT 0.990 2.280 1.310 2.340 ;
+        RECT 7.430 2.280 7.750 2.340 ;
+        RECT 11.570 2.280 11.890 2.340 ;
+        RECT 0.990 2.140 11.890 2.280 ;
+        RECT 0.990 2.080 1.310 2.140 ;
+        RECT 7.430 2.080 7.750 2.140 ;
+        RECT 11.570 2.080 11.890 2.140 ;
+        RECT 10.650 0.580 10.970 0.640 ;
+        RECT 11.110 0.580 11.430 0.640 ;
+        RECT 10.650 0.440 11.430 0.580 ;
+        RECT 10.650 0.380 10.970 0.440 ;
+        RECT 11.110 0.380 11.430 0.440 ;
+        RECT 12.030 0.580 12.350 0.640 ;
+        RECT 12.490 0.580 12.810 0.640 ;
+        RECT 12.030 0.440 12.810 0.580 ;
+        RECT 12.030 0.380 12.350 0.440 ;
+        RECT 12.490 0.380 12.810 0.440 ;
       LAYER li1 ;
         RECT 0.605 2.125 0.775 2.465 ;
         RECT 1.525 2.125 1.695 2.465 ;

@@ -94,7 +94,9 @@ exist yet (reported as pending; the line before the count gives caught/total).
 ## Library views (lib/)
 
 - `meterflop.lef`: Magic `lef write` abstracts, plus the double-height SITE
-  `meterflop_dh` (0.46 x 5.44); read after the kit's tech LEF.
+  `meterflop_dh` (0.46 x 5.44); read after the kit's tech LEF.  Signal pins keep their li1
+  and met1 shapes; the met2 straps inside a pin are written as OBS (a router landing on
+  one would put a via pad within met2 spacing of the cell's other met2).
 - `meterflop__<corner>.lib`: from `flow/characterize.tcl` (one ngspice session
   per cell and corner, on the extraction with R and C) and `flow/liberty.tcl`;
   each file's header names tool, models, corner, extraction and command.
