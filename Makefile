@@ -23,7 +23,10 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 EXTRA_CORNERS := ff_n40C_1v95 ss_125C_1v60 ff_125C_1v95 sf_025C_1v80 fs_025C_1v80
 LIBFILES := meterflop.lef meterflop.v meterflop.spice $(CORNERS:%=meterflop__%.lib)
 FLOW_LAYOUT := flow/layout.tcl flow/env.tcl tech/template.tcl tech/template_edges.tcl
-CHAR := flow/characterize.tcl flow/corners.tcl $(wildcard flow/char/*.tcl)
+CHAR := flow/characterize.tcl flow/corners.tcl
+# a cell's bench kind (cells/<cell>/<cell>.bench): its scripts are the only ones its results depend on
+kind_of = $(shell sed -n 's/^set bench(kind) *\([a-z0-9_]*\).*/\1/p' cells/$(1)/$(1).bench 2>/dev/null)
+kind_files = flow/benches/$(call kind_of,$(1)).tcl flow/$(2)/$(call kind_of,$(1)).tcl
 
 .PHONY: all views sync lib check test test-results clean setup reports corners
 .SECONDEXPANSION:
@@ -73,8 +76,9 @@ build/%/lef.stamp: build/%/layout.stamp flow/lef.tcl
 build/%/views.stamp: build/%/layout.stamp build/%/extract.stamp build/%/netlist.stamp build/%/lef.stamp
 	@touch $@
 char_dicts = $(foreach c,$(ALL_CELLS),build/$(c)/char_$(1).dict)
+char_dicts_ci = $(foreach k,$(CORNERS),build/$(1)/char_$(k).dict)
 define CHAR_RULE
-build/%/char_$(1).dict: build/%/extract.stamp cells/$$$$*/$$$$*.bench $(CHAR)
+build/%/char_$(1).dict: build/%/extract.stamp cells/$$$$*/$$$$*.bench $(CHAR) $$$$(call kind_files,$$$$*,char)
 	tclsh flow/characterize.tcl $$* $(1)
 endef
 $(foreach k,$(CORNERS) $(EXTRA_CORNERS),$(eval $(call CHAR_RULE,$(k))))
@@ -117,15 +121,15 @@ $(R)/%.ports.txt: build/$$*/extract.stamp build/$$*/netlist.stamp tests/check_po
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* ports" tclsh tests/check_ports.tcl $* > /dev/null
 $(R)/%.abut.txt: build/$$*/layout.stamp flow/abut.tcl flow/contexts.tcl
 	@mkdir -p $(R); CELL=$* tclsh tests/check.tcl $@ "$* abut" $(MAGIC) flow/abut.tcl > /dev/null
-build/%/sim.verdict: build/%/extract.stamp cells/$$*/$$*.v cells/$$*/$$*.bench flow/simulate.tcl flow/corners.tcl $$(wildcard flow/benches/*.tcl)
+build/%/sim.verdict: build/%/extract.stamp cells/$$*/$$*.v cells/$$*/$$*.bench flow/simulate.tcl flow/corners.tcl $$(call kind_files,$$*,benches)
 	tclsh tests/check.tcl $@ "$* sim" tclsh flow/simulate.tcl $* > /dev/null
 $(R)/%.sim.txt: build/$$*/sim.verdict
 	@mkdir -p $(R); cp $< $@
-build/%/margins.verdict: build/%/extract.stamp cells/$$*/$$*.bench flow/margins.tcl flow/corners.tcl $$(wildcard flow/margin/*.tcl)
+build/%/margins.verdict: build/%/extract.stamp cells/$$*/$$*.bench flow/margins.tcl flow/corners.tcl $$(call kind_files,$$*,margin)
 	tclsh tests/check.tcl $@ "$* margins" tclsh flow/margins.tcl $* $(CORNERS) > /dev/null
 $(R)/%.margins.txt: build/$$*/margins.verdict
 	@mkdir -p $(R); cp $< $@
-build/%/margins_corners.verdict: build/%/extract.stamp flow/margins.tcl $$(wildcard flow/margin/*.tcl)
+build/%/margins_corners.verdict: build/%/extract.stamp flow/margins.tcl $$(call kind_files,$$*,margin)
 	tclsh tests/check.tcl $@ "$* margins" tclsh flow/margins.tcl $* ss_125C_1v60 ff_125C_1v95 > /dev/null
 $(R)/%.damage.txt: build/$$*/views.stamp tests/damage.tcl tests/damage_edit.tcl flow/abut.tcl flow/contexts.tcl cells/$$*/$$*.bench
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* damage" tclsh tests/damage.tcl $* > /dev/null
@@ -162,7 +166,9 @@ test-results: $(GLOBAL_RESULTS) $(foreach c,$(ALL_CELLS),$(call cell_results,$(c
 	@tclsh tests/summary.tcl $^
 
 COMPARATORS := $(filter me_%xor2_1,$(ALL_CELLS))
-reports: $(foreach c,$(ALL_CELLS),reports/$(c).md) reports/comparators.md
+FLOPS := $(foreach c,$(ALL_CELLS),$(if $(filter flop,$(call kind_of,$(c))),$(c)))
+FLOP_PEERS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
+reports: $(foreach c,$(ALL_CELLS),reports/$(c).md) reports/comparators.md $(if $(FLOPS),reports/flops.md)
 reports/%.md: build/%/sim.verdict build/%/char_tt_025C_1v80.dict build/%/char_ss_100C_1v60.dict build/%/margins.verdict flow/datasheet.tcl $$(wildcard cells/$$*/$$*.notes.md)
 	tclsh flow/datasheet.tcl $*
 # the kit's xor2_1 measured beside ours: cut from the kit GDS, extracted by the same script
@@ -173,6 +179,10 @@ build/kit/%.pex.spice: flow/kit_cell.py flow/extract.tcl | build/setup.stamp
 	@test -s $@ || { echo "meterflop: $*: extract: no netlist written"; exit 1; }
 reports/comparators.md: $(foreach c,$(COMPARATORS),build/$(c)/extract.stamp build/$(c)/netlist.stamp) build/kit/sky130_fd_sc_hd__xor2_1.pex.spice flow/compare_comparators.tcl
 	tclsh flow/compare_comparators.tcl $(COMPARATORS)
+# the flops and latches beside the kit's dfxtp_1, dfrtp_1, dlxtp_1 (characterized by the same script)
+reports/flops.md: $(foreach c,$(FLOPS),build/$(c)/sim.verdict $(call char_dicts_ci,$(c))) $(FLOP_PEERS:%=build/kit/%.pex.spice) \
+  $(FLOP_PEERS:%=flow/peers/%.bench) flow/compare_flops.tcl flow/char/flop.tcl flow/characterize.tcl
+	tclsh flow/compare_flops.tcl $(FLOPS)
 # the error collector beside the kit's or4_1 (extracted by the same script), into its datasheet
 build/me_err4_1/compare_or4.dict: build/me_err4_1/extract.stamp build/kit/sky130_fd_sc_hd__or4_1.pex.spice flow/compare_or4.tcl flow/benches/or4.tcl
 	tclsh flow/compare_or4.tcl me_err4_1

@@ -103,6 +103,67 @@ if {$bench(kind) eq "delay"} {
     update_file $ROOT/reports/$cell.md $md
     exit
 }
+if {$bench(kind) eq "flop"} {
+    # flops and latches: the function is in the design note; figures here
+    set fl $bench(flag)
+    set what [dict get {shadow "error flop (main flop, shadow latch, comparator)" canary "canary flop (main flop, delayed copy, comparator)" transition "transition-detecting latch" "" ""} $bench(flag_rule)]
+    if {$what eq ""} { set what [expr {$bench(storage) eq "edge" ? "flop" : "latch"}] }
+    append md "## Summary\n\n[string toupper $what 0 0]: [expr {$bench(storage) eq "edge" ? "$bench(data) captured at the rising edge of $bench(clock)" : "transparent while $bench(clock) is high, holding while it is low"}]. "
+    if {$fl ne ""} { append md "$fl is valid at the end of the clock's $bench(flag_valid) phase and cleared [expr {$bench(flag_valid) eq "low" ? "while $bench(clock) is high (precharge)" : "while $bench(clock) is low"}]. " }
+    append md "Function, pins and circuit: design note below.\n\n"
+    append md "Pins (netlist order): $ports. Size: [format %.2f $w] x [format %.2f $h] um, [expr {round($w/0.46)}] sites wide, [expr {$h > 3 ? "double height" : "single height"}] ([format %.2f [expr {$w*$h}]] um2). Devices: $n nfet + $p pfet = [expr {$n+$p}].\n\n"
+    append md "## Timing and power per corner\n\nFrom the characterization (flow/char/flop.tcl): delays at input slew [lindex $char(slews) 1] ns and load [lindex $char(loads) 1] pF on every output (50 % to 50 %); setup/hold (rising / falling data) by bisection with 0.05 ns edges, setup pass = Q right and CLK->Q within 1.1x its value for data 1 ns early; [expr {$bench(storage) eq "latch" ? "constraints to the falling edge; " : ""}]energy per cycle: 20 cycles of 4 ns, data toggling twice (10 % activity), 3 fF on every output.\n\n"
+    set hdr "| corner | $bench(clock)->Q rise / fall ns |"; set sep "|---|---|"
+    if {$bench(qn) ne ""} { append hdr " $bench(clock)->$bench(qn) rise / fall ns |"; append sep "---|" }
+    if {$fl ne ""} { append hdr " $fl rise / clear ns |"; append sep "---|" }
+    if {$bench(storage) eq "latch"} { append hdr " $bench(data)->Q rise / fall ns |"; append sep "---|" }
+    if {$bench(reset) ne ""} { append hdr " $bench(reset)->Q fall ns | recovery / removal ns |"; append sep "---|---|" }
+    append hdr " setup ns | hold ns |"; append sep "---|---|"
+    if {$bench(flag_rule) eq "shadow"} { append hdr " shadow hold to falling edge ns |"; append sep "---|" }
+    append hdr " pin cap fF | energy per cycle fJ | leakage nW min-max |"; append sep "---|---|---|"
+    append md "$hdr\n$sep\n"
+    foreach corner [concat $CI_CORNERS_LIB $EXTRA_CORNERS_LIB] {
+        if {![file exists $d/char_$corner.dict]} continue
+        set c [read_file $d/char_$corner.dict]
+        set A [dict get $c arc]
+        set row [format "| %s | %.4f / %.4f |" $corner [lindex [dict get $A clk_q_rise d] 6] [lindex [dict get $A clk_q_fall d] 6]]
+        if {$bench(qn) ne ""} { append row [format " %.4f / %.4f |" [lindex [dict get $A clk_qn_rise d] 6] [lindex [dict get $A clk_qn_fall d] 6]] }
+        if {$fl ne ""} {
+            set fr [expr {[dict exists $A clk_f_rise] ? "clk_f_rise" : "d_f_rise"}]
+            append row [format " %.4f (from %s) / %.4f |" [lindex [dict get $A $fr d] 6] [expr {$fr eq "clk_f_rise" ? "$bench(clock) [expr {$bench(flag_valid) eq "low" ? "fall" : "rise"}]" : $bench(data)}] [lindex [dict get $A clk_f_fall d] 6]]
+        }
+        if {$bench(storage) eq "latch"} { append row [format " %.4f / %.4f |" [lindex [dict get $A d_q_rise d] 6] [lindex [dict get $A d_q_fall d] 6]] }
+        if {$bench(reset) ne ""} { append row [format " %.4f | %.4f / %.4f |" [lindex [dict get $A rst_q_fall d] 6] [dict get $c recovery] [dict get $c removal]] }
+        append row [format " %.4f / %.4f | %.4f / %.4f |" [dict get $c setup rise] [dict get $c setup fall] [dict get $c hold rise] [dict get $c hold fall]]
+        if {$bench(flag_rule) eq "shadow"} { append row [format " %.4f / %.4f |" [dict get $c hold_shadow rise] [dict get $c hold_shadow fall]] }
+        set caps {}; dict for {pn v} [dict get $c cap] { lappend caps [format "%s %.2f" $pn [expr {1000*$v}]] }
+        set lk [lsort -real [dict values [dict get $c leak]]]
+        append row [format " %s | %.1f | %.3f-%.3f |" [join $caps ", "] [dict get $c energy10] [lindex $lk 0] [lindex $lk end]]
+        append md "$row\n"
+    }
+    append md "\n## Bench (flow/benches/flop.tcl)\n\nClock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge[expr {$fl ne "" && $bench(flag_rule) ne "canary" ? ", two cycles with data changing again 1 ns after the rising edge" : ""}][expr {$bench(reset) ne "" ? ", $bench(reset) pulses" : ""}]) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection"
+    append md [expr {$fl ne "" ? ": the latest arrival Q takes, and the window of arrivals that raise $fl (arrival times from the rising edge; negative = before it); data 1 ns early must leave $fl low and Q right, data in the window's middle must raise $fl with [expr {$bench(flag_rule) eq "shadow" ? "the shadow latch ($bench(probe))" : "Q"}] holding the late value (D rising and falling).\n\n" : ": the latest arrival Q takes.\n\n"}]
+    append md "| corner | vector delays ps | latest arrival Q takes ns |[expr {$fl ne "" ? " $fl window ns (width ps) |" : ""}] supply energy of the vector fJ |\n|---|---|---|[expr {$fl ne "" ? "---|" : ""}]---|\n"
+    foreach corner $bench(corners) {
+        set r [dict get $res $corner]
+        set dl {}
+        foreach nm [ff_delay_names] { lappend dl [format "%s %.0f" $nm [dict get $r $nm]] }
+        set row [format "| %s | %s | %+.3f |" $corner [join $dl ", "] [dict get $r tq]]
+        if {$fl ne ""} { lassign [dict get $r window] lo hi; append row [format " %+.3f .. %+.3f (%.0f) |" $lo $hi [expr {($hi-$lo)*1e3}]] }
+        append md "$row [format %.1f [dict get $r energy_fj]] |\n"
+    }
+    append md "\n## Margins (flow/margin/flop.tcl)\n\n"
+    foreach corner [concat $CI_CORNERS_LIB $EXTRA_CORNERS_LIB] {
+        if {![file exists $d/margins_$corner.dict]} continue
+        foreach l [dict get [read_file $d/margins_$corner.dict] lines] { lassign $l ok msg; append md "- $corner: $msg\n" }
+    }
+    append md "\nComparison with the kit's flops: reports/flops.md.\n"
+    if {[file exists [cell_dir $cell]/$cell.notes.md]} {
+        append md "\n## Design note\n\n" [regsub {^#[^\n]*\n+} [read_file [cell_dir $cell]/$cell.notes.md] {}]
+    }
+    update_file $ROOT/reports/$cell.md $md
+    exit
+}
 if {$bench(kind) eq "or4"} {
     # dynamic differential OR4 (pins A B C D CLK X X_N)
     append md "## Function\n\nDynamic differential OR4 with complementary outputs, collecting ERR signals. CLK low: precharge, X = X_N = 1. CLK rising: evaluate, X = A | B | C | D, X_N = its complement, held until CLK falls. A..D must be stable from the setup time before CLK rises until the hold time around CLK falling.\n\n"

@@ -317,6 +317,17 @@ proc mf::finish {outdir} {
 # mf::route searches (depth first, fixed order: the result is reproducible)
 # for one track per net and one option per pin with no spacing conflict.
 # ---------------------------------------------------------------------------
+# A plain (non-port) label on terminal t's li1 stub, so that an internal node
+# keeps its name through extraction (benches probe it, e.g. a shadow latch's SH).
+proc mf::probe {name t row} {
+    variable cell
+    set y [expr {$row eq "n" ? 0.51 : 2.21}]
+    if {$cell(half) eq "upper"} { set y [expr {$cell(h) - $y}] }
+    box values [um [x $t]] [um $y] [um [x $t]] [um $y]
+    label $name c locali
+    select clear
+}
+
 proc mf::at_term {t row} {
     if {$row eq "n"} { return [tag [list [list $t 0.51 term n] [list $t 0.85 term n]]] }
     return [tag [list [list $t 2.21 term p] [list $t 2.04 term p]]]

@@ -24,23 +24,30 @@ proc cell_area {cell} {
     return [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]
 }
 
+# cell head: area, leakage (mean and per state; a state is one bit per pin of
+# `pins`), the power pins
+proc lib_head {cell d pins} {
+    set L "    area : [format %.4f [cell_area $cell]];\n"
+    set lk 0; set n 0
+    dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v}]; incr n }
+    append L "    cell_leakage_power : [f [expr {$lk / $n}]];\n"
+    dict for {st v} [dict get $d leak] {
+        set w {}
+        foreach p $pins b [split $st ""] { lappend w [expr {$b ? $p : "!$p"}] }
+        append L "    leakage_power () {\n      when : \"[join $w &]\";\n      value : [f $v];\n    }\n"
+    }
+    foreach s {VPWR VPB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VPWR" ? "primary_power" : "nwell"}];\n      voltage_name : $s;\n    }\n" }
+    foreach s {VGND VNB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VGND" ? "primary_ground" : "pwell"}];\n      voltage_name : $s;\n    }\n" }
+    return $L
+}
+
 # a set/clear latch (bench kind seqlatch): latch group with preset (E&CLK) and dominant clear (!CLR_B)
 proc liberty_seqlatch {cell d} {
     global char
     if {[dict get $d slews] ne $char(slews) || [dict get $d loads] ne $char(loads)} {
         die $cell liberty "characterized on other axes than the library's template"
     }
-    set L "  cell ($cell) {\n    area : [format %.4f [cell_area $cell]];\n"
-    set lk 0; set n 0
-    dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v}]; incr n }
-    append L "    cell_leakage_power : [f [expr {$lk / $n}]];\n"
-    dict for {st v} [dict get $d leak] {
-        set w {}
-        foreach p {E CLK CLR_B Q} b [split $st ""] { lappend w [expr {$b ? $p : "!$p"}] }
-        append L "    leakage_power () {\n      when : \"[join $w &]\";\n      value : [f $v];\n    }\n"
-    }
-    foreach s {VPWR VPB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VPWR" ? "primary_power" : "nwell"}];\n      voltage_name : $s;\n    }\n" }
-    foreach s {VGND VNB} { append L "    pg_pin ($s) {\n      pg_type : [expr {$s eq "VGND" ? "primary_ground" : "pwell"}];\n      voltage_name : $s;\n    }\n" }
+    set L "  cell ($cell) {\n[lib_head $cell $d {E CLK CLR_B Q}]"
     append L "    latch (IQ,IQN) {\n      preset : \"(E&CLK)\";\n      clear : \"!CLR_B\";\n      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n    }\n"
     foreach pin {E CLK} {
         append L "    pin ($pin) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
@@ -70,6 +77,90 @@ proc liberty_seqlatch {cell d} {
         append L "      }\n"
     }
     append L "    }\n  }\n"
+    return $L
+}
+
+# flops and latches (bench kind flop): ff or latch group; the flag (ERR, WARN) as an
+# output with arcs and no function (its value depends on the data's arrival time)
+proc lib_timing {rel ttype sense tabs ind} {
+    set L "$ind timing () {\n$ind   related_pin : \"$rel\";\n$ind   timing_type : $ttype;\n$ind   timing_sense : $sense;\n"
+    foreach {name vals} $tabs { append L [table $name delay_5x5 $vals "$ind   "] }
+    return "$L$ind }\n"
+}
+proc lib_constraint {rel ttype r f} {
+    set L "      timing () {\n        related_pin : \"$rel\";\n        timing_type : $ttype;\n"
+    append L "        rise_constraint (scalar) {\n          values (\"[f $r]\");\n        }\n"
+    if {$f ne ""} { append L "        fall_constraint (scalar) {\n          values (\"[f $f]\");\n        }\n" }
+    return "$L      }\n"
+}
+proc liberty_flop {cell d} {
+    global char
+    if {[dict get $d slews] ne $char(slews) || [dict get $d loads] ne $char(loads)} {
+        die $cell liberty "characterized on other axes than the library's template"
+    }
+    array set P [dict get $d pins]
+    set A [dict get $d arc]
+    set ck $P(clock); set D $P(data)
+    set L "  cell ($cell) {\n[lib_head $cell $d [list $ck $D $P(q)]]"
+    if {$P(storage) eq "edge"} {
+        append L "    ff (IQ,IQN) \{\n      next_state : \"$D\";\n      clocked_on : \"$ck\";\n"
+    } else {
+        append L "    latch (IQ,IQN) \{\n      data_in : \"$D\";\n      enable : \"$ck\";\n"
+    }
+    if {$P(reset) ne ""} { append L "      clear : \"!$P(reset)\";\n" }
+    append L "    \}\n"
+    set pin "      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+    append L "    pin ($ck) {\n$pin      clock : true;\n      capacitance : [f [dict get $d cap $ck]];\n    }\n"
+    set edge [expr {$P(storage) eq "edge" ? "rising" : "falling"}]
+    append L "    pin ($D) {\n$pin      capacitance : [f [dict get $d cap $D]];\n"
+    append L [lib_constraint $ck setup_$edge [dict get $d setup rise] [dict get $d setup fall]]
+    append L [lib_constraint $ck hold_$edge [dict get $d hold rise] [dict get $d hold fall]]
+    if {[dict exists $d hold_shadow]} {
+        # the shadow latch closes on the falling edge: data changing before then is reported as an error
+        append L [lib_constraint $ck hold_falling [dict get $d hold_shadow rise] [dict get $d hold_shadow fall]]
+    }
+    append L "    }\n"
+    if {$P(reset) ne ""} {
+        append L "    pin ($P(reset)) {\n$pin      capacitance : [f [dict get $d cap $P(reset)]];\n"
+        append L [lib_constraint $ck recovery_rising [dict get $d recovery] ""]
+        append L [lib_constraint $ck removal_rising [dict get $d removal] ""]
+        append L "    }\n"
+    }
+    set outp "      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n      max_capacitance : [f [lindex $char(loads) end]];\n"
+    foreach {role fn r f} {q IQ clk_q_rise clk_q_fall qn IQN clk_qn_rise clk_qn_fall} {
+        if {$P($role) eq ""} continue
+        append L "    pin ($P($role)) {\n$outp      function : \"$fn\";\n"
+        set ra [dict get $A $r]; set fa [dict get $A $f]
+        append L [lib_timing $ck rising_edge non_unate [list cell_rise [dict get $ra d] rise_transition [dict get $ra t] cell_fall [dict get $fa d] fall_transition [dict get $fa t]] "     "]
+        if {$role eq "q" && [dict exists $A d_q_rise]} {
+            set da [dict get $A d_q_rise]; set db [dict get $A d_q_fall]
+            append L [lib_timing $D combinational positive_unate [list cell_rise [dict get $da d] rise_transition [dict get $da t] cell_fall [dict get $db d] fall_transition [dict get $db t]] "     "]
+        }
+        if {$P(reset) ne "" && $role eq "q"} {
+            set ra [dict get $A rst_q_fall]
+            append L [lib_timing $P(reset) clear positive_unate [list cell_fall [dict get $ra d] fall_transition [dict get $ra t]] "     "]
+        }
+        append L "      internal_power () {\n        related_pin : \"$ck\";\n"
+        append L [table rise_power power_5x5 [dict get $ra en] "        "]
+        append L [table fall_power power_5x5 [dict get $fa en] "        "]
+        append L "      }\n    }\n"
+    }
+    if {$P(flag) ne ""} {
+        append L "    pin ($P(flag)) {\n$outp"
+        set fa [dict get $A clk_f_fall]
+        if {[dict exists $A clk_f_rise]} {
+            set ra [dict get $A clk_f_rise]
+            set lo [expr {$P(flag_valid) eq "low"}]
+            append L [lib_timing $ck [expr {$lo ? "falling_edge" : "rising_edge"}] non_unate [list cell_rise [dict get $ra d] rise_transition [dict get $ra t]] "     "]
+            append L [lib_timing $ck [expr {$lo ? "rising_edge" : "falling_edge"}] non_unate [list cell_fall [dict get $fa d] fall_transition [dict get $fa t]] "     "]
+        } else {
+            set ra [dict get $A d_f_rise]
+            append L [lib_timing $D combinational non_unate [list cell_rise [dict get $ra d] rise_transition [dict get $ra t]] "     "]
+            append L [lib_timing $ck falling_edge non_unate [list cell_fall [dict get $fa d] fall_transition [dict get $fa t]] "     "]
+        }
+        append L "    }\n"
+    }
+    append L "  }\n"
     return $L
 }
 
@@ -172,15 +263,24 @@ append L "   Netlists: Magic 8.3 extraction with R and C of each cell's layout (
 append L "   Delay thresholds 50 %; transitions 20-80 %; index_1 = input transition (ns), index_2 = load (pF).\n"
 append L "   Setup: bisection, pass = CLK-to-output within 1.1x its settled value and no false transition (other output above 0.5 VDD).\n"
 append L "   Hold (to falling CLK): no false transition on either output before precharge. A value at the end of a search range is a bound.\n"
-append L "   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15.[expr {"seqlatch" in $kinds ? "" : " */"}]\n"
+append L "   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15.\n"
 if {"seqlatch" in $kinds} {
     append L "   Set/clear latches (flow/char/seqlatch.tcl): arcs CLK->Q (E high) and E->Q (CLK high), timing_type preset,\n"
     append L "   and CLR_B->Q, timing_type clear; internal energy = supply energy of the arc less C_load VDD^2 when Q rises.\n"
     append L "   min_pulse_width_high of CLK (E high) and of E (CLK high): shortest overlap that sets Q (above 0.9 VDD 5 ns later);\n"
     append L "   min_pulse_width_low of CLR_B: shortest low pulse that clears Q (below 0.1 VDD 5 ns later); bisection, edges 0.05 ns.\n"
     append L "   Recovery of CLR_B (rising) to CLK or E falling: shortest time from its 50 % to the end of the overlap that still sets Q.\n"
-    append L "   Leakage per state E CLK CLR_B Q (operating points); cell_leakage_power is the mean over the states Q can hold. */\n"
+    append L "   Leakage per state E CLK CLR_B Q (operating points); cell_leakage_power is the mean over the states Q can hold.\n"
 }
+if {"flop" in $kinds} {
+    append L "   Flops and latches (flow/char/flop.tcl): CLK->Q rising_edge (latch: also D->Q), RESET_B->Q clear; the flag\n"
+    append L "   (ERR, WARN) has arcs and no function: it rises on the edge that ends its evaluation (falling; a transition\n"
+    append L "   detector: from D) when data arrived inside the detection window, and is cleared on the next clock edge.\n"
+    append L "   Setup: bisection, pass = Q right and CLK->Q within 1.1x its value for data 1 ns early; hold: Q keeps the value.\n"
+    append L "   Shadow flops: hold_falling = data must stay until then after the falling edge, or ERR reports an error\n"
+    append L "   (the shadow latch's min-delay constraint). Leakage per state CLK D Q, transient-settled.\n"
+}
+append L "*/\n"
 append L "library (meterflop__$corner) {\n  delay_model : table_lookup;\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
 append L "  current_unit : \"1mA\";\n  pulling_resistance_unit : \"1kohm\";\n  leakage_power_unit : \"1nW\";\n"
 append L "  capacitive_load_unit (1, pf);\n  nom_process : 1;\n  nom_temperature : $temp;\n  nom_voltage : $vdd;\n"
@@ -200,6 +300,7 @@ foreach cell $cells {
     if {[dict get $d kind] eq "seqlatch"} { append L [liberty_seqlatch $cell $d]; continue }
     if {[dict get $d kind] eq "or4"} { append L [liberty_or4 $cell $d]; continue }
     if {[dict get $d kind] eq "delay"} { append L [liberty_delay $cell $d]; continue }
+    if {[dict get $d kind] eq "flop"} { append L [liberty_flop $cell $d]; continue }
     append L "  cell ($cell) {\n    area : [format %.4f [cell_area $cell]];\n"
     set lk 0
     dict for {st v} [dict get $d leak] { set lk [expr {$lk + $v / 8.0}] }

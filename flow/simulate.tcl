@@ -17,6 +17,8 @@ set benchfile [cell_dir $cell]/$cell.bench
 if {![file exists $benchfile]} { die $cell simulate "no bench file $benchfile" }
 source $benchfile            ;# sets bench(kind) and bench parameters
 source $ROOT/flow/benches/$bench(kind).tcl
+# damage tests run a damaged copy at one corner
+if {[info exists ::env(SIM_CORNERS)]} { set bench(corners) $::env(SIM_CORNERS) }
 
 set work $out/${tag}_work
 file delete -force $work

@@ -76,6 +76,120 @@ XMR_CLK m1 CLK m2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
 XMR_N m2 N VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
 .ends
 
+.subckt me_edff_1 CLK D Q ERR VPWR VPB VGND VNB
+*.PININFO CLK:I D:I Q:O ERR:O VPWR:B VPB:B VGND:B VNB:B
+XMN_CKBB CLKBB CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKBB VPWR CLKB CLKBB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_CKB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKB VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_MIN bm D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MCK MB CLKB bm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFC MB CLKBB fm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFB fm M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MI M MB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_MIN VPWR D am VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MCK am CLKBB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFC em CLKB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFB VPWR M em VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MI VPWR MB M VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_SIN bs M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SCK S CLKBB bs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFC S CLKB fs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFB fs SB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SI SB S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_SIN VPWR M as VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SCK as CLKB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFC es CLKBB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFB VPWR SB es VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SI VPWR S SB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_Q Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_Q VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_CKBB2 CLKBB2 CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_CKBB2 VPWR CLKB CLKBB2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HIN bh D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HCK SHN CLKBB2 bh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HFC SHN CLKB fh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HFB fh SH VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HI SH SHN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_HIN VPWR D ah VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HCK ah CLKB SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HFC eh CLKBB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HFB VPWR SH eh VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HI VPWR SHN SH VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMN_X_SH X SH n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_XN_SHN XN SHN n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_X_SHN X SHN n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_XN_SH XN SH n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_A n1 SB f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_AN n2 S f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT1 f1 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT2 f2 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMP_PRE_X VPWR CLKB X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PRE_XN VPWR CLKB XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_X VPWR XN X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_XN VPWR X XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_ERR ERR XN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_ERR VPWR XN ERR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+
+.subckt me_edff_2 CLK D Q ERR VPWR VPB VGND VNB
+*.PININFO CLK:I D:I Q:O ERR:O VPWR:B VPB:B VGND:B VNB:B
+XMN_CKBB CLKBB CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKBB VPWR CLKB CLKBB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_CKB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKB VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_MIN bm D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MCK MB CLKB bm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFC MB CLKBB fm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFB fm M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MI M MB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_MIN VPWR D am VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MCK am CLKBB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFC em CLKB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFB VPWR M em VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MI VPWR MB M VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_SIN bs M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SCK S CLKBB bs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFC S CLKB fs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFB fs SB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SI SB S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_SIN VPWR M as VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SCK as CLKB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFC es CLKBB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFB VPWR SB es VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SI VPWR S SB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_Q1 Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_Q1 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_Q2 Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_Q2 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_CKBB2 CLKBB2 CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_CKBB2 VPWR CLKB CLKBB2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HIN bh D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HCK SHN CLKBB2 bh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HFC SHN CLKB fh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HFB fh SH VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HI SH SHN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_HIN VPWR D ah VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HCK ah CLKB SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HFC eh CLKBB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HFB VPWR SH eh VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_HI VPWR SHN SH VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMN_X_SH X SH n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_XN_SHN XN SHN n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_X_SHN X SHN n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_XN_SH XN SH n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_A n1 SB f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_AN n2 S f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT1 f1 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT2 f2 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMP_PRE_X VPWR CLKB X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PRE_XN VPWR CLKB XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_X VPWR XN X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_XN VPWR X XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_ERR ERR XN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_ERR VPWR XN ERR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+
 .subckt me_err4_1 A B C D CLK X X_N VPWR VPB VGND VNB
 *.PININFO A:I B:I C:I D:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
 XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
@@ -132,6 +246,62 @@ XMKN_X X X_N f VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMKN_XN X_N X f VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 .ends
 
+.subckt me_saff_1 CLK D Q Q_N VPWR VPB VGND VNB
+*.PININFO CLK:I D:I Q:O Q_N:O VPWR:B VPB:B VGND:B VNB:B
+XMNF1 F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNF2 F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNIN X1 D F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNINB X2 DN F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNXS SN RN X1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNXR RN SN X2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMPXS VPWR RN SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPXR VPWR SN RN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPPS VPWR CLK SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPPR VPWR CLK RN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNDN DN D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPDN VPWR D DN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNQS Q SN m1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMNQQ m1 Q_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMPQS VPWR SN Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMPQQ VPWR Q_N Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMNRR Q_N RN m2 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMNRQ m2 Q VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMPRR VPWR RN Q_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMPRQ VPWR Q Q_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+.ends
+
+.subckt me_saff_2 CLK D Q Q_N VPWR VPB VGND VNB
+*.PININFO CLK:I D:I Q:O Q_N:O VPWR:B VPB:B VGND:B VNB:B
+XMNF1 F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNF2 F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNIN X1 D F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNINB X2 DN F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNXS SN RN X1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNXR RN SN X2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMPXS VPWR RN SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPXR VPWR SN RN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPPS VPWR CLK SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPPR VPWR CLK RN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNDN DN D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPDN VPWR D DN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNQS1 Q SN m1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMNQQ1 m1 Q_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMPQS1 VPWR SN Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMPQQ1 VPWR Q_N Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMNRR1 Q_N RN m2 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMNRQ1 m2 Q VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMPRR1 VPWR RN Q_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMPRQ1 VPWR Q Q_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMNQS2 Q SN m1b VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMNQQ2 m1b Q_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMPQS2 VPWR SN Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMPQQ2 VPWR Q_N Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMNRR2 Q_N RN m2b VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMNRQ2 m2b Q VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMPRR2 VPWR RN Q_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMPRQ2 VPWR Q Q_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+.ends
+
 .subckt me_ssdl_xor2_1 A B CLK X X_N VPWR VPB VGND VNB
 *.PININFO A:I B:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
 XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
@@ -163,5 +333,44 @@ XMNXN_S X_N SXN mxn VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMNXN_C mxn CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMPXN_S VPWR SXN X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMPXN_C VPWR CLK X_N VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+
+.subckt me_tdlat_1 CLK D Q ERR VPWR VPB VGND VNB
+*.PININFO CLK:I D:I Q:O ERR:O VPWR:B VPB:B VGND:B VNB:B
+XMNIC a CLK VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNID M D a VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPIC VPWR CLKB b VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPID b D M VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNFC c CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNFQ M Q c VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPFC VPWR CLK e VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPFQ e Q M VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNCB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPCB VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNQ Q M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPQ VPWR M Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNDB DB D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPDB VPWR D DB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNN2A N2 DB s2 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNN2B s2 DB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPN2A p2 DB N2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPN2B VPWR DB p2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNN3A N3 N2 s3 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNN3B s3 N2 VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPN3A p3 N2 N3 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPN3B VPWR N2 p3 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNN4 N4 N3 VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMPN4 VPWR N3 N4 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.52 nf=1 m=1
+XMNFT f CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XMNAD m1 D f VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XMNA3 X N3 m1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XMNBD m2 DB f VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XMNB4 X N4 m2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.63 nf=1 m=1
+XMPPRE VPWR CLK X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPKEEP VPWR K X VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMNERR ERR X VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPERR VPWR X ERR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMNK K X VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMPK VPWR X K VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
 .ends
 

@@ -171,6 +171,105 @@ module me_edcvsl_xor2_1 (
 endmodule
 `endcelldefine
 
+// me_edff_1: positive-edge error flop (Razor style), double height.
+// Q = D sampled at the rising edge of CLK (static master-slave flop).
+// A shadow latch (SH) is transparent while CLK is high and holds while CLK is
+// low, so it holds the value D had at the falling edge of CLK.
+// ERR is 0 while CLK is high (comparator precharged) and Q ^ SH while CLK is
+// low (comparator evaluated at the falling edge): data that arrives after the
+// rising edge but before the falling edge is missed by Q, caught by SH and
+// raises ERR for the following low phase.  ERR is valid at the end of the low
+// phase and cleared by the next rising edge.
+// Min-delay (hold) constraint: D must not change from the rising edge until
+// the falling edge of CLK (the CLK high width, plus the hold time) except as a
+// late arrival that is meant to be flagged.
+// Delays are zero here and annotated from the Liberty tables through SDF.
+`timescale 1ns/1ps
+`celldefine
+module me_edff_1 (
+    output reg Q,
+    output reg ERR,
+    input CLK,
+    input D
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    reg notifier;
+    reg SH;
+    initial begin Q = 1'bx; SH = 1'bx; ERR = 1'bx; end
+    always @(posedge CLK) Q <= D;
+    always @(CLK or D) if (CLK === 1'b1) SH = D; else if (CLK !== 1'b0) SH = 1'bx;
+    always @(CLK) begin
+        if (CLK === 1'b1) ERR = 1'b0;
+        else if (CLK === 1'b0) ERR = Q ^ SH;
+        else ERR = 1'bx;
+    end
+    always @(notifier) begin Q = 1'bx; ERR = 1'bx; end
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        (negedge CLK => (ERR +: 1'b1)) = (0:0:0, 0:0:0);
+        (posedge CLK => (ERR -: 1'b1)) = (0:0:0, 0:0:0);
+        $setup(D, posedge CLK, 0:0:0, notifier);
+        $hold(posedge CLK, D, 0:0:0, notifier);
+        $setup(D, negedge CLK, 0:0:0, notifier);
+        $hold(negedge CLK, D, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// me_edff_2: positive-edge error flop (Razor style), double height, twice the
+// Q drive of me_edff_1 (same function).
+// Q = D sampled at the rising edge of CLK (static master-slave flop).
+// A shadow latch (SH) is transparent while CLK is high and holds while CLK is
+// low, so it holds the value D had at the falling edge of CLK.
+// ERR is 0 while CLK is high (comparator precharged) and Q ^ SH while CLK is
+// low (comparator evaluated at the falling edge): data that arrives after the
+// rising edge but before the falling edge is missed by Q, caught by SH and
+// raises ERR for the following low phase.  ERR is valid at the end of the low
+// phase and cleared by the next rising edge.
+// Min-delay (hold) constraint: D must not change from the rising edge until
+// the falling edge of CLK (the CLK high width, plus the hold time) except as a
+// late arrival that is meant to be flagged.
+// Delays are zero here and annotated from the Liberty tables through SDF.
+`timescale 1ns/1ps
+`celldefine
+module me_edff_2 (
+    output reg Q,
+    output reg ERR,
+    input CLK,
+    input D
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    reg notifier;
+    reg SH;
+    initial begin Q = 1'bx; SH = 1'bx; ERR = 1'bx; end
+    always @(posedge CLK) Q <= D;
+    always @(CLK or D) if (CLK === 1'b1) SH = D; else if (CLK !== 1'b0) SH = 1'bx;
+    always @(CLK) begin
+        if (CLK === 1'b1) ERR = 1'b0;
+        else if (CLK === 1'b0) ERR = Q ^ SH;
+        else ERR = 1'bx;
+    end
+    always @(notifier) begin Q = 1'bx; ERR = 1'bx; end
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        (negedge CLK => (ERR +: 1'b1)) = (0:0:0, 0:0:0);
+        (posedge CLK => (ERR -: 1'b1)) = (0:0:0, 0:0:0);
+        $setup(D, posedge CLK, 0:0:0, notifier);
+        $hold(posedge CLK, D, 0:0:0, notifier);
+        $setup(D, negedge CLK, 0:0:0, notifier);
+        $hold(negedge CLK, D, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
 // me_err4_1: dynamic DCVSL OR4 with complementary outputs, collecting ERR signals.
 // Precharge (CLK=0): X = X_N = 1.  Evaluate (CLK=1): X = A | B | C | D, X_N = ~X,
 // decided at the rising edge of CLK; A..D must be stable from the setup time
@@ -321,6 +420,80 @@ module me_npmix_xor2_1 (
 endmodule
 `endcelldefine
 
+// me_saff_1: sense-amplifier flip-flop (SSDL-style precharged sense amplifier
+// and a NAND set-reset latch), double height.  Q takes D at the rising edge of
+// CLK; Q_N is its complement.  While CLK is low the sense amplifier precharges
+// (its outputs SN and RN high) and the latch holds Q and Q_N; while CLK is high
+// the decision made at the edge is held whatever D does.  Q and Q_N are unknown
+// from power-up until the first clock edge.
+// Delays are zero here and annotated from the Liberty tables through SDF.
+`timescale 1ns/1ps
+`celldefine
+module me_saff_1 (
+    input CLK,
+    input D,
+    output reg Q,
+    output reg Q_N
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    reg notifier;
+    initial begin Q = 1'bx; Q_N = 1'bx; end
+    always @(posedge CLK) begin
+        if (D === 1'b0 || D === 1'b1) begin Q = D; Q_N = ~D; end
+        else begin Q = 1'bx; Q_N = 1'bx; end
+    end
+    always @(CLK) if (CLK !== 1'b0 && CLK !== 1'b1) begin Q = 1'bx; Q_N = 1'bx; end
+    always @(notifier) begin Q = 1'bx; Q_N = 1'bx; end
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        (posedge CLK => (Q_N -: D)) = (0:0:0, 0:0:0);
+        $setuphold(posedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(posedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// me_saff_2: sense-amplifier flip-flop (SSDL-style precharged sense amplifier
+// and a NAND set-reset latch), double height, twice the Q/Q_N drive of me_saff_1.  Q takes D at the rising edge of
+// CLK; Q_N is its complement.  While CLK is low the sense amplifier precharges
+// (its outputs SN and RN high) and the latch holds Q and Q_N; while CLK is high
+// the decision made at the edge is held whatever D does.  Q and Q_N are unknown
+// from power-up until the first clock edge.
+// Delays are zero here and annotated from the Liberty tables through SDF.
+`timescale 1ns/1ps
+`celldefine
+module me_saff_2 (
+    input CLK,
+    input D,
+    output reg Q,
+    output reg Q_N
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    reg notifier;
+    initial begin Q = 1'bx; Q_N = 1'bx; end
+    always @(posedge CLK) begin
+        if (D === 1'b0 || D === 1'b1) begin Q = D; Q_N = ~D; end
+        else begin Q = 1'bx; Q_N = 1'bx; end
+    end
+    always @(CLK) if (CLK !== 1'b0 && CLK !== 1'b1) begin Q = 1'bx; Q_N = 1'bx; end
+    always @(notifier) begin Q = 1'bx; Q_N = 1'bx; end
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        (posedge CLK => (Q_N -: D)) = (0:0:0, 0:0:0);
+        $setuphold(posedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(posedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
 // me_ssdl_xor2_1: sample-set differential logic (SSDL) XOR2, complementary outputs.
 // Sample (CLK=0): X = X_N = 1 (the output NANDs are forced high by CLK) while
 // the sense nodes take a ratioed difference from the tree.  Set (CLK=1): the
@@ -366,6 +539,61 @@ module me_ssdl_xor2_1 (
         $setup(B, posedge CLK, 0:0:0, notifier);
         $hold(negedge CLK, A, 0:0:0, notifier);
         $hold(negedge CLK, B, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// me_tdlat_1: transition-detecting time-borrowing latch, double height.
+// Q: a static latch, transparent while CLK is high (Q follows D: a path may borrow
+// time into the high phase), holding while CLK is low.
+// ERR: rises when D makes a transition while CLK is high (data arriving after the
+// rising edge) and stays high until CLK falls, which clears it (the dynamic node is
+// precharged while CLK is low).  A transition while CLK is low does not set ERR.
+// ERR is valid at the end of the CLK high phase.  The circuit also flags a
+// transition a short window before the rising edge (the detector pulse still
+// overlapping the edge), and may miss one in the last few hundred ps before the
+// falling edge; this zero-delay model flags exactly the transitions while CLK is
+// high (the windows are in the datasheet).  Q and ERR are unknown from power-up
+// until the first CLK high (Q) / CLK low (ERR).
+// Delays are zero here and annotated from the Liberty tables through SDF.
+`timescale 1ns/1ps
+`celldefine
+module me_tdlat_1 (
+    input CLK,
+    input D,
+    output reg Q,
+    output reg ERR
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    reg notifier;
+    initial begin Q = 1'bx; ERR = 1'bx; end
+    // storage latch
+    always @(D or CLK) begin
+        if (CLK === 1'b1) Q = D;
+        else if (CLK !== 1'b0 && Q !== D) Q = 1'bx;   // CLK unknown: only an equal D keeps Q
+    end
+    // transition detector: a D event while CLK is high sets ERR
+    always @(D) begin
+        if (CLK === 1'b1) ERR = 1'b1;
+        else if (CLK !== 1'b0 && ERR !== 1'b1) ERR = 1'bx;
+    end
+    // precharge: CLK low clears ERR
+    always @(CLK) begin
+        if (CLK === 1'b0) ERR = 1'b0;
+        else if (CLK !== 1'b1 && ERR !== 1'b0) ERR = 1'bx;
+    end
+    always @(notifier) Q = 1'bx;
+    specify
+        (D => Q) = (0:0:0, 0:0:0);
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        (D => ERR) = (0:0:0, 0:0:0);
+        (posedge CLK => (ERR +: 1'b1)) = (0:0:0, 0:0:0);
+        (negedge CLK => (ERR +: 1'b0)) = (0:0:0, 0:0:0);
+        $setuphold(negedge CLK, D, 0:0:0, 0:0:0, notifier);
         $width(posedge CLK, 0:0:0, 0, notifier);
         $width(negedge CLK, 0:0:0, 0, notifier);
     endspecify

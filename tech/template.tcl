@@ -39,6 +39,8 @@ array set dev {
     keeper,layer    scpfethvt  keeper,model    sky130_fd_pr__pfet_01v8_hvt
     latch_n,layer   scnfet     latch_n,model   sky130_fd_pr__nfet_01v8
     latch_p,layer   scpfethvt  latch_p,model   sky130_fd_pr__pfet_01v8_hvt
+    logic_n,layer   scnfet     logic_n,model   sky130_fd_pr__nfet_01v8
+    logic_p,layer   scpfet     logic_p,model   sky130_fd_pr__pfet_01v8
 }
 set tpl(l)      0.15
 set tpl(wmin_n) 0.36   ;# nfet_01v8; nfet_01v8_lvt has no model bin below 0.42

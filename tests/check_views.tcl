@@ -136,3 +136,35 @@ foreach c $CI_CORNERS_LIB {
         }
     }
 }
+# flops and latches (bench kind flop: an ff group, or a latch with data_in): OpenSTA must build
+# every timing group the file names, with its role for the constraints (an arc it cannot
+# interpret is dropped without an error), and the register arc from the clock to Q
+foreach c $CI_CORNERS_LIB {
+    set f $libdir/meterflop__$c.lib
+    set txt [read_file $f]
+    foreach cell [lib_cells] {
+        if {![regexp [format {\n  cell \(%s\) \{\n(.*?)\n  \}\n} $cell] $txt -> body]} continue
+        if {![regexp {\n    ff \(|\n    latch \(IQ,IQN\) \{\n      data_in} $body]} continue
+        regexp {(?:clocked_on|enable) : "(\w+)";} $body -> ck
+        set want {}
+        foreach {- pin pbody} [regexp -all -inline {\n    pin \((\w+?)\) \{(.*?)\n    \}} $body] {
+            foreach {- rel tt} [regexp -all -inline {timing \(\) \{\s*related_pin : "(\w+)";\s*timing_type : (\w+);} $pbody] {
+                set role [lindex [split $tt _] 0]
+                lappend want [list "$rel -> $pin" [expr {$role in {setup hold recovery removal} ? $role : ""}]]
+            }
+        }
+        write_file $ROOT/build/sta_flop_$c.tcl "read_liberty $f\nreport_lib_cell meterflop__$c/$cell\nexit\n"
+        catch {exec sta -no_splash -exit $ROOT/build/sta_flop_$c.tcl 2>@1} log
+        set bad {}
+        foreach w [lsort -unique $want] {
+            lassign $w pair role
+            if {![regexp [format {\n %s\n  %s} $pair [expr {$role eq "" ? {\S} : $role}]] $log]} { lappend bad "$pair[expr {$role ne "" ? " ($role)" : ""}]" }
+        }
+        if {![regexp [format {\n %s -> Q\n  (Reg Clk to Q|Latch En to Q)} $ck] $log]} { lappend bad "$ck -> Q register arc" }
+        if {$want ne "" && $bad eq ""} {
+            puts "PASS $cell sta $c: OpenSTA builds the [llength [lsort -unique $want]] arcs and checks of the Liberty, $ck -> Q as a register arc"
+        } else {
+            puts "FAIL $cell sta $c: not built by OpenSTA: [join $bad {, }]"
+        }
+    }
+}

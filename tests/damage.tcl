@@ -165,6 +165,12 @@ foreach kind {drc_spacing contact_removed gate_cut inputs_swapped} {
             set t [string map [list "@@SWAP@@" $p2] $t]
             write_file $out/$cell.mag $t
             caught $kind lvs [lvs_of $out]
+            if {$bench(kind) eq "flop"} {
+                # the swapped copy's extraction through the bench: the function must fail too
+                set ::env(SIM_CORNERS) tt_025C_1v80
+                caught $kind sim [verdicts [list tclsh $ROOT/flow/simulate.tcl $cell $out/$cell.pex.spice damage_$kind]]
+                unset ::env(SIM_CORNERS)
+            }
         }
     }
 }

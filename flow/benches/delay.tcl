@@ -89,20 +89,12 @@ proc bench_control {cell pex ports work} {
 # Verilog model on the same events: sampled X per sample index
 proc model_samples {cell work} {
     global bench
-    set v [cell_dir $cell]/$cell.v
-    if {![file exists $v]} { die $cell simulate "no Verilog model $v" }
     set tb "`timescale 1ns/1ps\nmodule tb;\nreg A;\nwire X;\n$cell dut(.A(A), .X(X));\n"
     foreach {t val} $bench(events) { append tb "initial #$t A = 1'b$val;\n" }
     set k 0
     foreach t [dly_samples] { append tb "initial #$t \$display(\"S $k %b\", X);\n"; incr k }
     append tb "initial #$bench(tstop) \$finish;\nendmodule\n"
-    write_file $work/tb_vector.v $tb
-    if {[catch {exec iverilog -g2012 -o $work/tb_vector.vvp $work/tb_vector.v $v 2>@1} msg]} { die $cell simulate "iverilog: $msg" }
-    set out {}
-    foreach line [split [exec vvp -n $work/tb_vector.vvp] \n] {
-        if {[regexp {^S (\d+) (\S)} $line -> k x]} { dict set out $k $x }
-    }
-    return $out
+    return [model_samples_of $cell $work $tb]
 }
 
 # expected X (= A) at each sample, from the events

@@ -11,8 +11,6 @@ set char(period) 8.0                                 ;# ns per case cycle
 set char(edge) 0.05                                  ;# ns 20-80 slew of data edges in constraint runs
 set char(bisect) 9
 
-proc ramp {slew} { return [expr {$slew / 0.6}] }  ;# 20-80 % slew -> 0-100 % linear ramp
-
 # the deck: sources with placeholder pulses, altered per run
 proc char_deck {cell pex ports corner file} {
     global CORNER
@@ -98,21 +96,6 @@ proc char_point_control {cell deck corner sl ld} {
     return $c
 }
 
-# Bisection inside the session (state in control-language variables, which outlive
-# the plots).  `run` simulates at the value "mid" (a vector), `cond` is the pass test.
-# The passing end is simulated first: if it fails, RES <name>_nopass is printed and
-# the characterization stops; a result at the failing end is a bound, reported as is.
-proc bisect {name lo hi run cond} {
-    global char
-    set c "let mid = $lo\n$run if ($cond)\n  echo RES ${name}_endok 1\n else\n  echo RES ${name}_nopass 1\n end\n"
-    append c "set lo = $lo\nset hi = $hi\nrepeat $char(bisect)\n let mid = (\$lo + \$hi) / 2\n set midv = \"\$&mid\"\n$run"
-    append c " if ($cond)\n  set lo = \"\$midv\"\n else\n  set hi = \"\$midv\"\n end\nend\necho RES $name \$lo\n"
-    return $c
-}
-
-# control text helpers
-proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\n" }
-
 proc char_control {cell deck corner} {
     global char CORNER
     lassign $CORNER($corner) lib temp vdd
@@ -155,12 +138,12 @@ proc char_control {cell deck corner} {
             append c "let ref = -1\nmeas tran ref when v($fo)=$vh td=2n fall=1\nlet ref = ref - ${tclk}e-9\nset ref = \"\$&ref\"\necho RES refd_${pin}_$dir \$ref\n"
             # setup: the input's 50 % time before the CLK 50 %; pass = delay within 1.1 x reference
             # and the other output never below 0.5 VDD (no false transition) through evaluate
-            append c [bisect setup_${pin}_$dir 1.0e-9 -0.3e-9 \
+            append c [ctl_bisect setup_${pin}_$dir 1.0e-9 -0.3e-9 \
                 " let td = ${tclk}e-9 - mid - ${re}e-9 / 2\n alter @$src\[pulse\] = \[ $from $to \$&td ${re}n ${re}n 20n 40n \]\n tran 5p 5.5n 0 $::TMAX\n let dly = -1\n meas tran dly when v($fo)=$vh td=2n fall=1\n let mn = 0\n meas tran mn min v($ho) from=2n to=[expr {$tfall - 0.1}]n\n" \
                 "(dly > 0) & (dly - ${tclk}e-9 <= 1.1 * \$ref) & (mn >= $vh)"]
             # hold to the falling CLK edge: the input returns th after the CLK 50 % fall (th < 0:
             # before it); pass = no false transition on either output until precharge begins
-            append c [bisect hold_${pin}_$dir 1.0e-9 -2.5e-9 \
+            append c [ctl_bisect hold_${pin}_$dir 1.0e-9 -2.5e-9 \
                 " let pwv = ${tfall}e-9 + mid - ${t0}e-9 - ${re}e-9\n alter @$src\[pulse\] = \[ $from $to ${t0}n ${re}n ${re}n \$&pwv 40n \]\n tran 5p 7n 0 $::TMAX\n let mn = 0\n meas tran mn min v($ho) from=2n to=${tfall}n\n let mx = 2\n meas tran mx max v($fo) from=[expr {$tclk + 1.0}]n to=${tfall}n\n" \
                 "(mn >= $vh) & (mx <= $vh)"]
         }
@@ -168,11 +151,11 @@ proc char_control {cell deck corner} {
     # --- minimum pulse widths on CLK (AB = 01: X_N evaluates low)
     append c "alter @va\[pulse\] = \[ 0 0 1n 50p 50p 1n 20n \]\nalter @vb\[pulse\] = \[ $vdd $vdd 1n 50p 50p 1n 20n \]\n"
     # high (50 % to 50 %): X_N reaches 0.1 VDD and X never below 0.5 VDD before precharge
-    append c [bisect mpw_high 3e-9 0.01e-9 \
+    append c [ctl_bisect mpw_high 3e-9 0.01e-9 \
         " let pw = mid - ${r}e-9\n alter @vclk\[pulse\] = \[ 0 $vdd 2n ${r}n ${r}n \$&pw 20n \]\n tran 5p 5.5n 0 $::TMAX\n let mn = 2\n meas tran mn min v(x_n) from=2n to=5.4n\n let mx = 0\n meas tran mx min v(x) from=2n to=5.4n\n" \
         "(mn <= $v1) & (mx >= $vh)"]
     # low: after an evaluate (X_N low) CLK is low for w; both outputs >= 0.9 VDD at the next rising 50 %
-    append c [bisect mpw_low 4e-9 0.01e-9 \
+    append c [ctl_bisect mpw_low 4e-9 0.01e-9 \
         " let per = 2e-9 + mid + ${r}e-9\n let t2 = 0.5e-9 + per + ${r}e-9 / 2\n set t2v = \"\$&t2\"\n alter @vclk\[pulse\] = \[ 0 $vdd 0.5n ${r}n ${r}n [expr {2 - $r}]n \$&per \]\n tran 5p 9n 0 $::TMAX\n let a1 = 0\n meas tran a1 find v(x_n) at=\$t2v\n let a2 = 0\n meas tran a2 find v(x) at=\$t2v\n" \
         "(a1 >= $v9) & (a2 >= $v9)"]
     # --- leakage per state (CLK, A, B), operating points

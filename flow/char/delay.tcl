@@ -13,8 +13,6 @@ set char(t_fall) 5.0                                 ;# ns, start of the measure
 set char(win) 4.0                                    ;# ns per edge window
 set char(stop) 9.0
 
-proc ramp {slew} { return [expr {$slew / 0.6}] }  ;# 20-80 % slew -> 0-100 % linear ramp
-
 proc char_deck {cell pex ports corner file} {
     global CORNER
     lassign $CORNER($corner) lib temp vdd
@@ -23,8 +21,6 @@ proc char_deck {cell pex ports corner file} {
     append d "VA a 0 PWL(0 0 1n 0)\nXDUT [string tolower $ports] $cell\nCX x 0 1f\n.end\n"
     write_file $file $d
 }
-
-proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\n" }
 
 # one table point: A slew sl (ns) on both edges, load ld (pF)
 proc table_point {i j sl ld vdd} {

@@ -16,8 +16,6 @@ set char(pins) {A B C D}
 # A, B, C, D in turn (X_N falls through one parallel nfet, its slowest case)
 set char(cycles) 5
 
-proc ramp {slew} { return [expr {$slew / 0.6}] }  ;# 20-80 % slew -> 0-100 % linear ramp
-proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\n" }
 proc src_level {pin v} { return "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 1n 50p 50p 1n 40n \]\n" }
 
 proc char_deck {cell pex ports corner file} {
@@ -102,15 +100,6 @@ proc char_point_control {cell deck corner sl ld} {
     return $c
 }
 
-# bisection inside the session, as flow/char/comparator.tcl
-proc bisect {name lo hi run cond} {
-    global char
-    set c "let mid = $lo\n$run if ($cond)\n  echo RES ${name}_endok 1\n else\n  echo RES ${name}_nopass 1\n end\n"
-    append c "set lo = $lo\nset hi = $hi\nrepeat $char(bisect)\n let mid = (\$lo + \$hi) / 2\n set midv = \"\$&mid\"\n$run"
-    append c " if ($cond)\n  set lo = \"\$midv\"\n else\n  set hi = \"\$midv\"\n end\nend\necho RES $name \$lo\n"
-    return $c
-}
-
 proc char_control {cell deck corner} {
     global char CORNER
     lassign $CORNER($corner) lib temp vdd
@@ -148,10 +137,10 @@ proc char_control {cell deck corner} {
             set from [expr {$dir eq "rise" ? 0 : $vdd}]; set to [expr {$dir eq "rise" ? $vdd : 0}]
             append c "alter @$src\[pulse\] = \[ $from $to ${t0}n ${re}n ${re}n 20n 40n \]\ntran 5p 6n 0 $::TMAX\n"
             append c "let ref = -1\nmeas tran ref when v($fo)=$vh td=2n fall=1\nlet ref = ref - ${tclk}e-9\nset ref = \"\$&ref\"\necho RES refd_${pin}_$dir \$ref\n"
-            append c [bisect setup_${pin}_$dir 1.0e-9 -0.3e-9 \
+            append c [ctl_bisect setup_${pin}_$dir 1.0e-9 -0.3e-9 \
                 " let td = ${tclk}e-9 - mid - ${re}e-9 / 2\n alter @$src\[pulse\] = \[ $from $to \$&td ${re}n ${re}n 20n 40n \]\n tran 5p 5.5n 0 $::TMAX\n let dly = -1\n meas tran dly when v($fo)=$vh td=2n fall=1\n let mn = 0\n meas tran mn min v($ho) from=2n to=[expr {$tfall - 0.1}]n\n" \
                 "(dly > 0) & (dly - ${tclk}e-9 <= 1.1 * \$ref) & (mn >= $vh)"]
-            append c [bisect hold_${pin}_$dir 1.0e-9 -2.5e-9 \
+            append c [ctl_bisect hold_${pin}_$dir 1.0e-9 -2.5e-9 \
                 " let pwv = ${tfall}e-9 + mid - ${t0}e-9 - ${re}e-9\n alter @$src\[pulse\] = \[ $from $to ${t0}n ${re}n ${re}n \$&pwv 40n \]\n tran 5p 7n 0 $::TMAX\n let mn = 0\n meas tran mn min v($ho) from=2n to=${tfall}n\n let mx = 2\n meas tran mx max v($fo) from=[expr {$tclk + 1.0}]n to=${tfall}n\n" \
                 "(mn >= $vh) & (mx <= $vh)"]
             append c [src_level $pin 0]
@@ -159,10 +148,10 @@ proc char_control {cell deck corner} {
     }
     # minimum pulse widths on CLK, A high (X_N evaluates low through one nfet)
     append c [src_level A $vdd]
-    append c [bisect mpw_high 3e-9 0.01e-9 \
+    append c [ctl_bisect mpw_high 3e-9 0.01e-9 \
         " let pw = mid - ${r}e-9\n alter @vclk\[pulse\] = \[ 0 $vdd 2n ${r}n ${r}n \$&pw 20n \]\n tran 5p 5.5n 0 $::TMAX\n let mn = 2\n meas tran mn min v(x_n) from=2n to=5.4n\n let mx = 0\n meas tran mx min v(x) from=2n to=5.4n\n" \
         "(mn <= $v1) & (mx >= $vh)"]
-    append c [bisect mpw_low 4e-9 0.01e-9 \
+    append c [ctl_bisect mpw_low 4e-9 0.01e-9 \
         " let per = 2e-9 + mid + ${r}e-9\n let t2 = 0.5e-9 + per + ${r}e-9 / 2\n set t2v = \"\$&t2\"\n alter @vclk\[pulse\] = \[ 0 $vdd 0.5n ${r}n ${r}n [expr {2 - $r}]n \$&per \]\n tran 5p 9n 0 $::TMAX\n let a1 = 0\n meas tran a1 find v(x_n) at=\$t2v\n let a2 = 0\n meas tran a2 find v(x) at=\$t2v\n" \
         "(a1 >= $v9) & (a2 >= $v9)"]
     # leakage per state: CLK and DCBA, operating points; the outputs' levels recorded

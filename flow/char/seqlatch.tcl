@@ -21,8 +21,6 @@ set char(t_e) 19.0
 set char(stop) 26.0
 set char(settle) 5.0                                 ;# ns after a pulse until Q is judged
 
-proc ramp {slew} { return [expr {$slew / 0.6}] }  ;# 20-80 % slew -> 0-100 % linear ramp
-
 # PWL text from {t v t v ...} (ns, V)
 proc seq_pwl {pts} {
     set o {}
@@ -42,8 +40,6 @@ proc char_deck {cell pex ports corner file} {
         write_file $f $d
     }
 }
-
-proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\n" }
 
 # one table point: input slew sl (ns) on the measured edge of each arc, load ld (pF)
 proc table_point {i j sl ld vdd} {
@@ -90,16 +86,6 @@ proc arc_values {cell res i j arc ld vdd} {
     return [list $dly $tr $en]
 }
 
-# Bisection inside the session (state in control-language variables); the passing
-# end is simulated first: if it fails, RES <name>_nopass is printed.
-proc seq_bisect {name pass fail run cond} {
-    global char
-    set c "let mid = $pass\n$run if ($cond)\n  echo RES ${name}_endok 1\n else\n  echo RES ${name}_nopass 1\n end\n"
-    append c "set lo = $pass\nset hi = $fail\nrepeat $char(bisect)\n let mid = (\$lo + \$hi) / 2\n set midv = \"\$&mid\"\n$run"
-    append c " if ($cond)\n  set lo = \"\$midv\"\n else\n  set hi = \"\$midv\"\n end\nend\necho RES $name \$lo\n"
-    return $c
-}
-
 proc char_control {cell deck corner} {
     global char CORNER
     lassign $CORNER($corner) lib temp vdd
@@ -137,13 +123,13 @@ proc char_control {cell deck corner} {
     # there is a bound)
     foreach {name src other} {mpw_clk vclk ve mpw_e ve vclk} {
         append c [seq_alter vclr_b $clr][seq_alter $other [list 0 0 1.5 0 [expr {1.5+$f}] $V 20 $V]]
-        append c [seq_bisect $name 2e-9 ${f}e-9 \
+        append c [ctl_bisect $name 2e-9 ${f}e-9 \
             " let t2 = 3e-9 + mid\n let t3 = t2 + ${f}e-9\n alter @$src\[pwl\] = \[ 0 0 3n 0 [expr {3+$f}]n $V \$&t2 $V \$&t3 0 20n 0 \]\n tran 5p [expr {$end + 0.5}]n 0 $::TMAX\n let qv = 0\n meas tran qv find v(q) at=${end}n\n" \
             "qv > $v9"]
     }
     # shortest CLR_B low pulse that clears a set Q (E, CLK high 1.5..2.5 ns)
     append c [seq_alter ve [list 0 0 1.5 0 [expr {1.5+$f}] $V 2.5 $V [expr {2.5+$f}] 0]][seq_alter vclk [list 0 0 1.5 0 [expr {1.5+$f}] $V 2.5 $V [expr {2.5+$f}] 0]]
-    append c [seq_bisect mpw_clr 2e-9 ${f}e-9 \
+    append c [ctl_bisect mpw_clr 2e-9 ${f}e-9 \
         " let t2 = 4e-9 + mid\n let t3 = t2 + ${f}e-9\n alter @vclr_b\[pwl\] = \[ 0 0 1n 0 [expr {1+$f}]n $V 4n $V [expr {4+$f}]n 0 \$&t2 0 \$&t3 $V 20n $V \]\n tran 5p [expr {$end + 0.5}]n 0 $::TMAX\n let qv = 2\n meas tran qv find v(q) at=${end}n\n" \
         "qv < $v1"]
     # recovery: CLR_B low from 0, E and CLK high from 1.5 ns; the overlap ends (CLK or E falls,
@@ -151,7 +137,7 @@ proc char_control {cell deck corner} {
     foreach {name src other} {rec_clk vclk ve rec_e ve vclk} {
         append c [seq_alter $other [list 0 0 1.5 0 [expr {1.5+$f}] $V 20 $V]]
         append c [seq_alter $src [list 0 0 1.5 0 [expr {1.5+$f}] $V 4 $V [expr {4+$f}] 0 20 0]]
-        append c [seq_bisect $name 2e-9 -0.5e-9 \
+        append c [ctl_bisect $name 2e-9 -0.5e-9 \
             " let t2 = 4e-9 - mid\n let t3 = t2 + ${f}e-9\n alter @vclr_b\[pwl\] = \[ 0 0 \$&t2 0 \$&t3 $V 20n $V \]\n tran 5p [expr {$end + 0.5}]n 0 $::TMAX\n let qv = 0\n meas tran qv find v(q) at=${end}n\n" \
             "qv > $v9"]
     }

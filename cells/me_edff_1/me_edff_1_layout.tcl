@@ -1,0 +1,102 @@
+# Layout of me_edff_1: positive-edge error flop (Razor style), double height, 26 sites.
+# Every latch is a C2MOS latch (clocked input inverter, clocked feedback
+# inverter, static inverter), drawn as one n and one p diffusion in which the
+# two clock columns line up (n input clock = p feedback clock) and the data
+# gates of the two rows sit in separate columns over gate-free stretches:
+#   n: Z {Y} VGND - VGND {X} b {CI} Y {CF} f {Z} VGND
+#   p: Z {Y} VPWR {Z} e - e {CI} Y {CF} a - a {X} VPWR
+# (X input, Y = !X the storage node, Z = !Y; CI the n clock of the input
+# stage, CF that of the feedback).  The storage node and the inverter output
+# each take one column in both rows.
+# Lower half: CLKBB = !CLKB; master (X=D, Y=MB, Z=M, CI=CLKB) and slave
+# (X=M, Y=S, Z=SB, CI=CLKBB) in one diffusion per row; Q = !S and CLKB = !CLK.
+# Upper half: shadow latch (X=D, Y=SHN, Z=SH, CI=CLKBB: transparent while CLK
+# is high) with ERR's nfet; ERR's pfet; the DCVSL comparator (lvt tree
+# n1 SH X SHN n2 SH XN SHN n1 SB f1 - f1 CLKB VGND CLKB f2 - f2 S n2, and the
+# precharge and cross-coupled pfets over the foot).
+mf::begin me_edff_1 26 2
+
+# one access option of a gate contact: L = the column left of the gate, R = right
+# (the router's search stays small when each contact has the column planned for it)
+proc padL {g level} { return [list [lindex [mf::at_pad $g $level] 0]] }
+proc padR {g level} { return [list [lindex [mf::at_pad $g $level] 1]] }
+
+# ---------------- lower half: main flop ----------------
+mf::half lower
+mf::chain n 1 0.63 {CLKBB {CLKB logic_n} VGND}
+mf::chain p 1 0.54 {CLKBB {CLKB logic_p} VPWR}
+mf::chain n 4 0.55 {M {MB logic_n} VGND - VGND {D logic_n} bm {CLKB logic_n} MB {CLKBB logic_n} fm {M logic_n} VGND - VGND - VGND {M logic_n} bs {CLKBB logic_n} S {CLKB logic_n} fs {SB logic_n} VGND - VGND {S logic_n} SB}
+mf::chain p 4 0.54 {M {MB logic_p} VPWR {M logic_p} em - em {CLKB logic_p} MB {CLKBB logic_p} am - am {D logic_p} VPWR {SB logic_p} es - es {CLKBB logic_p} S {CLKB logic_p} as - as {M logic_p} VPWR {S logic_p} SB}
+mf::chain n 20 0.63 {Q {S logic_n} VGND {CLK logic_n} CLKB}
+mf::chain p 20 0.54 {Q {S logic_p} VPWR {CLK logic_p} CLKB}
+foreach {t row} {2 n 2 p 5 n 5 p 10 n 11 p 16 n 17 p 21 n 21 p} { mf::tie $t $row }
+
+set L_CLKBB [list [mf::at_term 1 n] [mf::at_term 1 p] [padR 9 hi] [padL 14 lo]]
+set L_CLKB  [list [mf::at_term 22 n] [mf::at_term 22 p] [padR 2 lo] [padL 8 lo] [padR 15 hi]]
+set L_CLK   [list [padL 22 lo]]
+set L_D     [list [padR 7 hi] [padR 11 hi]]
+set L_M     [list [mf::at_term 4 n] [mf::at_term 4 p] [padR 6 lo] [padR 10 lo] [padL 13 hi] [padR 17 hi]]
+set L_MB    [list [mf::at_term 8 n] [mf::at_term 8 p] [padR 5 hi]]
+set L_S     [list [mf::at_term 14 n] [mf::at_term 14 p] [padL 18 lo] [padR 21 hi]]
+set L_SB    [list [mf::at_term 18 n] [mf::at_term 18 p] [padL 12 lo] [padR 16 lo]]
+set L_Q     [list [mf::at_term 20 n] [mf::at_term 20 p]]
+
+# ---------------- upper half: shadow latch, comparator, ERR ----------------
+mf::half upper
+mf::chain n 1 0.42 {ERR {XN logic_n} VGND {CLKB logic_n} CLKBB2}
+mf::chain p 1 0.42 {ERR {XN logic_p} VPWR {CLKB logic_p} CLKBB2}
+mf::chain n 5 0.42 {SH {SHN latch_n} VGND - VGND {D latch_n} bh {CLKBB2 latch_n} SHN {CLKB latch_n} fh {SH latch_n} VGND}
+mf::chain p 5 0.42 {SH {SHN latch_p} VPWR {SH latch_p} eh - eh {CLKBB2 latch_p} SHN {CLKB latch_p} ah - ah {D latch_p} VPWR}
+mf::chain n 14 0.50 {n1 {SH eval} X {SHN eval} n2 {SH eval} XN {SHN eval} n1 {SB eval} f1 - f1 {CLKB eval} VGND {CLKB eval} f2 - f2 {S eval} n2}
+mf::chain p 19 0.42 {VPWR {XN pullup} X {CLKB precharge} VPWR {CLKB precharge} XN {X pullup} VPWR}
+foreach {t row} {2 n 2 p 6 n 6 p 11 n 12 p 21 n 19 p 21 p 23 p} { mf::tie $t $row }
+# SH on gates 15 and 17 (lo), SHN on 16 and 18 (hi): li1 bars across the gate
+# between, extended left to the free columns 12 (SH) and 13 (SHN)
+mf::pad 15 lo; mf::pad 17 lo; mf::wire locali 0.17 [list [mf::x 12] 1.19 [mf::gx 17] 1.19]
+mf::pad 16 hi; mf::pad 18 hi; mf::wire locali 0.17 [list [mf::x 13] 1.62 [mf::gx 18] 1.62]
+mf::probe SH 5 n
+
+set U_CLKB   [list [padL 3 lo] [padR 10 hi] [padR 21 lo] [padL 22 hi]]
+set U_CLKBB2 [list [mf::at_term 3 n] [mf::at_term 3 p] [padL 9 lo]]
+set U_D      [list [padR 8 hi] [padR 12 hi]]
+set U_SH     [list [mf::at_term 5 n] [mf::at_term 5 p] [padR 7 lo] [padR 11 lo] [mf::at_li 12 1.19]]
+set U_SHN    [list [mf::at_pad 6 hi] [mf::at_term 9 n] [mf::at_term 9 p] [mf::at_li 13 1.62]]
+set U_XN     [list [padR 2 hi] [mf::at_term 17 n] [padL 20 hi] [mf::at_term 22 p]]
+set U_ERR    [list [mf::at_term 1 n] [mf::at_term 1 p]]
+set U_n1     [list [mf::at_term 14 n] [mf::at_term 18 n]]
+set U_n2     [list [mf::at_term 16 n] [mf::at_term 24 n]]
+set U_X      [list [mf::at_term 15 n] [mf::at_term 20 p] [padR 23 lo]]
+set U_SB     [list [padL 19 lo]]
+set U_S      [list [padL 24 hi]]
+
+set NETS {
+    CLKB   {{*}$L_CLKB {*}$U_CLKB}
+    D      {{*}$L_D {*}$U_D}
+    SB     {{*}$L_SB {*}$U_SB}
+    S      {{*}$L_S {*}$U_S}
+    M      {{*}$L_M}
+    CLKBB  {{*}$L_CLKBB}
+    MB     {{*}$L_MB}
+    Q      {{*}$L_Q}
+    CLK    {{*}$L_CLK}
+    SH     {{*}$U_SH}
+    CLKBB2 {{*}$U_CLKBB2}
+    SHN    {{*}$U_SHN}
+    XN     {{*}$U_XN}
+    X      {{*}$U_X}
+    n1     {{*}$U_n1}
+    n2     {{*}$U_n2}
+    ERR    {{*}$U_ERR}
+}
+# net order: the DH router is depth first, and this order routes at once
+foreach n {SH CLKBB2 n1 CLKB D SHN X XN n2 SB S M CLKBB MB Q CLK ERR} { eval mf::net $n [dict get $NETS $n] }
+mf::route
+
+mf::half lower
+mf::pin_pad CLK input signal 22
+mf::pin_pad D input signal 7
+mf::pin_term Q output signal 20 n
+mf::half upper
+mf::pin_term ERR output signal 1 n
+mf::half lower
+mf::finish $outdir

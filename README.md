@@ -131,5 +131,19 @@ A new cell needs only its folder `cells/<cell>/`:
   vertical across the middle rail); call `mf::route` once, after both halves.
   Checked additionally by the abutment check (`flow/abut.tcl`: the mixed array
   of `flow/contexts.tcl`, extracted, rails on the right nets).
+- `mf::probe <name> <t> n|p` puts a plain label on a terminal so that the
+  extraction keeps an internal node's name (a bench reads `xdut.<name>`, e.g.
+  the shadow latch of an error flop).  Roles `logic_n`/`logic_p` (nfet_01v8,
+  pfet_01v8) serve static logic (main flops, clock inverters).
 - `<cell>.v`: the Verilog model, `<cell>.bench`: the bench kind
   (`flow/benches/<kind>.tcl`) and the damage boxes for `tests/damage.tcl`.
+
+Bench kinds (each one file in `flow/benches/`, `flow/char/`, `flow/margin/`;
+a cell's results depend only on its own kind's files): `comparator`, `or4`,
+`delay`, `seqlatch` (set/clear latch), `flop` (flops and latches: the .bench
+names `storage edge|latch`, the pins `clock data q qn reset flag`, and for a
+flag its rule `shadow|canary|transition`, the phase it is valid in and the
+shadow node to probe).  `reports/flops.md` (`flow/compare_flops.tcl`, in `make`)
+measures the flop cells beside the kit's dfxtp_1, dfrtp_1 and dlxtp_1, extracted
+and characterized by the same scripts (`flow/peers/<kit cell>.bench` names their
+pins).
