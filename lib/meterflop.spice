@@ -1,6 +1,128 @@
 * meterflop.spice: transistor netlists of the meterflop cells, from their xschem
 * schematics (tclsh flow/views_lib.tcl, from build/<cell>/<cell>.sch.spice); sky130_fd_pr devices.
 
+.subckt me_canary_1 CLK D Q WARN VPWR VPB VGND VNB
+*.PININFO CLK:I D:I Q:O WARN:O VPWR:B VPB:B VGND:B VNB:B
+XMN_CKBB CLKBB CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKBB VPWR CLKB CLKBB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_CKB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKB VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_MIN bm D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MCK MB CLKB bm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFC MB CLKBB fm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFB fm M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MI M MB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_MIN VPWR D am VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MCK am CLKBB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFC em CLKB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFB VPWR M em VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MI VPWR MB M VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_SIN bs M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SCK S CLKBB bs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFC S CLKB fs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFB fs SB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SI SB S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_SIN VPWR M as VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SCK as CLKB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFC es CLKBB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFB VPWR SB es VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SI VPWR S SB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_Q Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_Q VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_DL1 DDN D bn VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_DL2 bn D an VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_DL3 an D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_DL1 bp D DDN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_DL2 ap D bp VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_DL3 VPWR D ap VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CIN bc DDN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CCK CQ CLKB bc VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CFC CQ CLKBB fc VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CFB fc CQN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CI CQN CQ VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_CIN VPWR DDN ac VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CCK ac CLKBB CQ VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CFC ec CLKB CQ VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CFB VPWR CQN ec VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CI VPWR CQ CQN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMN_XN_CQN XN CQN n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_X_CQ X CQ n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_XN_CQ XN CQ n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_X_CQN X CQN n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_A n1 M f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_AN n2 MB f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT1 f1 CLKBB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT2 f2 CLKBB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMP_PRE_X VPWR CLKBB X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PRE_XN VPWR CLKBB XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_X VPWR XN X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_XN VPWR X XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_WARN WARN XN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_WARN VPWR XN WARN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+.ends
+
+.subckt me_canary_2 CLK D Q WARN VPWR VPB VGND VNB
+*.PININFO CLK:I D:I Q:O WARN:O VPWR:B VPB:B VGND:B VNB:B
+XMN_CKBB CLKBB CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKBB VPWR CLKB CLKBB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_CKB CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_CKB VPWR CLK CLKB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_MIN bm D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MCK MB CLKB bm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFC MB CLKBB fm VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MFB fm M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_MI M MB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_MIN VPWR D am VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MCK am CLKBB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFC em CLKB MB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MFB VPWR M em VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_MI VPWR MB M VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_SIN bs M VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SCK S CLKBB bs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFC S CLKB fs VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SFB fs SB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMN_SI SB S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMP_SIN VPWR M as VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SCK as CLKB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFC es CLKBB S VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SFB VPWR SB es VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMP_SI VPWR S SB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_Q1 Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_Q1 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_DL1 DDN D bn VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_DL2 bn D an VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_DL3 an D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_DL1 bp D DDN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_DL2 ap D bp VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_DL3 VPWR D ap VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CIN bc DDN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CCK CQ CLKB bc VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CFC CQ CLKBB fc VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CFB fc CQN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_CI CQN CQ VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_CIN VPWR DDN ac VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CCK ac CLKBB CQ VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CFC ec CLKB CQ VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CFB VPWR CQN ec VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMP_CI VPWR CQ CQN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMN_XN_CQN XN CQN n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_X_CQ X CQ n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_XN_CQ XN CQ n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_X_CQN X CQN n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_A n1 M f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_AN n2 MB f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT1 f1 CLKBB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT2 f2 CLKBB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMP_PRE_X VPWR CLKBB X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PRE_XN VPWR CLKBB XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_X VPWR XN X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PU_XN VPWR X XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_WARN WARN XN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_WARN VPWR XN WARN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+XMN_Q2 Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_Q2 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
+.ends
+
 .subckt me_dcsl_xor2_1 A B CLK X X_N VPWR VPB VGND VNB
 *.PININFO A:I B:I CLK:I X:O X_N:O VGND:B VNB:B VPB:B VPWR:B
 XMINA_N AN A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1

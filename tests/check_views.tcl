@@ -93,7 +93,7 @@ foreach c $CI_CORNERS_LIB {
     set txt [read_file $f]
     foreach cell [lib_cells] {
         if {![regexp [format {\n  cell \(%s\) \{\n(.*?)\n  \}\n} $cell] $txt -> body]} continue
-        if {![regexp {\n    latch \(} $body]} continue
+        if {![regexp {\n    latch \(} $body] || ![regexp {\n      preset : } $body]} continue
         # every timing group of Q must come out as a preset/clear arc
         set want {}
         regexp {\n    pin \(Q\) \{(.*?)\n    \}} $body -> qbody
@@ -118,7 +118,8 @@ foreach c $CI_CORNERS_LIB {
     set txt [read_file $f]
     foreach cell [lib_cells] {
         if {![regexp [format {\n  cell \(%s\) \{\n(.*?)\n  \}\n} $cell] $txt -> body]} continue
-        if {![regexp {timing_type : combinational;} $body]} continue
+        # (a latch's D->Q is built as a latch arc: checked with the flops below)
+        if {![regexp {timing_type : combinational;} $body] || [regexp {\n    (ff|latch) \(} $body]} continue
         set want {}
         foreach {- out pbody} [regexp -all -inline {\n    pin \((\w+?)\) \{(.*?)\n    \}} $body] {
             foreach {- rel} [regexp -all -inline {timing \(\) \{\s*related_pin : "(\w+)";\s*timing_type : combinational;\s*timing_sense : positive_unate;} $pbody] { lappend want "$rel -> $out" }

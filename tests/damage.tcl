@@ -15,8 +15,9 @@ if {$cell eq "--pending"} {
         "one cross-coupled gate opened in me_saff_1" cells/me_saff_1
         "a double-height copy with VPWR on an outer rail (abutment check)" cells/me_errlatch_1
     } {
-        if {![file exists $ROOT/$needs]} { puts "PENDING damage: $what: $needs does not exist yet" }
+        if {![file exists $ROOT/$needs]} { puts "PENDING damage: $what: $needs does not exist yet"; incr pending }
     }
+    if {![info exists pending]} { puts "PASS damage_pending: every named damage has its cell or view (none pending)" }
     exit 0
 }
 proc damaged {kind edits} {

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797415202
+timestamp 1797423596
 << checkpaint >>
 rect -1260 2087 3652 2396
 rect -1298 -999 3690 2087
@@ -919,7 +919,7 @@ rect 1489 221 1501 255
 rect 1627 221 1639 255
 rect 1673 221 1689 255
 rect 1961 221 2007 255
-rect 2041 221 2057 255
+rect 2041 221 2363 255
 rect 121 51 155 67
 rect 213 101 247 117
 rect 213 17 247 67
@@ -1854,7 +1854,7 @@ rect 2038 76 2044 88
 rect 2096 76 2102 128
 << labels >>
 rlabel viali 506 986 506 986 0 SH
-rlabel locali 1961 221 2041 255 0 CLK
+rlabel locali 1961 221 2363 255 0 CLK
 port 1 nsew signal input
 rlabel locali 627 307 707 341 0 D
 port 2 nsew signal input

@@ -93,7 +93,12 @@ foreach n {SH CLKBB2 n1 CLKB D SHN X XN n2 SB S M CLKBB MB Q CLK ERR} { eval mf:
 mf::route
 
 mf::half lower
-mf::pin_pad CLK input signal 22
+# CLK: its bar (gate 22, lo) ends under the met1 of S (column 21) and CLKB (column
+# 22), which leave no room for an mcon; it runs on li1 on to column 25, where met1
+# and met2 are free from rail to rail (the lower half's diffusions end at column 22),
+# so the block's router lands there (an mcon, and a via1 with met2 straight out)
+mf::wire locali 0.17 [list [mf::gx 22] 1.19 [mf::x 25] 1.19]
+mf::pin CLK input signal [expr {[mf::x 21] - 0.085}] 1.105 [expr {[mf::x 25] + 0.085}] 1.275
 mf::pin_pad D input signal 7
 mf::pin_term Q output signal 20 n
 mf::half upper

@@ -14,8 +14,8 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 
 | corner | CLK->Q rise / fall ns | ERR rise / clear ns | setup ns | hold ns | shadow hold to falling edge ns | pin cap fF | energy per cycle fJ | leakage nW min-max |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.4388 / 0.4011 | 0.4957 (from CLK fall) / 0.3704 | 0.0508 / 0.1738 | -0.0371 / -0.0371 | -0.2363 / 0.1445 | CLK 2.12, D 7.70 | 112.0 | 0.913-79.195 |
-| ss_100C_1v60 | 0.6313 / 0.5842 | 0.7361 (from CLK fall) / 0.5470 | 0.0918 / 0.2441 | -0.0488 / -0.0664 | -0.4531 / 0.1738 | CLK 2.07, D 7.60 | 88.3 | 4.111-94.904 |
+| tt_025C_1v80 | 0.4390 / 0.4014 | 0.4961 (from CLK fall) / 0.3706 | 0.0508 / 0.1738 | -0.0371 / -0.0371 | -0.2363 / 0.1445 | CLK 2.38, D 7.70 | 112.1 | 0.913-79.200 |
+| ss_100C_1v60 | 0.6316 / 0.5845 | 0.7366 (from CLK fall) / 0.5473 | 0.0918 / 0.2441 | -0.0488 / -0.0664 | -0.4531 / 0.1738 | CLK 2.33, D 7.60 | 88.4 | 4.111-94.908 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -23,8 +23,8 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 
 | corner | vector delays ps | latest arrival Q takes ns | ERR window ns (width ps) | supply energy of the vector fJ |
 |---|---|---|---|---|
-| tt_025C_1v80 | clkq_fall 410, clkq_rise 452, clkf_rise 495 | -0.045 | -0.039 .. +2.131 (2170) | 2057.7 |
-| ss_100C_1v60 | clkq_fall 597, clkq_rise 652, clkf_rise 739 | -0.080 | -0.078 .. +2.148 (2227) | 1611.2 |
+| tt_025C_1v80 | clkq_fall 410, clkq_rise 452, clkf_rise 495 | -0.045 | -0.039 .. +2.137 (2176) | 2058.8 |
+| ss_100C_1v60 | clkq_fall 597, clkq_rise 652, clkf_rise 740 | -0.080 | -0.078 .. +2.148 (2227) | 1612.1 |
 
 ## Margins (flow/margin/flop.tcl)
 
@@ -122,3 +122,9 @@ puts the data input on gates and the storage node in a single column).
 Area: 26 double-height sites (11.96 x 5.44 um = 65.1 um2); the goal of 16
 sites is missed by 10 sites (+62 %).  The CLK->Q goal (1.1 x kit) is missed by
 19 % / 15 % (tt rise / fall) and 9 % / 5 % at ss.
+
+Router access: the CLK gate contact (gate 22, lower half) sits under the met1 of S
+(column 21) and CLKB (column 22), 0.14 um apart, where no mcon fits; OpenROAD's
+detailed router found no access point in some placements (DRT-0073).  Its li1 bar
+now runs on to column 25, where the lower half has no diffusion and met1 and met2
+are free from rail to rail; the CLK pin is that bar (9.805-11.815 um at y 1.19).

@@ -79,3 +79,9 @@ puts the data input on gates and the storage node in a single column).
 Area: 26 double-height sites (11.96 x 5.44 um = 65.1 um2); the goal of 16
 sites is missed by 10 sites (+62 %).  The CLK->Q goal (1.1 x kit) is missed by
 19 % / 15 % (tt rise / fall) and 9 % / 5 % at ss.
+
+Router access: the CLK gate contact (gate 22, lower half) sits under the met1 of S
+(column 21) and CLKB (column 22), 0.14 um apart, where no mcon fits; OpenROAD's
+detailed router found no access point in some placements (DRT-0073).  Its li1 bar
+now runs on to column 25, where the lower half has no diffusion and met1 and met2
+are free from rail to rail; the CLK pin is that bar (9.805-11.815 um at y 1.19).
