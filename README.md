@@ -58,6 +58,8 @@ All versions asked for are served (xschem 3.4.7 for 3.4.x).
   `tests/cases/` for inputs the project writes, `tests/fixtures/` for files
   taken from elsewhere (with origin).
 - `lib/`: the views users take (LEF, Liberty per corner, Verilog, spice).
+- `cells_pending/`: cells whose sources exist but which fail a sign-off check (not
+  built; its README says why).
 - `reports/`: short generated reports.
 - `build/`: everything generated (GDS, extraction, waveforms, DRC databases);
   never committed.
