@@ -3,7 +3,7 @@
 # make CELL=<cell> check   run every check on one cell
 # make corners             Liberty at the corners outside CI
 export PDK_ROOT ?= /opt/pdk
-# one thread per ngspice: make runs many at once, and spinning OpenMP threads of
+# one thread per ngspice (also set in each run's .spiceinit, which ngspice reads): make runs many at once, and spinning OpenMP threads of
 # parallel ngspice sessions slow each other down many times over
 export OMP_NUM_THREADS := 1
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

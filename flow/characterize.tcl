@@ -29,7 +29,7 @@ regexp -line "^\\.subckt $cell (.*)\$" $txt -> ports
 set work $out/[expr {$peer eq "peer" ? "${cell}_" : ""}]char_$corner
 file delete -force $work
 file mkdir $work
-file copy -force $PDK/libs.tech/ngspice/spinit $work/.spiceinit
+spiceinit $work
 char_deck $cell $pex $ports $corner $work/deck.cir
 write_file $work/run.sp [char_control $cell $work/deck.cir $corner]
 cd $work

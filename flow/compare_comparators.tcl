@@ -30,7 +30,7 @@ proc run_session {name ctl} {
     global work
     set d $work/$name
     file mkdir $d
-    file copy -force $::PDK/libs.tech/ngspice/spinit $d/.spiceinit
+    spiceinit $d
     write_file $d/run.sp $ctl
     set t0 [clock milliseconds]
     cd $d

@@ -30,7 +30,7 @@ proc run_session {name ctl} {
     global work
     set d $work/$name
     file mkdir $d
-    file copy -force $::PDK/libs.tech/ngspice/spinit $d/.spiceinit
+    spiceinit $d
     write_file $d/run.sp $ctl
     cd $d
     catch {exec ngspice -b run.sp << "" 2>@1} log

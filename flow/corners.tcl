@@ -82,3 +82,9 @@ proc model_samples_of {cell work tb} {
     }
     return $out
 }
+# A run folder's .spiceinit: the kit's spinit, and one OpenMP thread. ngspice
+# starts 2 threads by default (OMP_NUM_THREADS is not read), whose spin-waits
+# made two sessions on 2 cores run 10-40x slower (measured: 25 s alone, >90 s as a pair).
+proc spiceinit {dir} {
+    write_file $dir/.spiceinit "[read_file $::PDK/libs.tech/ngspice/spinit]\nset num_threads=1\n"
+}

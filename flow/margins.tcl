@@ -17,7 +17,7 @@ regexp -line "^\\.subckt $cell (.*)\$" $t -> ports
 foreach corner [lrange $argv 1 end] {
     set work $out/margins_$corner
     file delete -force $work; file mkdir $work
-    file copy -force $PDK/libs.tech/ngspice/spinit $work/.spiceinit
+    spiceinit $work
     write_file $work/run.sp [margin_control $cell $pex $ports $corner $work]
     cd $work
     set t0 [clock milliseconds]

@@ -23,7 +23,7 @@ if {[info exists ::env(SIM_CORNERS)]} { set bench(corners) $::env(SIM_CORNERS) }
 set work $out/${tag}_work
 file delete -force $work
 file mkdir $work
-file copy -force $PDK/libs.tech/ngspice/spinit $work/.spiceinit
+spiceinit $work
 
 # port order of the extracted subckt, for positional instantiation
 proc subckt_ports {file name} {

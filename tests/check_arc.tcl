@@ -48,7 +48,7 @@ set interp [expr {($v00 + $v01 + $v10 + $v11) / 4.0}]
 # re-simulate that one point in one session
 set work $ROOT/build/$cell/arc_$corner
 file delete -force $work; file mkdir $work
-file copy -force $PDK/libs.tech/ngspice/spinit $work/.spiceinit
+spiceinit $work
 set pex $ROOT/build/$cell/$cell.pex.spice
 regsub -all {\n\+} [read_file $pex] " " p
 regexp -line "^\\.subckt $cell (.*)\$" $p -> ports

@@ -9,16 +9,51 @@ if {$libdir eq ""} { set libdir $ROOT/lib }
 if {$regen eq ""} { set regen $ROOT/build/lib }
 set files [list meterflop.lef meterflop.v meterflop.spice]
 foreach c $CI_CORNERS_LIB { lappend files meterflop__$c.lib }
+# A Liberty file's numbers come from ngspice, whose last digits differ between
+# hosts (libm and CPU differ: 0.60226 here, 0.60227 on the CI host). Its text must
+# be identical and each number within 1e-4 relative (floor: 2 units of the written
+# last decimal); every other view is compared byte for byte.
+proc lib_numbers_differ {a b} {
+    set re {-?\d+\.\d+(?:[eE][-+]?\d+)?}
+    if {[regsub -all -- $re $a # ta] != [regsub -all -- $re $b # tb] || $ta ne $tb} { return [list text] }
+    set worst 0.0; set where ""
+    foreach x [regexp -all -inline -- $re $a] y [regexp -all -inline -- $re $b] {
+        set ulp [expr {2.0 * 10.0 ** -[string length [lindex [split [lindex [split $x eE] 0] .] 1]]}]
+        set d [expr {abs($x - $y)}]
+        set tol [expr {max($ulp, 1e-4 * max(abs($x), abs($y)))}]
+        if {$d > $tol} { return [list number $x $y] }
+        if {$d > 0 && $d / $tol > $worst} { set worst [expr {$d / $tol}]; set where "$x vs $y" }
+    }
+    return [list same $worst $where]
+}
 foreach f $files {
     if {![file exists $libdir/$f]} { puts "FAIL views $f: not committed in lib/"; continue }
     if {![file exists $regen/$f]} { puts "FAIL views $f: not regenerated in $regen"; continue }
-    if {[read_file $libdir/$f] eq [read_file $regen/$f]} {
+    set ta [read_file $libdir/$f]; set tb [read_file $regen/$f]
+    if {$ta eq $tb} {
         puts "PASS views $f: committed file equals the regenerated one byte for byte"
-    } else {
-        set a [split [read_file $libdir/$f] \n]; set b [split [read_file $regen/$f] \n]
-        for {set i 0} {$i < [llength $a] && [lindex $a $i] eq [lindex $b $i]} {incr i} {}
-        puts "FAIL views $f: committed differs from regenerated at line [expr {$i+1}]: '[string range [lindex $a $i] 0 80]' vs '[string range [lindex $b $i] 0 80]'"
+        continue
     }
+    set a [split $ta \n]; set b [split $tb \n]
+    if {[string match *.lib $f] && [llength $a] == [llength $b]} {
+        set worst 0.0; set where ""; set bad ""
+        set n 0
+        foreach la $a lb $b {
+            incr n
+            if {$la eq $lb} continue
+            set r [lib_numbers_differ $la $lb]
+            if {[lindex $r 0] ne "same"} { set bad "line $n: '[string trim [string range $la 0 80]]' vs '[string trim [string range $lb 0 80]]'"; break }
+            if {[lindex $r 1] > $worst} { lassign $r - worst where; set where "line $n: $where" }
+        }
+        if {$bad eq ""} {
+            puts "PASS views $f: committed file equals the regenerated one (text byte for byte, numbers within 1e-4 relative; largest difference [format %.1f [expr {100*$worst}]] % of the tolerance, at $where)"
+        } else {
+            puts "FAIL views $f: committed differs from regenerated at $bad"
+        }
+        continue
+    }
+    for {set i 0} {$i < [llength $a] && [lindex $a $i] eq [lindex $b $i]} {incr i} {}
+    puts "FAIL views $f: committed differs from regenerated at line [expr {$i+1}]: '[string range [lindex $a $i] 0 80]' vs '[string range [lindex $b $i] 0 80]'"
 }
 # pins per cell from each view
 proc pins_lef {f} {

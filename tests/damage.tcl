@@ -93,6 +93,9 @@ if {$cell eq "--views"} {
     set old [string range $t $a $b]
     write_file $f [string replace $t $a $b [format %.5f [expr {$old / 2.0}]]]
     caught_views liberty_delay_halved views [verdicts [list tclsh $ROOT/tests/check_views.tcl $d]]
+    # the same entry moved by 0.1 % (at least 5e-5): the views check's numeric tolerance must still see it
+    write_file $f [string replace $t $a $b [format %.5f [expr {$old + max($old * 0.001, 5e-5)}]]]
+    caught_views liberty_delay_nudged views [verdicts [list tclsh $ROOT/tests/check_views.tcl $d]]
     # the four entries around the arc check's point halved: the re-simulation must disagree
     foreach k [list [expr {($i+1)*5+$j+1}] [expr {($i+1)*5+$j}] [expr {$i*5+$j+1}] [expr {$i*5+$j}]] {
         lassign [lindex $nums $k] a b
