@@ -93,3 +93,31 @@ is its Magic extraction (build/kit), run in the same deck.
   RESET_B -> RST -> SB (NOR) -> S (slave feedback C2MOS, or via M when CLK is high) -> Q.
   The kit resets the node just before its output inverter.
 - Area: 31 x 0.46 x 5.44 = 77.6 um2 (kit dfrtp_1 25.0 um2, single height and without an error flag).
+
+## 29-site attempt (session 4, not landed: the generator's router found no plan)
+
+Column plan tried (29 sites, 60 devices; not built to the end, no DRC/LVS/simulation):
+- Upper half: SU = !SB removed (-2 devices); the comparator's gate 26 takes S,
+  which then crosses the middle rail (5 crossing nets: CLKB, D, SB, RST, S).
+  The upper half then ends at terminal 26.
+- Lower half: the slave C2MOS drawn in the order n {M, -, CLKBB, CLKB, SB},
+  p {SB, CLKBB, CLKB, -, M}. The n-only M gate (21) sits over the p gap at
+  terminal 20, which the old order wasted. The Q inverter moves to terminal 27,
+  and its S gate bar goes to column 28.
+- Result: `mf::route` (depth-first DH router) does not finish. An instrumented
+  copy with the net order varied (S early, S late, SB before or after CLKB) and
+  the track order reversed for S, SB and CLKB always stalled at S, SB or CLKB
+  (net 11-12 of 20) after 2-5 min.
+  - The cause is in the slave region (terminals 18-28). M, CLKBB, CLKB, SB and S
+    all cross it, and SB is held to the low tracks (its n terminal at 18 shares
+    column 18 with S's gate pad at 1.62).
+  - Two crossing verticals (S and SB) have to sit right of column 26, in
+    columns 27 and 28. They are 0.085 um apart from each other's horizontals,
+    where met2 spacing needs 0.14 um.
+- What would close it:
+  - Give the SU inverter a diffusion it can share, e.g. take CLKBB2 out of the
+    upper half's left chain so that the chain reads ERR {XN} VGND {SB} SU. That
+    would keep S in the lower half.
+  - Or pull the Q-inverter's S gate onto li1 from the S terminal, so that S
+    needs no met1 column right of the slave.
+  - Reset speed (574 ps, four stages) is untouched by this plan.
