@@ -38,4 +38,4 @@ Study figures (Table 20, 90 nm, 1.2 V, other load and edges; for reference only)
 
 * wrong state: the DC operating point of that case settled in the latch state opposite to the evaluated one (no precharge precedes a DC solution), so its supply current is not the leakage of the cell as used; not reported.
 
-ngspice time: 155 s for the comparators, 3 s for the kit cell (one session each).
+ngspice time: 275 s for the comparators, 5 s for the kit cell (one session each).

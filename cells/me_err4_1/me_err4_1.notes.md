@@ -27,12 +27,23 @@ diffusion X -AN- s1 -BN- s2 -CN- s3 -DN- f1 = f1 -CLK- VGND -CLK- f2 = f2 -A- X_
 cross-coupled pfets sit above the two feet and the two gate-free stretches.  No
 keeper beyond the cross-coupled pull-ups: the keeper margin (datasheet) is met.
 
-Layout (23 sites): inverter pairs A,B at the left end and C,D at the right end,
+Layout (27 sites): inverter pairs A,B at the left end and C,D at the right end,
 so each input net crosses the pfet block once on met2 (A, B to the parallel
 nfets on the right, C_N, D_N to the stack on the left); X and f2 are joined by
 li1 bars at y 0.85 over the n row (only gate-free stubs lie under them), and
 the two CLK gate contacts by a li1 riser, which keeps the router's met2 tracks
 at five nets at most.
+Pin access (for OpenROAD): the five met2 tracks are full across the middle of
+the cell, and the met2 straps are OBS in the LEF, so a pin's met1 inside the
+cell leaves a block router no way out.  Each input therefore also has a met1
+column at an end of the cell, joined by its own strap, where met2 is free from
+the pin's via to the cell edge: A (column 1, 0.38-1.32) and B (column 1,
+1.74-2.34) at the left, CLK (column 23, 0.38-2.34; its strap on the sixth
+track, 2.21, from the li1 riser at column 12), C (column 24, 0.38-1.32) and D
+(column 25, 0.38-2.00) at the right; A, C, D and CLK leave downwards from
+y 0.51, B upwards from y 2.21.  The li1 pin shapes (the gate bars) are
+unchanged and hold their grid points; 4 sites were added for the columns (one
+at the left, three at the right).
 
 Sizes (L = 0.15 um):
 - tree and feet, nfet_01v8_lvt W = 0.635 um (the n row's maximum with one
