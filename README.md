@@ -86,7 +86,9 @@ agreement with the Verilog model; dynamic-node margins (keeper, charge sharing,
 input noise, precharge width) against stated bounds; one Liberty arc, chosen
 by the test, re-simulated off the table grid (within 10 %); damage cases that
 each check must catch.
-Library: committed lib/ views equal the regenerated ones byte for byte, OpenSTA
+Library: committed lib/ views equal the regenerated ones (LEF, Verilog, spice byte
+for byte; Liberty text byte for byte and each number within 1e-4 relative, since
+ngspice's last digits differ between hosts; a 0.1 % change is a damage it must catch), OpenSTA
 reads each Liberty, pins agree across LEF/Liberty/Verilog/spice, LEF pin shapes
 lie on the layout and hold an li1 grid point, no cell equals a kit cell
 (XOR of diffusion, poly, li1, met1).  Globally: the template derivation,
@@ -99,7 +101,7 @@ exist yet (reported as pending; the line before the count gives caught/total).
   `meterflop_dh` (0.46 x 5.44); read after the kit's tech LEF.  Signal pins keep their li1
   and met1 shapes; the met2 straps inside a pin are written as OBS (a router landing on
   one would put a via pad within met2 spacing of the cell's other met2).
-- `meterflop__<corner>.lib`: from `flow/characterize.tcl` (one ngspice session
+- `meterflop__<corner>.lib`: from `flow/characterize.tcl` (one single-threaded ngspice session
   per cell and corner, on the extraction with R and C) and `flow/liberty.tcl`;
   each file's header names tool, models, corner, extraction and command.
 - `meterflop.v`: behavioural models with specify blocks; `meterflop.spice`:
