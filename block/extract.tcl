@@ -11,7 +11,9 @@ load acc8
 select top cell
 extract no all
 extract do local
-extract unique
+# port labels kept as they are: the two outer VGND rails of a double-height cell
+# are one port (joined by the block's rails, which pin_on_rail and check_power_grid prove)
+extract unique noports
 extract all
 ext2spice lvs
 ext2spice -o $out/acc8.ext.spice

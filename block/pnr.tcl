@@ -25,10 +25,10 @@ step read {
     link_design acc8
 }
 
-# core: 105 unithd sites (48.30 um) by 9 double rows (18 single rows, 48.96 um)
+# core: 150 unithd sites (69.00 um) by 14 double rows (28 single rows, 76.16 um)
 step floorplan {
     initialize_floorplan -site unithd {*}[expr {[info exists ::env(NO_DH)] ? {} : {-additional_sites meterflop_dh}}] \
-        -die_area {0 0 59.34 59.84} -core_area {5.52 5.44 53.82 54.40}
+        -die_area {0 0 80.04 87.04} -core_area {5.52 5.44 74.52 81.60}
     source $P/make_tracks.tcl
     place_pins -hor_layers met3 -ver_layers met2
 }
@@ -38,7 +38,7 @@ foreach row [$block getRows] {
     if {[[$row getSite] getName] eq "meterflop_dh"} { incr ndouble } else { incr nsingle }
 }
 puts "acc8: rows unithd $nsingle, meterflop_dh $ndouble"
-if {$nsingle != 18 || ($ndouble != 9 && ![info exists ::env(NO_DH)])} { puts "meterflop: acc8: pnr: expected 18 + 9 rows"; exit 1 }
+if {$nsingle != 28 || ($ndouble != 14 && ![info exists ::env(NO_DH)])} { puts "meterflop: acc8: pnr: expected 28 + 14 rows"; exit 1 }
 
 step tapcell {
     tapcell -distance 14 -tapcell_master sky130_fd_sc_hd__tapvpwrvgnd_1

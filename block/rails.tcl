@@ -78,14 +78,15 @@ if {$nshapes == 0} {
 } else {
     puts "PASS acc8 pin_on_rail: $nshapes VPWR/VGND pin shapes, each on a rail of its own net"
 }
-# damage: the first flop moved up one row with its orientation kept
+# damage: the first error flop (double height) moved up one row with its orientation kept
 set victim ""
-foreach inst [$block getInsts] { if {[[$inst getMaster] getName] eq "sky130_fd_sc_hd__dfrtp_1"} { set victim $inst; break } }
+foreach inst [$block getInsts] { if {[[$inst getMaster] getName] eq "me_edff_1"} { set victim $inst; break } }
+if {$victim eq ""} { puts "FAIL acc8 pin_on_rail damage: no me_edff_1 in the block"; exit 0 }
 lassign [$victim getLocation] vx vy
 $victim setLocation $vx [expr {$vy + 2720}]
 lassign [pin_on_rail $block] n2 bad2
 if {[llength $bad2]} {
-    puts "PASS acc8 pin_on_rail damage: a flop moved one row is caught ([llength $bad2] shapes)"
+    puts "PASS acc8 pin_on_rail damage: an error flop (double height) moved one row is caught ([llength $bad2] shapes)"
 } else {
-    puts "FAIL acc8 pin_on_rail damage: a flop moved one row was not caught"
+    puts "FAIL acc8 pin_on_rail damage: an error flop (double height) moved one row was not caught"
 }

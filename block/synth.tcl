@@ -4,9 +4,7 @@ yosys -import
 set root [file normalize [file join [file dirname [info script]] ..]]
 read_liberty -lib $::env(KIT_TT)
 read_liberty -lib $::env(MF_TT)
-set defs {}
-foreach k {COMP0 COMP1 COMP2 COMP3} { if {[info exists ::env($k)] && $::env($k) ne ""} { lappend defs -D$k=$::env($k) } }
-read_verilog {*}$defs $root/block/acc8.v
+read_verilog $root/block/acc8.v
 hierarchy -check -top acc8
 synth -top acc8 -flatten
 abc -liberty $::env(KIT_TT) -dont_use sky130_fd_sc_hd__lpflow_*

@@ -1,15 +1,15 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797392642
+timestamp 1797440281
 << checkpaint >>
-rect -1260 1842 2916 1852
-rect -1298 -999 2954 1842
-rect -1260 -1308 2916 -999
+rect -1260 1842 3100 1852
+rect -1298 -999 3138 1842
+rect -1260 -1308 3100 -999
 << nwell >>
-rect -38 261 1694 582
+rect -38 261 1878 582
 << pwell >>
-rect 0 0 1656 261
+rect 0 0 1840 261
 << scpmos >>
 rect 629 393 659 497
 rect 905 393 935 497
@@ -268,7 +268,9 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1656 561
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1840 561
 rect 581 477 615 527
 rect 581 427 615 443
 rect 673 477 707 493
@@ -286,7 +288,8 @@ rect 1501 427 1535 443
 rect 247 307 259 341
 rect 293 307 309 341
 rect 427 307 443 341
-rect 477 307 627 341
+rect 477 307 581 341
+rect 615 307 627 341
 rect 661 307 677 341
 rect 887 307 903 341
 rect 937 307 949 341
@@ -299,12 +302,12 @@ rect 1489 307 1501 341
 rect 581 289 615 307
 rect 949 289 983 307
 rect 1317 255 1351 307
-rect 151 221 167 255
-rect 201 221 213 255
+rect 155 221 167 255
+rect 201 221 217 255
 rect 335 221 351 255
 rect 385 221 397 255
-rect 519 221 535 255
-rect 569 221 581 255
+rect 523 221 535 255
+rect 569 221 585 255
 rect 983 221 995 255
 rect 1029 221 1045 255
 rect 1167 221 1179 255
@@ -349,7 +352,9 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1656 17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1840 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -369,6 +374,8 @@ rect 1317 527 1351 561
 rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
+rect 1685 527 1719 561
+rect 1777 527 1811 561
 rect 673 443 707 459
 rect 673 425 707 443
 rect 857 443 891 459
@@ -378,12 +385,13 @@ rect 1225 425 1259 443
 rect 1409 443 1443 459
 rect 1409 425 1443 443
 rect 213 307 247 341
+rect 581 307 615 341
 rect 949 307 983 341
 rect 1133 307 1167 341
 rect 1501 307 1535 341
-rect 213 221 247 255
+rect 121 221 155 255
 rect 397 221 431 255
-rect 581 221 615 255
+rect 489 221 523 255
 rect 949 221 983 255
 rect 1133 221 1167 255
 rect 121 101 155 119
@@ -420,8 +428,10 @@ rect 1317 -17 1351 17
 rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
+rect 1685 -17 1719 17
+rect 1777 -17 1811 17
 << metal1 >>
-rect 0 561 1656 592
+rect 0 561 1840 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -440,8 +450,10 @@ rect 1259 527 1317 561
 rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
-rect 1627 527 1656 561
-rect 0 496 1656 527
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1840 561
+rect 0 496 1840 527
 rect 198 416 204 468
 rect 256 416 262 468
 rect 198 341 262 416
@@ -452,52 +464,50 @@ rect 106 280 112 332
 rect 164 280 170 332
 rect 198 307 213 341
 rect 247 307 262 341
-rect 566 348 572 400
-rect 624 348 630 400
 rect 198 301 262 307
-rect 106 119 170 280
-rect 474 280 480 332
-rect 532 280 538 332
-rect 198 255 262 261
-rect 198 221 213 255
-rect 247 221 262 255
-rect 198 196 262 221
-rect 198 144 204 196
-rect 256 144 262 196
+rect 474 348 480 400
+rect 532 348 538 400
+rect 106 255 170 280
+rect 106 221 121 255
+rect 155 221 170 255
+rect 106 215 170 221
 rect 290 212 296 264
 rect 348 212 354 264
-rect 106 85 121 119
-rect 155 85 170 119
-rect 106 79 170 85
+rect 106 76 112 128
+rect 164 76 170 128
 rect 290 119 354 212
-rect 290 85 305 119
-rect 339 85 354 119
-rect 290 79 354 85
 rect 382 255 446 261
 rect 382 221 397 255
 rect 431 221 446 255
-rect 382 128 446 221
-rect 382 76 388 128
-rect 440 76 446 128
-rect 474 119 538 280
-rect 566 255 630 348
-rect 566 221 581 255
-rect 615 221 630 255
-rect 566 215 630 221
-rect 474 85 489 119
-rect 523 85 538 119
-rect 474 79 538 85
-rect 658 196 722 425
-rect 658 144 664 196
-rect 716 144 722 196
-rect 658 119 722 144
+rect 382 196 446 221
+rect 474 255 538 348
+rect 474 221 489 255
+rect 523 221 538 255
+rect 474 215 538 221
+rect 566 341 630 347
+rect 566 307 581 341
+rect 615 307 630 341
+rect 382 144 388 196
+rect 440 144 446 196
+rect 566 128 630 307
+rect 290 85 305 119
+rect 339 85 354 119
+rect 290 79 354 85
+rect 474 76 480 128
+rect 532 76 538 128
+rect 566 76 572 128
+rect 624 76 630 128
+rect 658 332 722 425
+rect 658 280 664 332
+rect 716 280 722 332
+rect 658 119 722 280
 rect 658 85 673 119
 rect 707 85 722 119
 rect 658 79 722 85
 rect 842 459 906 465
 rect 842 425 857 459
 rect 891 425 906 459
-rect 842 128 906 425
+rect 842 196 906 425
 rect 934 416 940 468
 rect 992 416 998 468
 rect 934 341 998 416
@@ -521,11 +531,15 @@ rect 992 212 998 264
 rect 1118 255 1182 261
 rect 1118 221 1133 255
 rect 1167 221 1182 255
-rect 842 76 848 128
-rect 900 76 906 128
-rect 1118 128 1182 221
-rect 1118 76 1124 128
-rect 1176 76 1182 128
+rect 842 144 848 196
+rect 900 144 906 196
+rect 1118 196 1182 221
+rect 1118 144 1124 196
+rect 1176 144 1182 196
+rect 842 119 906 144
+rect 842 85 857 119
+rect 891 85 906 119
+rect 842 79 906 85
 rect 1210 119 1274 348
 rect 1210 85 1225 119
 rect 1259 85 1274 119
@@ -533,22 +547,28 @@ rect 1210 79 1274 85
 rect 1394 459 1458 465
 rect 1394 425 1409 459
 rect 1443 425 1458 459
-rect 1394 128 1458 425
+rect 1394 196 1458 425
 rect 1486 348 1492 400
 rect 1544 348 1550 400
 rect 1486 341 1550 348
 rect 1486 307 1501 341
 rect 1535 307 1550 341
 rect 1486 301 1550 307
-rect 1394 76 1400 128
-rect 1452 76 1458 128
+rect 1394 144 1400 196
+rect 1452 144 1458 196
+rect 1394 119 1458 144
+rect 1394 85 1409 119
+rect 1443 85 1458 119
+rect 1394 79 1458 85
 rect 1486 212 1492 264
 rect 1544 212 1550 264
 rect 1486 119 1550 212
 rect 1486 85 1501 119
 rect 1535 85 1550 119
 rect 1486 79 1550 85
-rect 0 17 1656 48
+rect 1670 76 1676 128
+rect 1728 76 1734 128
+rect 0 17 1840 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -567,17 +587,28 @@ rect 1259 -17 1317 17
 rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
-rect 1627 -17 1656 17
-rect 0 -48 1656 -17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1840 17
+rect 0 -48 1840 -17
 << via1 >>
 rect 204 416 256 468
 rect 112 280 164 332
-rect 572 348 624 400
-rect 480 280 532 332
-rect 204 144 256 196
+rect 480 348 532 400
 rect 296 212 348 264
-rect 388 76 440 128
-rect 664 144 716 196
+rect 112 119 164 128
+rect 112 85 121 119
+rect 121 85 155 119
+rect 155 85 164 119
+rect 112 76 164 85
+rect 388 144 440 196
+rect 480 119 532 128
+rect 480 85 489 119
+rect 489 85 523 119
+rect 523 85 532 119
+rect 480 76 532 85
+rect 572 76 624 128
+rect 664 280 716 332
 rect 940 416 992 468
 rect 1124 348 1176 400
 rect 1216 348 1268 400
@@ -586,19 +617,12 @@ rect 940 221 949 255
 rect 949 221 983 255
 rect 983 221 992 255
 rect 940 212 992 221
-rect 848 119 900 128
-rect 848 85 857 119
-rect 857 85 891 119
-rect 891 85 900 119
-rect 848 76 900 85
-rect 1124 76 1176 128
+rect 848 144 900 196
+rect 1124 144 1176 196
 rect 1492 348 1544 400
-rect 1400 119 1452 128
-rect 1400 85 1409 119
-rect 1409 85 1443 119
-rect 1443 85 1452 119
-rect 1400 76 1452 85
+rect 1400 144 1452 196
 rect 1492 212 1544 264
+rect 1676 76 1728 128
 << metal2 >>
 rect 198 416 204 468
 rect 256 456 262 468
@@ -607,11 +631,11 @@ rect 256 428 940 456
 rect 256 416 262 428
 rect 934 416 940 428
 rect 992 416 998 468
-rect 566 348 572 400
-rect 624 388 630 400
+rect 474 348 480 400
+rect 532 388 538 400
 rect 1118 388 1124 400
-rect 624 360 1124 388
-rect 624 348 630 360
+rect 532 360 1124 388
+rect 532 348 538 360
 rect 1118 348 1124 360
 rect 1176 348 1182 400
 rect 1210 348 1216 400
@@ -623,11 +647,11 @@ rect 1486 348 1492 360
 rect 1544 348 1550 400
 rect 106 280 112 332
 rect 164 320 170 332
-rect 474 320 480 332
-rect 164 292 480 320
+rect 658 320 664 332
+rect 164 292 664 320
 rect 164 280 170 292
-rect 474 280 480 292
-rect 532 280 538 332
+rect 658 280 664 292
+rect 716 280 722 332
 rect 290 212 296 264
 rect 348 252 354 264
 rect 934 252 940 264
@@ -640,48 +664,55 @@ rect 992 224 1492 252
 rect 992 212 998 224
 rect 1486 212 1492 224
 rect 1544 212 1550 264
-rect 198 144 204 196
-rect 256 184 262 196
-rect 658 184 664 196
-rect 256 156 664 184
-rect 256 144 262 156
-rect 658 144 664 156
-rect 716 144 722 196
-rect 382 76 388 128
-rect 440 116 446 128
-rect 842 116 848 128
-rect 440 88 848 116
-rect 440 76 446 88
-rect 842 76 848 88
-rect 900 76 906 128
-rect 1118 76 1124 128
-rect 1176 116 1182 128
-rect 1394 116 1400 128
-rect 1176 88 1400 116
-rect 1176 76 1182 88
-rect 1394 76 1400 88
-rect 1452 76 1458 128
+rect 382 144 388 196
+rect 440 184 446 196
+rect 842 184 848 196
+rect 440 156 848 184
+rect 440 144 446 156
+rect 842 144 848 156
+rect 900 144 906 196
+rect 1118 144 1124 196
+rect 1176 184 1182 196
+rect 1394 184 1400 196
+rect 1176 156 1400 184
+rect 1176 144 1182 156
+rect 1394 144 1400 156
+rect 1452 144 1458 196
+rect 106 76 112 128
+rect 164 116 170 128
+rect 474 116 480 128
+rect 164 88 480 116
+rect 164 76 170 88
+rect 474 76 480 88
+rect 532 76 538 128
+rect 566 76 572 128
+rect 624 116 630 128
+rect 1670 116 1676 128
+rect 624 88 1676 116
+rect 624 76 630 88
+rect 1670 76 1676 88
+rect 1728 76 1734 128
 << labels >>
 rlabel locali 903 307 983 341 0 A
 port 1 nsew signal input
 rlabel locali 427 307 677 341 0 B
 port 2 nsew signal input
-rlabel locali 535 221 615 255 0 CLK
+rlabel locali 489 221 569 255 0 CLK
 port 3 nsew signal input
 rlabel locali 1225 51 1259 67 0 X
 port 4 nsew signal output
 rlabel locali 1409 51 1443 67 0 X_N
 port 5 nsew signal output
-rlabel metal1 0 496 1656 592 0 VPWR
+rlabel metal1 0 496 1840 592 0 VPWR
 port 6 nsew power bidirectional abutment
 rlabel nwell 20 504 40 524 0 VPB
 port 7 nsew power bidirectional abutment
-rlabel metal1 0 -48 1656 48 0 VGND
+rlabel metal1 0 -48 1840 48 0 VGND
 port 8 nsew ground bidirectional abutment
 rlabel pwell 20 20 40 40 0 VNB
 port 9 nsew ground bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 1656 544
+string FIXED_BBOX 0 0 1840 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y

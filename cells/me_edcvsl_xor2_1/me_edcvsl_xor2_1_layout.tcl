@@ -1,4 +1,4 @@
-# Layout of me_edcvsl_xor2_1: enhanced DCVSL type II XOR2/XNOR2 (study 3.5), 18 sites.
+# Layout of me_edcvsl_xor2_1: enhanced DCVSL type II XOR2/XNOR2 (study 3.5), 20 sites.
 # n row, three diffusions (one empty terminal slot between them):
 #   t1..t7  W 0.635: XOR tree, its clocked foot and the B inverter, one Euler path
 #           f1 BN q1 A N AN q2 B f1 CLK VGND B BN (f1 at both ends, joined by the router);
@@ -8,7 +8,11 @@
 # p row: B inverter over its nfet (t6..t7), A inverter over its nfet (t9..t10), and
 # VPWR XN X CLK VPWR CLK XN X VPWR (t12..t16): the feedback pfets share their gate
 # columns with MR_XN (gate 13, X_N) and the switch (gate 16, X).
-mf::begin me_edcvsl_xor2_1 18
+# Pin access: the B bar (li1, between gates 5 and 7) lies under met1 and met2 that
+# are taken (CLK, OBS in the LEF), so B also gets a met1 column at the right end
+# (column 18, option kind m1: met1 only, joined by its own strap) where met2 is
+# free from its via to the cell edge; two sites added at the right.
+mf::begin me_edcvsl_xor2_1 20
 
 mf::chain n 1 0.635 {f1 {BN eval} q1 {A eval} N {AN eval} q2 {B eval} f1 {CLK eval} VGND {B eval} BN}
 mf::chain n 9 0.42 {AN {A eval} VGND {N eval} m2 {CLK eval} m1 {XN eval} X}
@@ -35,6 +39,7 @@ mf::net N   [mf::at_term 3 n] [mf::at_pad 11 lo] [mf::at_term 16 n]
 mf::net CLK [mf::at_pad 6 lo] [concat [mf::at_li 12 1.62] [mf::at_li 13 1.62]]
 mf::net A   [mf::at_pad 3 hi] [mf::at_pad 10 hi]
 mf::net f1  [mf::at_term 1 n] [mf::at_term 5 n]
+mf::net B   [concat [mf::at_li 5 1.62] [mf::at_li 6 1.62]] [list {18 0.51 m1 {}} {18 2.21 m1 {}}]
 mf::route
 
 mf::pin_pad A input signal 10

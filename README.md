@@ -17,10 +17,14 @@ tools from Debian's packages if absent; the sky130A kit must be under
 
 One cell: `make CELL=<cell>` builds its views, `make CELL=<cell> check` runs
 every check on it.  `make block` builds and checks the demonstration block
-(block/acc8.v, an 8-bit accumulator: yosys, OpenROAD with the double site,
-OpenSTA tt/ss, merged GDS through the kit deck and Magic DRC, Magic/netgen LVS,
-iverilog on the routed netlist) into build/block/ and reports/block.md; `make
-test` runs the same checks.  `make corners` characterizes the corners outside CI
+(block/acc8.v, an 8-bit accumulator that uses every meterflop cell: error flops
+for ACC, a sense-amplifier duplicate register checked by one comparator of each
+topology, canaries on COUT/OVF behind the canary delay, the transition-detecting
+latch on ZERO, a two-level me_err4_1 tree on two evaluate clocks ending in
+me_errlatch_1; yosys, OpenROAD with the double site, OpenSTA tt/ss, merged GDS
+through the kit deck and Magic DRC, Magic/netgen LVS, iverilog on the routed
+netlist) into build/block/ and reports/block.md; `make test` runs the same
+checks.  `make corners` characterizes the corners outside CI
 (ff_n40C_1v95, ss_125C_1v60, ff_125C_1v95, sf/fs at 25 C), writes their Liberty
 files, the corner report and the 125 C margins.  `tclsh tools/ci_time.tcl`
 measures `make test` on 2 cores into reports/ci_time.md.

@@ -70,11 +70,20 @@ Sizes (L = 0.15 um everywhere, 1.8 V):
   and B_N during precharge; their delay is part of the setup time.
 
 Device count: 11 nfet + 6 pfet = 17, equal to the study's count for EDCVSL in
-Table 20 (11 NMOS, 6 PMOS, 17).  Cell: 18 sites (8.28 x 2.72 um).  Layout:
+Table 20 (11 NMOS, 6 PMOS, 17).  Cell: 20 sites (9.20 x 2.72 um).  Layout:
 three n diffusions (tree + foot + B inverter as one Euler path with f1 at both
 ends; A inverter + X rail; the switch MSW) and three p diffusions; the feedback
 pfets share their poly with MR_XN and MSW; B, CLK and X gate pairs are joined
 with li1 bars, the router wires the rest.
+Pin access (for OpenROAD): the B bar between gates 5 and 7 lies under met1 and
+met2 that are taken (CLK and the OBS straps), so OpenROAD's detailed router
+found no access point on it (DRT-0073 in the demonstration block).  B therefore
+also has a met1 column at the right end (column 18), joined to the bar by its
+own met2 strap, where met2 is free from its via to the cell edge; two sites
+were added at the right (18 -> 20), nothing else moved.  The block acc8 routes
+B of u_c7 to it.  The figures below were measured on the 18-site cell; the
+Liberty and datasheet are from the 20-site cell (B gains the strap's
+capacitance).
 
 Measured (make CELL=me_edcvsl_xor2_1 check, R+C extraction, bench load 4 fF +
 kit inv_1):
