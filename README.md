@@ -26,7 +26,11 @@ through the kit deck and Magic DRC, Magic/netgen LVS, iverilog on the routed
 netlist) into build/block/ and reports/block.md; `make test` runs the same
 checks.  `make corners` characterizes the corners outside CI
 (ff_n40C_1v95, ss_125C_1v60, ff_125C_1v95, sf/fs at 25 C), writes their Liberty
-files, the corner report and the 125 C margins.  `tclsh tools/ci_time.tcl`
+files, the corner report (reports/corners.md) and the 125 C margins.  Last run: the
+Liberty of four extra corners is in lib/; fs_025C_1v80 has none, because the canary
+flops' CLK->WARN arc does not switch there at the 0.9 ns CLK slew (the
+characterizer stops; reports/corners.md), and me_tdlat_1 fails its ERR hold margin
+at ff_125C_1v95 (its datasheet).  `tclsh tools/ci_time.tcl`
 measures `make test` on 2 cores into reports/ci_time.md.
 
 ## Tools (found on this machine, used where they lie)

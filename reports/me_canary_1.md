@@ -16,6 +16,10 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.5123 / 0.3398 | 0.4887 (from CLK rise) / 0.5302 | 0.0918 / 0.2969 | -0.0781 / -0.0781 | CLK 2.24, D 8.75 | 106.4 | -5.299-114.091 |
 | ss_100C_1v60 | 0.7342 / 0.4922 | 0.7316 (from CLK rise) / 0.7669 | 0.1504 / 0.4199 | -0.1133 / -0.1309 | CLK 2.19, D 8.54 | 84.0 | -10.525-133.831 |
+| ff_n40C_1v95 | 0.3773 / 0.2451 | 0.3554 (from CLK rise) / 0.3881 | 0.0566 / 0.2090 | -0.0547 / -0.0488 | CLK 2.27, D 8.87 | 124.6 | -2.589-90.374 |
+| ss_125C_1v60 | 0.7233 / 0.4828 | 0.7223 (from CLK rise) / 0.7514 | 0.1562 / 0.4023 | -0.1016 / -0.1367 | CLK 2.20, D 8.57 | 84.6 | -8.690-159.963 |
+| ff_125C_1v95 | 0.3822 / 0.2472 | 0.3614 (from CLK rise) / 0.3766 | 0.0742 / 0.1855 | -0.0312 / -0.0605 | CLK 2.35, D 9.13 | 132.8 | 295.099-462.035 |
+| sf_025C_1v80 | 0.5428 / 0.3568 | 0.5352 (from CLK rise) / 0.5757 | 0.0801 / 0.3438 | -0.1133 / -0.0664 | CLK 2.21, D 8.72 | 105.3 | -1.231-124.444 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -36,6 +40,14 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ss_100C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.006 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.004 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.950 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.002 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
 
 Comparison with the kit's flops: reports/flops.md.
 

@@ -16,6 +16,10 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.4950 / 0.3551 | 0.4818 (from CLK rise) / 0.5211 | 0.0918 / 0.2969 | -0.0840 / -0.0781 | CLK 2.14, D 8.75 | 106.5 | -5.061-110.602 |
 | ss_100C_1v60 | 0.7158 / 0.5136 | 0.7172 (from CLK rise) / 0.7440 | 0.1562 / 0.4258 | -0.1250 / -0.1367 | CLK 2.08, D 8.54 | 84.1 | -8.963-136.401 |
+| ff_n40C_1v95 | 0.3628 / 0.2564 | 0.3508 (from CLK rise) / 0.3818 | 0.0625 / 0.2148 | -0.0605 / -0.0488 | CLK 2.16, D 8.87 | 124.9 | -2.532-85.927 |
+| ss_125C_1v60 | 0.7058 / 0.5018 | 0.7083 (from CLK rise) / 0.7280 | 0.1621 / 0.4082 | -0.1133 / -0.1367 | CLK 2.09, D 8.57 | 84.7 | -4.137-161.822 |
+| ff_125C_1v95 | 0.3704 / 0.2537 | 0.3593 (from CLK rise) / 0.3705 | 0.0742 / 0.1855 | -0.0371 / -0.0664 | CLK 2.24, D 9.13 | 133.6 | 330.929-525.654 |
+| sf_025C_1v80 | 0.5177 / 0.3764 | 0.5158 (from CLK rise) / 0.5724 | 0.0801 / 0.3496 | -0.1250 / -0.0664 | CLK 2.11, D 8.72 | 105.5 | -1.148-124.617 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -36,6 +40,14 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ss_100C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.012 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.599 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.010 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.950 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.002 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
 
 Comparison with the kit's flops: reports/flops.md.
 

@@ -14,7 +14,7 @@ Dynamic differential XOR2 with complementary outputs. CLK low: precharge, X = X_
 | 1 | 1 | 0 | 1 | 0 |
 | 1 | 1 | 1 | 0 | 1 |
 
-Pins (netlist order): A B CLK X X_N VPWR VPB VGND VNB. Size: 8.28 x 2.72 um, 18 sites of unithd, 22.52 um2. Devices: 11 nfet + 6 pfet = 17 (study, EDCVSL: 17 = 11 + 6).
+Pins (netlist order): A B CLK X X_N VPWR VPB VGND VNB. Size: 9.20 x 2.72 um, 20 sites of unithd, 25.02 um2. Devices: 11 nfet + 6 pfet = 17 (study, EDCVSL: 17 = 11 + 6).
 
 ## Timing, power and margins per corner
 
@@ -22,8 +22,13 @@ Delays from the Liberty tables at CLK slew 0.06 ns and load 0.0030 pF; setup/hol
 
 | corner | CLK->X fall ns | CLK->X_N fall ns | CLK->X rise (precharge) ns | setup ns | hold ns | min CLK high / low ns | keeper: node after 1 us / extra current | charge-sharing min V (trip) | noise pulse V | precharge width ns | leakage nW (CLK,A,B = 000..111) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.1359 | 0.1576 | 0.1275 | 0.0199 | -2.4932 | 0.3370 / 0.2672 | 1.795 V / 0.12 uA | 1.612 (0.797) | 1.793 | 0.478 | 0.0059 0.0860 0.0874 0.1638 0.1125 0.2450 0.2463 0.2703 |
-| ss_100C_1v60 | 0.3483 | 0.2463 | 0.1631 | 0.0326 | -2.4932 | 0.5297 / 0.3529 | 1.592 V / 0.06 uA | 1.504 (0.733) | 1.594 | 0.600 | 0.0558 0.7450 0.7562 1.4195 1.0098 2.1075 2.1187 2.3735 |
+| tt_025C_1v80 | 0.1361 | 0.1576 | 0.1277 | 0.0301 | -2.4932 | 0.3312 / 0.2672 | 1.795 V / -7.01 uA | 1.621 (0.797) | 1.793 | 0.478 | 0.0060 0.0860 0.0874 0.1638 0.1125 0.2450 0.2463 0.2703 |
+| ss_100C_1v60 | 0.3493 | 0.2476 | 0.1633 | 0.0479 | -2.4932 | 0.5239 / 0.3529 | 1.593 V / 0.06 uA | 1.510 (0.733) | 1.594 | 0.605 | 0.0558 0.7450 0.7562 1.4195 1.0098 2.1075 2.1187 2.3735 |
+| ff_n40C_1v95 | 0.0814 | 0.1110 | 0.1031 | 0.0199 | -2.4932 | 0.2378 / 0.2048 | - | - | - | - | 0.0004 0.0083 0.0085 0.0161 0.0093 0.0240 0.0241 0.0250 |
+| ss_125C_1v60 | 0.3315 | 0.2591 | 0.1570 | 0.0377 | -2.4932 | 0.5414 / 0.3451 | 1.594 V / 0.12 uA | 1.505 (0.744) | 1.594 | 0.590 | 0.2282 2.4108 2.4444 4.5322 3.2234 6.6766 6.7101 7.5274 |
+| ff_125C_1v95 | 0.0977 | 0.1492 | 0.0904 | 0.0148 | -2.4932 | 0.3137 / 0.1892 | 1.949 V / 0.12 uA | 1.634 (0.893) | 1.942 | 0.380 | 3.6093 62.1381 62.9636 119.3646 83.2188 178.3665 179.1900 198.9702 |
+| sf_025C_1v80 | 0.1007 | 0.1450 | 0.1536 | 0.0199 | -2.4932 | 0.2845 / 0.3529 | - | - | - | - | 0.0712 0.0645 0.0682 0.0272 6727.1760 0.0338 0.0375 0.0657 |
+| fs_025C_1v80 | 0.2361 | 0.1718 | 0.1098 | 0.0402 | -2.4932 | 0.3837 / 0.2126 | - | - | - | - | 0.0006 1.1148 1.1150 2.2289 1.1841 3.3432 3.3434 3.4124 |
 
 Margin bounds (flow/margin/comparator.tcl): a held-high node stays above 0.8 VDD for 1 us of evaluate; charge sharing leaves it above the trip point of the next stage (a kit inv_1, measured); the largest harmless 0.2 ns input pulse during evaluate is at least 0.25 VDD; the precharge width is at most 1.0 ns (40 % of the low phase of a 200 MHz clock).
 
@@ -33,8 +38,8 @@ Stimulus of the study (Table 2) scaled to VDD: CLK period 30 ns, 12 ns high, 1 n
 
 | corner | CLK-to-output ps AB=00 | 01 | 10 | 11 | energy per cycle fJ | leakage nA 00 / 01 / 10 / 11 (CLK high) |
 |---|---|---|---|---|---|---|
-| tt_027C_1v80 | 257 (X) | 214 (X_N) | 216 (X_N) | 251 (X) | 66.3 | 0.072 / 0.156 / 0.157 / 0.173 |
-| ss_100C_1v60 | 544 (X) | 391 (X_N) | 393 (X_N) | 494 (X) | 49.0 | 0.631 / 1.317 / 1.324 / 1.483 |
+| tt_027C_1v80 | 257 (X) | 213 (X_N) | 215 (X_N) | 251 (X) | 65.8 | 0.072 / 0.156 / 0.157 / 0.173 |
+| ss_100C_1v60 | 539 (X) | 389 (X_N) | 391 (X_N) | 494 (X) | 48.6 | 0.631 / 1.317 / 1.324 / 1.483 |
 
 Comparison with the other comparators and the kit's xor2_1: reports/comparators.md.
 
@@ -110,11 +115,20 @@ Sizes (L = 0.15 um everywhere, 1.8 V):
   and B_N during precharge; their delay is part of the setup time.
 
 Device count: 11 nfet + 6 pfet = 17, equal to the study's count for EDCVSL in
-Table 20 (11 NMOS, 6 PMOS, 17).  Cell: 18 sites (8.28 x 2.72 um).  Layout:
+Table 20 (11 NMOS, 6 PMOS, 17).  Cell: 20 sites (9.20 x 2.72 um).  Layout:
 three n diffusions (tree + foot + B inverter as one Euler path with f1 at both
 ends; A inverter + X rail; the switch MSW) and three p diffusions; the feedback
 pfets share their poly with MR_XN and MSW; B, CLK and X gate pairs are joined
 with li1 bars, the router wires the rest.
+Pin access (for OpenROAD): the B bar between gates 5 and 7 lies under met1 and
+met2 that are taken (CLK and the OBS straps), so OpenROAD's detailed router
+found no access point on it (DRT-0073 in the demonstration block).  B therefore
+also has a met1 column at the right end (column 18), joined to the bar by its
+own met2 strap, where met2 is free from its via to the cell edge; two sites
+were added at the right (18 -> 20), nothing else moved.  The block acc8 routes
+B of u_c7 to it.  The figures below were measured on the 18-site cell; the
+Liberty and datasheet are from the 20-site cell (B gains the strap's
+capacitance).
 
 Measured (make CELL=me_edcvsl_xor2_1 check, R+C extraction, bench load 4 fF +
 kit inv_1):

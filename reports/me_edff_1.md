@@ -16,6 +16,11 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.4390 / 0.4014 | 0.4961 (from CLK fall) / 0.3706 | 0.0508 / 0.1738 | -0.0371 / -0.0371 | -0.2363 / 0.1445 | CLK 2.38, D 7.70 | 112.1 | 0.913-79.200 |
 | ss_100C_1v60 | 0.6316 / 0.5845 | 0.7366 (from CLK fall) / 0.5473 | 0.0918 / 0.2441 | -0.0488 / -0.0664 | -0.4531 / 0.1738 | CLK 2.33, D 7.60 | 88.4 | 4.111-94.908 |
+| ff_n40C_1v95 | 0.3220 / 0.2882 | 0.3635 (from CLK fall) / 0.2690 | 0.0332 / 0.1270 | -0.0312 / -0.0195 | -0.1484 / 0.1152 | CLK 2.42, D 7.76 | 132.0 | 0.024-65.531 |
+| ss_125C_1v60 | 0.6270 / 0.5737 | 0.7238 (from CLK fall) / 0.5426 | 0.0918 / 0.2324 | -0.0371 / -0.0723 | -0.4414 / 0.1562 | CLK 2.35, D 7.62 | 89.1 | 12.424-107.676 |
+| ff_125C_1v95 | 0.3366 / 0.2918 | 0.3567 (from CLK fall) / 0.2739 | 0.0391 / 0.1035 | -0.0078 / -0.0254 | -0.1367 / 0.0859 | CLK 2.50, D 7.89 | 145.0 | 326.752-418.335 |
+| sf_025C_1v80 | 0.4563 / 0.4171 | 0.5557 (from CLK fall) / 0.3908 | 0.0449 / 0.2148 | -0.0723 / -0.0254 | -0.2891 / 0.1797 | CLK 2.37, D 7.63 | 110.9 | 18.475-76.809 |
+| fs_025C_1v80 | 0.4392 / 0.3998 | 0.4672 (from CLK fall) / 0.3669 | 0.0625 / 0.1504 | -0.0137 / -0.0430 | -0.1836 / 0.1211 | CLK 2.39, D 7.68 | 113.2 | 25.828-90.843 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -38,6 +43,16 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.007 V, ERR max 0.002 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped low for 1.0 us: ERR min 1.599 V (bound 1.440 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.600 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, ERR max 0.004 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.007 V, ERR max 0.002 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped low for 1.0 us: ERR min 1.600 V (bound 1.440 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.950 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.002 V, ERR max 0.001 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped low for 1.0 us: ERR min 1.949 V (bound 1.755 V)
 
 Comparison with the kit's flops: reports/flops.md.
 

@@ -16,6 +16,11 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.4156 / 0.4095 | 0.4943 (from CLK fall) / 0.3692 | 0.0508 / 0.1738 | -0.0430 / -0.0371 | -0.2363 / 0.1445 | CLK 2.13, D 7.70 | 112.0 | 0.335-80.976 |
 | ss_100C_1v60 | 0.6023 / 0.5963 | 0.7338 (from CLK fall) / 0.5457 | 0.0918 / 0.2441 | -0.0488 / -0.0723 | -0.4531 / 0.1738 | CLK 2.08, D 7.59 | 88.4 | 4.111-95.879 |
+| ff_n40C_1v95 | 0.3028 / 0.2938 | 0.3620 (from CLK fall) / 0.2678 | 0.0332 / 0.1270 | -0.0312 / -0.0195 | -0.1484 / 0.1152 | CLK 2.17, D 7.76 | 132.0 | 0.023-65.550 |
+| ss_125C_1v60 | 0.5989 / 0.5835 | 0.7209 (from CLK fall) / 0.5410 | 0.0918 / 0.2324 | -0.0430 / -0.0723 | -0.4414 / 0.1562 | CLK 2.09, D 7.62 | 89.1 | 11.838-113.299 |
+| ff_125C_1v95 | 0.3200 / 0.2933 | 0.3555 (from CLK fall) / 0.2728 | 0.0391 / 0.1035 | -0.0078 / -0.0254 | -0.1367 / 0.0859 | CLK 2.24, D 7.89 | 145.3 | 296.357-475.812 |
+| sf_025C_1v80 | 0.4238 / 0.4265 | 0.5536 (from CLK fall) / 0.3894 | 0.0449 / 0.2148 | -0.0723 / -0.0312 | -0.2949 / 0.1797 | CLK 2.11, D 7.66 | 110.8 | 0.078-77.461 |
+| fs_025C_1v80 | 0.4208 / 0.4058 | 0.4654 (from CLK fall) / 0.3656 | 0.0625 / 0.1504 | -0.0137 / -0.0430 | -0.1895 / 0.1211 | CLK 2.14, D 7.73 | 113.2 | 6.104-92.501 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -38,6 +43,16 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.014 V, ERR max 0.001 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped low for 1.0 us: ERR min 1.599 V (bound 1.440 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.600 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.599 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.014 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped low for 1.0 us: ERR min 1.600 V (bound 1.440 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.950 V, ERR max 0.003 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.010 V, ERR max 0.003 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped low for 1.0 us: ERR min 1.949 V (bound 1.755 V)
 
 Comparison with the kit's flops: reports/flops.md.
 

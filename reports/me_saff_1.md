@@ -16,6 +16,11 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.2504 / 0.4190 | 0.2794 / 0.3905 | 0.0039 / 0.0566 | 0.0918 / 0.0684 | CLK 3.77, D 4.63 | 38.3 | 0.217-32.742 |
 | ss_100C_1v60 | 0.3753 / 0.6531 | 0.4237 / 0.6050 | -0.0020 / 0.0625 | 0.1445 / 0.1211 | CLK 3.66, D 4.59 | 30.4 | 1.889-38.854 |
+| ff_n40C_1v95 | 0.1816 / 0.2918 | 0.2020 / 0.2724 | 0.0039 / 0.0508 | 0.0684 / 0.0449 | CLK 3.87, D 4.67 | 44.5 | 0.020-27.274 |
+| ss_125C_1v60 | 0.3734 / 0.6529 | 0.4221 / 0.6044 | -0.0020 / 0.0566 | 0.1445 / 0.1211 | CLK 3.68, D 4.60 | 30.7 | 6.007-45.974 |
+| ff_125C_1v95 | 0.1894 / 0.3170 | 0.2121 / 0.2956 | 0.0039 / 0.0332 | 0.0859 / 0.0684 | CLK 3.99, D 4.73 | 47.7 | 159.316-221.337 |
+| sf_025C_1v80 | 0.2705 / 0.4174 | 0.3007 / 0.3901 | 0.0039 / 0.0742 | 0.0859 / 0.0684 | CLK 3.75, D 4.61 | 37.9 | 0.010-36.480 |
+| fs_025C_1v80 | 0.2460 / 0.4385 | 0.2751 / 0.4101 | 0.0039 / 0.0332 | 0.1035 / 0.0742 | CLK 3.79, D 4.64 | 38.6 | 3.146-35.163 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -38,6 +43,16 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, Q_N min 1.599 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.002 V, Q_N min 1.599 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: decision threshold: D level taken as 1 at the rising edge: 0.802 V (2 mV from VDD/2; bound 400 mV = 25 % VDD)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.599 V, Q_N max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, Q_N max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, Q_N min 1.600 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.001 V, Q_N min 1.599 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: decision threshold: D level taken as 1 at the rising edge: 0.805 V (5 mV from VDD/2; bound 400 mV = 25 % VDD)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, Q_N max 0.001 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.950 V, Q_N max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, Q_N min 1.949 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.002 V, Q_N min 1.948 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: decision threshold: D level taken as 1 at the rising edge: 0.878 V (97 mV from VDD/2; bound 488 mV = 25 % VDD)
 
 Comparison with the kit's flops: reports/flops.md.
 

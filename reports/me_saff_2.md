@@ -16,6 +16,11 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.2746 / 0.4011 | 0.2843 / 0.3907 | 0.0039 / 0.0566 | 0.1211 / 0.0918 | CLK 3.75, D 4.66 | 49.9 | 0.410-37.724 |
 | ss_100C_1v60 | 0.4261 / 0.6317 | 0.4386 / 0.6173 | -0.0020 / 0.0684 | 0.1914 / 0.1504 | CLK 3.63, D 4.62 | 39.6 | 3.530-48.897 |
+| ff_n40C_1v95 | 0.1972 / 0.2784 | 0.2033 / 0.2734 | 0.0098 / 0.0508 | 0.0859 / 0.0625 | CLK 3.85, D 4.70 | 58.2 | 0.039-38.444 |
+| ss_125C_1v60 | 0.4246 / 0.6327 | 0.4382 / 0.6170 | -0.0020 / 0.0625 | 0.1973 / 0.1504 | CLK 3.65, D 4.64 | 39.8 | 11.120-58.698 |
+| ff_125C_1v95 | 0.2092 / 0.3054 | 0.2175 / 0.2962 | 0.0039 / 0.0391 | 0.1152 / 0.0918 | CLK 3.95, D 4.76 | 62.3 | 290.745-352.425 |
+| sf_025C_1v80 | 0.2868 / 0.3947 | 0.2968 / 0.3844 | 0.0039 / 0.0801 | 0.1094 / 0.0859 | CLK 3.73, D 4.64 | 49.4 | 0.017-33.862 |
+| fs_025C_1v80 | 0.2758 / 0.4230 | 0.2855 / 0.4125 | 0.0039 / 0.0391 | 0.1328 / 0.0977 | CLK 3.76, D 4.67 | 50.3 | 5.538-50.518 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -38,6 +43,16 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, Q_N min 1.599 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.004 V, Q_N min 1.598 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: decision threshold: D level taken as 1 at the rising edge: 0.798 V (2 mV from VDD/2; bound 400 mV = 25 % VDD)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.600 V, Q_N max 0.001 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, Q_N max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, Q_N min 1.599 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.004 V, Q_N min 1.598 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: decision threshold: D level taken as 1 at the rising edge: 0.805 V (5 mV from VDD/2; bound 400 mV = 25 % VDD)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, Q_N max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.950 V, Q_N max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, Q_N min 1.949 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.001 V, Q_N min 1.948 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: decision threshold: D level taken as 1 at the rising edge: 0.882 V (93 mV from VDD/2; bound 488 mV = 25 % VDD)
 
 Comparison with the kit's flops: reports/flops.md.
 

@@ -16,6 +16,11 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.2198 / 0.3310 | 0.2605 (from D) / 0.2604 | 0.2174 / 0.2698 | 0.1094 / 0.1445 | -0.1426 / -0.1016 | CLK 9.04, D 8.15 | 20.6 | 0.516-30.533 |
 | ss_100C_1v60 | 0.3134 / 0.4769 | 0.3940 (from D) / 0.3924 | 0.3076 / 0.3859 | 0.1621 / 0.2090 | -0.2012 / -0.1543 | CLK 8.91, D 8.08 | 16.5 | 3.735-28.040 |
+| ff_n40C_1v95 | 0.1662 / 0.2391 | 0.1890 (from D) / 0.1876 | 0.1648 / 0.1975 | 0.0801 / 0.1035 | -0.1016 / -0.0723 | CLK 9.13, D 8.19 | 23.8 | 0.048-27.599 |
+| ss_125C_1v60 | 0.3112 / 0.4686 | 0.3957 (from D) / 0.3829 | 0.3053 / 0.3765 | 0.1621 / 0.1973 | -0.1953 / -0.1602 | CLK 8.95, D 8.10 | 16.7 | 11.149-33.792 |
+| ff_125C_1v95 | 0.1716 / 0.2394 | 0.2085 (from D) / 0.1737 | 0.1710 / 0.1914 | 0.0918 / 0.0977 | -0.0957 / -0.0898 | CLK 9.33, D 8.30 | 27.3 | 253.473-335.234 |
+| sf_025C_1v80 | 0.2392 / 0.3501 | 0.2642 (from D) / 0.2820 | 0.2379 / 0.2913 | 0.0918 / 0.1680 | -0.1660 / -0.0898 | CLK 8.99, D 8.06 | 20.3 | 1.221-33.689 |
+| fs_025C_1v80 | 0.2160 / 0.3275 | 0.2733 (from D) / 0.2511 | 0.2125 / 0.2612 | 0.1211 / 0.1328 | -0.1309 / -0.1191 | CLK 9.08, D 8.22 | 20.9 | 4.765-22.295 |
 
 ## Bench (flow/benches/flop.tcl)
 
@@ -38,6 +43,16 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
 - ss_100C_1v60: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped high for 1.0 us: ERR min 1.592 V (bound 1.440 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.600 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.598 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped high for 1.0 us: ERR min 1.591 V (bound 1.440 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.949 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped high for 1.0 us: ERR min -0.052 V (bound 1.755 V)
 
 Comparison with the kit's flops: reports/flops.md.
 
