@@ -1,6 +1,6 @@
 # openroad -exit block/pnr.tcl : place and route acc8 beside the kit's cells.
 # env: NETLIST (yosys output), OUT (build/block), PLATFORM_DIR (ORFS sky130hd), MF_LEF, MIN_LAYER, DENS, PAD, DRT_ITER, THREADS
-# Writes OUT/acc8.def, acc8.odb, acc8.pwr.v, acc8.v, times.txt, route_drc.rpt.
+# Writes OUT/acc8.def, acc8.odb, acc8.pwr.v, acc8.v, acc8.spef, times.txt, route_drc.rpt.
 # the ORFS platform folder: $PLATFORM_DIR, or found under $FLOW_HOME
 set P [expr {[info exists ::env(PLATFORM_DIR)] ? $::env(PLATFORM_DIR) : "/opt/orfs/flow/platforms/sky130hd"}]
 set PDK [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]/sky130A
@@ -119,5 +119,15 @@ step write {
     write_def $out/acc8.def
     write_verilog -include_pwr_gnd $out/acc8.pwr.v
     write_verilog $out/acc8.v
+}
+# wire parasitics for OpenSTA: OpenRCX with sky130A's nominal rules from its calibre
+# deck (the .spef_extractor rules give about half the capacitance).  After the
+# write: extract_parasitics rewrites the routed wires in the database, and a DEF
+# written after it lost met3 minimum-area patches (m3.6: 4 items in the kit deck,
+# 16 boxes in Magic, measured on this block)
+step rcx {
+    define_process_corner -ext_model_index 0 nom
+    extract_parasitics -ext_model_file $PDK/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+    write_spef $out/acc8.spef
 }
 close $times

@@ -70,17 +70,31 @@ lassign [run rails openroad -exit -no_init $ROOT/block/rails.tcl] rc log
 foreach l [split $log \n] { if {[regexp {^(PASS|FAIL) } $l]} { puts $l } }
 if {![regexp {PASS acc8 pin_on_rail damage} $log]} { puts "FAIL acc8 rails: [lindex [split [string trim $log] \n] end]" }
 
-# 4 STA at tt and ss (parasitics: none; the routed netlist)
+# 4 STA at tt and ss: the routed netlist with OpenRCX's wire parasitics
 set ::env(NETLIST) $out/acc8.v
+set ::env(SPEF) $out/acc8.spef
+if {![file exists $out/acc8.spef]} { puts "FAIL acc8 sta: no SPEF written by OpenRCX" }
 array set slack {}
 foreach k {tt_025C_1v80 ss_100C_1v60} {
     set ::env(CORNER) $k
     lassign [run sta_$k sta -no_init -exit $ROOT/block/sta.tcl] rc log
-    if {[regexp "acc8 sta $k setup (\\S+) hold (\\S+) unconstrained (\\d+)" $log -> s h u]} {
+    if {[regexp "acc8 sta $k setup (\\S+) hold (\\S+) unconstrained (\\d+) unannotated (-?\\d+)" $log -> s h u a]} {
         set slack($k) [list $s $h]
-        if {$s >= 0 && $h >= 0 && $u == 0} { puts "PASS acc8 sta $k: worst setup slack $s ns, hold $h ns (20 ns clock)" } \
-        else { puts "FAIL acc8 sta $k: worst setup slack $s ns, hold $h ns, $u unconstrained (20 ns clock)" }
+        if {$s >= 0 && $h >= 0 && $u == 0 && $a == 0} { puts "PASS acc8 sta $k: worst setup slack $s ns, hold $h ns (20 ns period, wire parasitics from OpenRCX on every signal net)" } \
+        else { puts "FAIL acc8 sta $k: worst setup slack $s ns, hold $h ns, $u unconstrained, $a signal drivers without parasitics (-1: no SPEF)" }
     } else { puts "FAIL acc8 sta $k: no slack reported" }
+}
+# damage: the SPEF with its first net's parasitics taken out must show an unannotated driver
+if {[file exists $out/acc8.spef]} {
+    set spef [read_file $out/acc8.spef]
+    set a [string first "*D_NET" $spef]; set b [string first "*END" $spef $a]
+    write_file $out/acc8_damage.spef [string replace $spef $a [expr {$b + 3}] ""]
+    set ::env(SPEF) $out/acc8_damage.spef
+    set ::env(CORNER) tt_025C_1v80
+    lassign [run sta_damage sta -no_init -exit $ROOT/block/sta.tcl] rc log
+    if {[regexp {unannotated (\d+)} $log -> a] && $a > 0} { puts "PASS acc8 sta damage: a net taken out of the SPEF is caught ($a driver without parasitics)" } \
+    else { puts "FAIL acc8 sta damage: a net taken out of the SPEF is not caught" }
+    set ::env(SPEF) $out/acc8.spef
 }
 
 # 5 merged GDS
@@ -162,7 +176,7 @@ foreach m [lsort [dict keys $cnt]] { append md "| $m | [dict get $cnt $m] |\n" }
 set pl [read_file $out/pnr.log]
 append md "\n## Area\n\n"
 foreach l [split $pl \n] { if {[regexp {^(Design area|acc8:)} $l]} { append md "    $l\n" } }
-append md "\n## Worst slack (20 ns period, three clocks, no parasitics)\n\nA setup slack of 0.000 is a latch path: the kit dlxtp_1 latches that hold the canary and tdlat flags\nreceive them while transparent and borrow the time (OpenSTA reports borrowed time as zero slack).\n\n| corner | setup ns | hold ns |\n|---|---|---|\n"
+append md "\n## Worst slack (20 ns period, three clocks, wire parasitics from OpenRCX with sky130A nom calibre rules)\n\nA setup slack of 0.000 is a latch path: the kit dlxtp_1 latches that hold the canary and tdlat flags\nreceive them while transparent and borrow the time (OpenSTA reports borrowed time as zero slack).\n\n| corner | setup ns | hold ns |\n|---|---|---|\n"
 foreach k {tt_025C_1v80 ss_100C_1v60} { if {[info exists slack($k)]} { append md "| $k | [lindex $slack($k) 0] | [lindex $slack($k) 1] |\n" } }
 append md "\n## Runtime of each step (s)\n\n| step | s |\n|---|---|\n"
 foreach s $steps { append md "| [lindex $s 0] | [lindex $s 1] |\n" }
@@ -195,7 +209,8 @@ append md "
 - LVS: Magic extraction with port labels kept as they are (the two outer VGND rails of a
   double-height cell are one port; the block's rails join them, which check_power_grid and
   pin_on_rail prove).
-- Slack: OpenSTA on the routed netlist without wire parasitics (the platform has no extraction rules).
+- Slack: OpenSTA on the routed netlist with the SPEF of OpenRCX (rules.openrcx.sky130A.nom.calibre
+  from the kit; every signal driver annotated, checked); cells from their Liberty.
 - Gate-level simulation: zero-delay models (kit -DFUNCTIONAL); a canary's WARN comes from an SDF
   timing check, which Icarus does not run, so the WARN paths are exercised by the cells' own
   extracted benches, not here.

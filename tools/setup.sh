@@ -14,7 +14,8 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 for f in sky130A/libs.tech/magic/sky130A.magicrc sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
-         sky130A/libs.tech/klayout/drc/sky130A_mr.drc sky130A/libs.tech/combined/continuous/models_fet.spice; do
+         sky130A/libs.tech/klayout/drc/sky130A_mr.drc sky130A/libs.tech/combined/continuous/models_fet.spice \
+         sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre; do
     [ -f "$PDK_ROOT/$f" ] || { echo "setup: sky130A kit file missing: $PDK_ROOT/$f"; exit 1; }
 done
 echo "setup: tools present: magic $(magic --version 2>/dev/null | head -1), $(ngspice --version 2>/dev/null | sed -n 2p | tr -d '*'), $(klayout -v), $(xschem --version 2>/dev/null | head -1)"
