@@ -14,10 +14,14 @@ if {[lindex $argv 0] eq "--from"} {
     exec git clone -q $root $clone
     set log $clone/timing.log
     set t0 [clock milliseconds]
-    catch {exec env TIMING_LOG=$log taskset -c 0,1 make -C $clone -j2 SHELL=$clone/tools/timed-shell test 2>@1} out
+    catch {exec env TIMING_LOG=$log taskset -c 0,1 make -C $clone --no-print-directory -j2 SHELL=$clone/tools/timed-shell test 2>@1} out
+    file mkdir $root/build
+    set fh [open $root/build/ci_time.out w]; puts -nonewline $fh $out; close $fh
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
-set summary [lindex [split [string trim $out] \n] end]
+# the count line of tests/summary.tcl ("N passed, N failed"), wherever make's own lines put it
+set summary "no count line in the output"
+foreach l [split $out \n] { if {[regexp {^\d+ passed, \d+ failed$} $l]} { set summary $l } }
 foreach line [split [string trim [exec cat $log]] \n] {
     lassign [split $line \t] secs cmd
     # the sub-make that runs the checks wraps the other lines: not a stage of its own
