@@ -194,8 +194,8 @@ clean:
 # ---- demonstration block acc8 (block/, issue 8): `make block` builds and checks it
 # into build/block/ and writes reports/block.md; `make test` runs the same checks.
 # A library cell the block needs that is missing gives a PENDING line, not a failure.
-BLOCK_CELLS := me_edff_1 me_edff_2 me_saff_1 me_saff_2 me_dcvsl_xor2_1 me_dcsl_xor2_1 me_ssdl_xor2_1 \
-  me_npmix_xor2_1 me_edcvsl_xor2_1 me_dlymon_1 me_canary_1 me_canary_2 me_tdlat_1 me_err4_1 me_errlatch_1
+# the library cells block/acc8.v instantiates (block/run.tcl takes them by the same rule)
+BLOCK_CELLS := $(sort $(shell sed -n 's/^ *\(me_[a-z0-9_]*\) .*/\1/p' block/acc8.v))
 BLOCK_DEPS := $(wildcard block/*.tcl block/*.v block/*.py block/*.sdc) flow/env.tcl \
   $(wildcard lib/meterflop.lef lib/meterflop.v lib/meterflop.spice lib/meterflop__*.lib) \
   $(foreach c,$(filter $(ALL_CELLS),$(BLOCK_CELLS)),build/$(c)/layout.stamp)

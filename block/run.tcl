@@ -18,9 +18,10 @@ set out $ROOT/build/block
 file mkdir $out
 set MAGIC [list magic -dnull -noconsole -rcfile $MAGICRC]
 
-# the library cells the RTL instantiates (block/acc8.v defaults)
-set need {me_edff_1 me_edff_2 me_saff_1 me_saff_2 me_dcvsl_xor2_1 me_dcsl_xor2_1 me_ssdl_xor2_1
-    me_npmix_xor2_1 me_edcvsl_xor2_1 me_dlymon_1 me_canary_1 me_canary_2 me_tdlat_1 me_err4_1 me_errlatch_1}
+# the library cells the RTL instantiates (the same rule as the Makefile's BLOCK_CELLS)
+set need {}
+foreach {- c} [regexp -all -line -inline {^ *(me_[a-z0-9_]+) } [read_file $ROOT/block/acc8.v]] { if {$c ni $need} { lappend need $c } }
+set need [lsort $need]
 set lef [read_file $ROOT/lib/meterflop.lef]
 foreach c $need {
     set why ""
