@@ -21,6 +21,15 @@ proc need_cell {cell step} {
     if {$cell eq ""} { die "(none)" $step "no CELL given" }
     if {![file isdirectory [cell_dir $cell]]} { die $cell $step "no such cell (cells/$cell missing)" }
 }
+# A work folder no other process writes into: <parent>/<name>.<pid>.  Two runs of one
+# script on different inputs (make -j, the damage suite beside the check it damages)
+# never share a deck or a script; the caller deletes the folder when it is done.
+proc private_dir {parent name} {
+    set d $parent/$name.[pid]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
 proc read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc write_file {f txt} { set h [open $f w]; puts -nonewline $h $txt; close $h }
 # write only when the content changes (keeps make's time stamps honest)

@@ -12,10 +12,11 @@ if {[info exists ::env(GDS)]} { set mag $::env(GDS) }
 if {![file exists $mag]} { die $cell extract "no layout $mag" }
 set name [file rootname [file tail $mag]]
 if {[info exists ::env(GDS)]} { set name $cell }
+# work folders of this run's own: kit cells extracted for the reports share OUT (build/kit)
+set works {}
 foreach mode {lvs pex} {
-    set work $out/ext_$mode
-    file delete -force $work
-    file mkdir $work
+    set work [private_dir $out ext_${name}_$mode]
+    lappend works $work
     cd $work
     if {[info exists ::env(GDS)]} {
         gds read $mag
@@ -46,4 +47,6 @@ foreach mode {lvs pex} {
         ext2spice -o $out/$cell.pex.spice
     }
 }
+cd $out
+foreach work $works { file delete -force $work }
 quit -noprompt

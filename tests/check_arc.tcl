@@ -46,8 +46,8 @@ set v00 [lindex $t [expr {$i*5+$j}]]; set v01 [lindex $t [expr {$i*5+$j+1}]]
 set v10 [lindex $t [expr {($i+1)*5+$j}]]; set v11 [lindex $t [expr {($i+1)*5+$j+1}]]
 set interp [expr {($v00 + $v01 + $v10 + $v11) / 4.0}]
 # re-simulate that one point in one session
-set work $ROOT/build/$cell/arc_$corner
-file delete -force $work; file mkdir $work
+# a folder of this run's own: the damage suite re-simulates the same arc against a damaged table at the same time
+set work [private_dir [build_dir $cell] arc_$corner]
 spiceinit $work
 set pex $ROOT/build/$cell/$cell.pex.spice
 regsub -all {\n\+} [read_file $pex] " " p
@@ -56,6 +56,10 @@ char_deck $cell $pex $ports $corner $work/deck.cir
 write_file $work/run.sp [char_point_control $cell $work/deck.cir $corner $sl $ld]
 cd $work
 catch {exec ngspice -b run.sp << "" 2>@1} log
+write_file $work/ngspice.log $log
+# env KEEP keeps the run's folder (deck, ngspice.log) for a look
+cd $ROOT
+if {![info exists ::env(KEEP)]} { file delete -force $work }
 set res [dict create]
 foreach line [split $log \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k v]} { dict set res $k $v } }
 if {[info procs char_arc_value] ne ""} {

@@ -109,11 +109,16 @@ foreach cell [lib_cells] {
         puts "FAIL $cell pins: spice has ($want) but [join $bad {; }]"
     }
 }
+# OpenSTA runs a script given on its standard input: no script file, so a parallel
+# run of this check on other views (make -j, the damage suite) cannot swap it
+proc sta_log {script} {
+    catch {exec sta -no_splash << "$script\nexit\n" 2>@1} log
+    return $log
+}
 # OpenSTA reads each Liberty
 foreach c $CI_CORNERS_LIB {
     set f $libdir/meterflop__$c.lib
-    write_file $ROOT/build/sta_read_$c.tcl "read_liberty $f\nforeach c \[get_lib_cells meterflop__$c/*\] { puts \"CELL \[get_name \$c\]\" }\nexit\n"
-    catch {exec sta -no_splash -exit $ROOT/build/sta_read_$c.tcl 2>@1} log
+    set log [sta_log "read_liberty $f\nforeach c \[get_lib_cells meterflop__$c/*\] { puts \"CELL \[get_name \$c\]\" }"]
     set n [regexp -all -line {^CELL } $log]
     if {[regexp -nocase {error} $log] || $n != [llength [lib_cells]]} {
         puts "FAIL views sta $c: OpenSTA read [llength [lib_cells]] cells? found $n: [string range $log 0 300]"
@@ -134,8 +139,7 @@ foreach c $CI_CORNERS_LIB {
         regexp {\n    pin \(Q\) \{(.*?)\n    \}} $body -> qbody
         foreach {- rel} [regexp -all -inline {timing \(\) \{\s*related_pin : "(\w+)";} $qbody] { lappend want $rel }
         set want [lsort -unique $want]
-        write_file $ROOT/build/sta_arcs_$c.tcl "read_liberty $f\nreport_lib_cell meterflop__$c/$cell\nexit\n"
-        catch {exec sta -no_splash -exit $ROOT/build/sta_arcs_$c.tcl 2>@1} log
+        set log [sta_log "read_liberty $f\nreport_lib_cell meterflop__$c/$cell"]
         set got {}
         foreach {- rel} [regexp -all -inline -line {^ (\w+) -> Q\n  Reg Set/Clr} $log] { lappend got $rel }
         set got [lsort -unique $got]
@@ -159,8 +163,7 @@ foreach c $CI_CORNERS_LIB {
         foreach {- out pbody} [regexp -all -inline {\n    pin \((\w+?)\) \{(.*?)\n    \}} $body] {
             foreach {- rel} [regexp -all -inline {timing \(\) \{\s*related_pin : "(\w+)";\s*timing_type : combinational;\s*timing_sense : positive_unate;} $pbody] { lappend want "$rel -> $out" }
         }
-        write_file $ROOT/build/sta_comb_$c.tcl "read_liberty $f\nreport_lib_cell meterflop__$c/$cell\nexit\n"
-        catch {exec sta -no_splash -exit $ROOT/build/sta_comb_$c.tcl 2>@1} log
+        set log [sta_log "read_liberty $f\nreport_lib_cell meterflop__$c/$cell"]
         set bad {}
         foreach arc $want {
             if {![regexp [format {\n %s\n  combinational\n  \^ -> \^\n  v -> v} $arc] $log]} { lappend bad $arc }
@@ -189,8 +192,7 @@ foreach c $CI_CORNERS_LIB {
                 lappend want [list "$rel -> $pin" [expr {$role in {setup hold recovery removal} ? $role : ""}]]
             }
         }
-        write_file $ROOT/build/sta_flop_$c.tcl "read_liberty $f\nreport_lib_cell meterflop__$c/$cell\nexit\n"
-        catch {exec sta -no_splash -exit $ROOT/build/sta_flop_$c.tcl 2>@1} log
+        set log [sta_log "read_liberty $f\nreport_lib_cell meterflop__$c/$cell"]
         set bad {}
         foreach w [lsort -unique $want] {
             lassign $w pair role

@@ -104,6 +104,43 @@ if {$cell eq "--views"} {
     }
     write_file $f $t
     caught_views liberty_table_halved arc [verdicts [list tclsh $ROOT/tests/check_arc.tcl $first tt_025C_1v80 $f]]
+    set arc_halved [list tclsh $ROOT/tests/check_arc.tcl $first tt_025C_1v80 $f]
+    # every CI-corner Liberty cut off halfway, as an interrupted write leaves it: OpenSTA must not read it
+    set d $ROOT/build/damage/views/liberty_truncated
+    file delete -force $d; file mkdir $d
+    foreach g [glob $ROOT/lib/*] { file copy $g $d/ }
+    foreach c $CI_CORNERS_LIB {
+        set t [read_file $d/meterflop__$c.lib]
+        write_file $d/meterflop__$c.lib [string range $t 0 [expr {[string length $t] / 2}]]
+    }
+    set views_truncated [list tclsh $ROOT/tests/check_views.tcl $d]
+    caught_views liberty_truncated views [verdicts $views_truncated]
+    # isolation: the views and arc checks on lib/ and on the damaged copies, started together
+    # in three rounds, must each give the verdicts they give alone (no run may read a script,
+    # deck or table of another)
+    set cmds [list [list tclsh $ROOT/tests/check_views.tcl] $views_truncated \
+        [list tclsh $ROOT/tests/check_arc.tcl $first tt_025C_1v80] $arc_halved]
+    set alone {}
+    foreach cmd $cmds { lappend alone [verdicts $cmd] }
+    set bad ""
+    for {set round 1} {$round <= 3 && $bad eq ""} {incr round} {
+        set chans {}
+        foreach cmd $cmds { lappend chans [open |[concat $cmd [list 2>@1]] r] }
+        foreach ch $chans cmd $cmds want $alone {
+            set log [read $ch]
+            catch {close $ch}
+            set got [regexp -all -inline -line {^(?:PASS|FAIL) .*$} $log]
+            if {$got ne $want && $bad eq ""} {
+                foreach g $got w $want { if {$g ne $w} break }
+                set bad "round $round, [lrange $cmd 1 end]: '[string range $g 0 120]' where alone '[string range $w 0 120]'"
+            }
+        }
+    }
+    if {$bad eq ""} {
+        puts "PASS views isolation: check_views (lib/, truncated copy) and check_arc ($first tt: lib/, halved table) run side by side in 3 rounds gave each run its verdicts alone ([llength [join $alone]] lines)"
+    } else {
+        puts "FAIL views isolation: $bad"
+    }
     # originality: a kit cell's layers renamed into a fake meterflop cell
     set d $ROOT/build/damage/views/planted_copy
     file mkdir $d

@@ -102,6 +102,12 @@ lie on the layout and hold an li1 grid point, no cell equals a kit cell
 (XOR of diffusion, poly, li1, met1).  Globally: the template derivation,
 bad-input handling, view damages, and the named damages whose cells do not
 exist yet (reported as pending; the line before the count gives caught/total).
+Isolation: the views and arc checks on lib/ and on damaged copies of it (a Liberty
+cut off halfway, a halved table), started together in three rounds, must each give
+the verdicts they give alone.  So that verdicts do not depend on `-j` or on timing,
+no two runs share a written file: a script that may run beside another copy of
+itself works in a folder of its own (`private_dir` in `flow/env.tcl`), OpenSTA
+takes its scripts on standard input, and xschem keeps its undo in memory.
 
 ## Library views (lib/)
 
