@@ -103,8 +103,9 @@ if {$cell eq "--views"} {
         set t [string replace $t $a $b [format %.5f [expr {[string range $t $a $b] / 2.0}]]]
     }
     write_file $f $t
-    caught_views liberty_table_halved arc [verdicts [list tclsh $ROOT/tests/check_arc.tcl $first tt_025C_1v80 $f]]
     set arc_halved [list tclsh $ROOT/tests/check_arc.tcl $first tt_025C_1v80 $f]
+    set arc_halved_alone [verdicts $arc_halved]
+    caught_views liberty_table_halved arc $arc_halved_alone
     # every CI-corner Liberty cut off halfway, as an interrupted write leaves it: OpenSTA must not read it
     set d $ROOT/build/damage/views/liberty_truncated
     file delete -force $d; file mkdir $d
@@ -114,14 +115,15 @@ if {$cell eq "--views"} {
         write_file $d/meterflop__$c.lib [string range $t 0 [expr {[string length $t] / 2}]]
     }
     set views_truncated [list tclsh $ROOT/tests/check_views.tcl $d]
-    caught_views liberty_truncated views [verdicts $views_truncated]
+    set views_truncated_alone [verdicts $views_truncated]
+    caught_views liberty_truncated views $views_truncated_alone
     # isolation: the views and arc checks on lib/ and on the damaged copies, started together
     # in three rounds, must each give the verdicts they give alone (no run may read a script,
     # deck or table of another)
-    set cmds [list [list tclsh $ROOT/tests/check_views.tcl] $views_truncated \
-        [list tclsh $ROOT/tests/check_arc.tcl $first tt_025C_1v80] $arc_halved]
-    set alone {}
-    foreach cmd $cmds { lappend alone [verdicts $cmd] }
+    set views_lib [list tclsh $ROOT/tests/check_views.tcl]
+    set arc_lib [list tclsh $ROOT/tests/check_arc.tcl $first tt_025C_1v80]
+    set cmds [list $views_lib $views_truncated $arc_lib $arc_halved]
+    set alone [list [verdicts $views_lib] $views_truncated_alone [verdicts $arc_lib] $arc_halved_alone]
     set bad ""
     for {set round 1} {$round <= 3 && $bad eq ""} {incr round} {
         set chans {}
