@@ -13,10 +13,8 @@ if {![file exists $mag]} { die $cell extract "no layout $mag" }
 set name [file rootname [file tail $mag]]
 if {[info exists ::env(GDS)]} { set name $cell }
 # work folders of this run's own: kit cells extracted for the reports share OUT (build/kit)
-set works {}
 foreach mode {lvs pex} {
     set work [private_dir $out ext_${name}_$mode]
-    lappend works $work
     cd $work
     if {[info exists ::env(GDS)]} {
         gds read $mag
@@ -46,7 +44,7 @@ foreach mode {lvs pex} {
         ext2spice extresist on
         ext2spice -o $out/$cell.pex.spice
     }
+    cd $out
+    file delete -force $work
 }
-cd $out
-foreach work $works { file delete -force $work }
 quit -noprompt

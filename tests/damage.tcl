@@ -37,9 +37,10 @@ proc caught_views {kind check lines} {
         puts "FAIL damage $kind: $check did not catch it"
     }
 }
+proc verdict_lines {log} { return [regexp -all -inline -line {^(?:PASS|FAIL) .*$} $log] }
 proc verdicts {cmd} {
     catch {exec {*}$cmd 2>@1} log
-    return [regexp -all -inline -line {^(?:PASS|FAIL) .*$} $log]
+    return [verdict_lines $log]
 }
 proc lvs_of {out} {
     global MAGIC ROOT cell
@@ -60,7 +61,7 @@ if {$cell eq "--views"} {
     # copies of the committed lib/ views with one damage each, in build/damage/views
     source $ROOT/flow/corners.tcl
     set first [lindex [lib_cells] 0]
-    foreach kind {lef_pin_moved liberty_delay_halved} {
+    foreach kind {lef_pin_moved liberty_delay_halved liberty_truncated} {
         set d $ROOT/build/damage/views/$kind
         file delete -force $d; file mkdir $d
         foreach f [glob $ROOT/lib/*] { file copy $f $d/ }
@@ -108,8 +109,6 @@ if {$cell eq "--views"} {
     caught_views liberty_table_halved arc $arc_halved_alone
     # every CI-corner Liberty cut off halfway, as an interrupted write leaves it: OpenSTA must not read it
     set d $ROOT/build/damage/views/liberty_truncated
-    file delete -force $d; file mkdir $d
-    foreach g [glob $ROOT/lib/*] { file copy $g $d/ }
     foreach c $CI_CORNERS_LIB {
         set t [read_file $d/meterflop__$c.lib]
         write_file $d/meterflop__$c.lib [string range $t 0 [expr {[string length $t] / 2}]]
@@ -131,7 +130,7 @@ if {$cell eq "--views"} {
         foreach ch $chans cmd $cmds want $alone {
             set log [read $ch]
             catch {close $ch}
-            set got [regexp -all -inline -line {^(?:PASS|FAIL) .*$} $log]
+            set got [verdict_lines $log]
             if {$got ne $want && $bad eq ""} {
                 foreach g $got w $want { if {$g ne $w} break }
                 set bad "round $round, [lrange $cmd 1 end]: '[string range $g 0 120]' where alone '[string range $w 0 120]'"
