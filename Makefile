@@ -105,7 +105,7 @@ sync: $(foreach c,$(ALL_CELLS),build/$(c)/views.stamp)
 # ---- checks: each writes build/results/<name>.txt ----
 CHECKS := mag drc_magic drc_klayout lvs ports abut sim margins damage arc
 cell_results = $(foreach k,$(CHECKS),$(R)/$(1).$(k).txt)
-GLOBAL_RESULTS := $(R)/originality.txt $(R)/template.txt $(R)/bad_input.txt $(R)/views.txt $(R)/lef_geometry.txt $(R)/damage_views.txt $(R)/damage_pending.txt
+GLOBAL_RESULTS := $(R)/originality.txt $(R)/template.txt $(R)/bad_input.txt $(R)/views.txt $(R)/lef_geometry.txt $(R)/damage_views.txt $(R)/damage_pending.txt $(R)/late_data.txt $(R)/flop_sweep_gates.txt
 
 $(R)/%.mag.txt: build/$$*/views.stamp
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* mag" tclsh flow/sync_mag.tcl check $* > /dev/null
@@ -154,6 +154,13 @@ $(R)/damage_views.txt: $(LIBFILES:%=build/lib/%) $(foreach c,$(ALL_CELLS),build/
 	@mkdir -p $(R); tclsh tests/check.tcl $@ damage_views tclsh tests/damage.tcl --views > /dev/null
 $(R)/damage_pending.txt: tests/damage.tcl
 	@mkdir -p $(R); tclsh tests/check.tcl $@ damage_pending tclsh tests/damage.tcl --pending > /dev/null
+$(R)/flop_sweep_gates.txt: tests/flop_sweep_gates.tcl flow/benches/flop.tcl cells/me_edff_1/me_edff_1.bench cells/me_canary_1/me_canary_1.bench
+	@mkdir -p $(R); tclsh tests/check.tcl $@ flop_sweep_gates tclsh tests/flop_sweep_gates.tcl > /dev/null
+# late data at the error flops: shared case c-01 (tests/fixtures/c-01) and the project's rows
+LATE_DATA_ROWS := tests/fixtures/c-01/stimulus.txt tests/cases/late_data.txt
+LATE_DATA_CELLS := $(sort $(shell sed -n 's/^\(me_[a-z0-9_]*\) .*/\1/p' $(LATE_DATA_ROWS)))
+$(R)/late_data.txt: $(LATE_DATA_CELLS:%=build/%/extract.stamp) $(LATE_DATA_ROWS) tests/late_data.tcl flow/corners.tcl
+	@mkdir -p $(R); tclsh tests/check.tcl $@ late_data tclsh tests/late_data.tcl $(LATE_DATA_ROWS) > /dev/null
 
 check: $(foreach c,$(CELLS),$(call cell_results,$(c)))
 	@tclsh tests/summary.tcl $^

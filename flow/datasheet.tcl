@@ -142,14 +142,17 @@ if {$bench(kind) eq "flop"} {
         append md "$row\n"
     }
     append md "\n## Bench (flow/benches/flop.tcl)\n\nClock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge[expr {$fl ne "" && $bench(flag_rule) ne "canary" ? ", two cycles with data changing again 1 ns after the rising edge" : ""}][expr {$bench(reset) ne "" ? ", $bench(reset) pulses" : ""}]) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection"
-    append md [expr {$fl ne "" ? ": the latest arrival Q takes, and the window of arrivals that raise $fl (arrival times from the rising edge; negative = before it); data 1 ns early must leave $fl low and Q right, data in the window's middle must raise $fl with [expr {$bench(flag_rule) eq "shadow" ? "the shadow latch ($bench(probe))" : "Q"}] holding the late value (D rising and falling).\n\n" : ": the latest arrival Q takes.\n\n"}]
-    append md "| corner | vector delays ps | latest arrival Q takes ns |[expr {$fl ne "" ? " $fl window ns (width ps) |" : ""}] supply energy of the vector fJ |\n|---|---|---|[expr {$fl ne "" ? "---|" : ""}]---|\n"
+    append md [expr {$fl ne "" ? ", for D rising and for D falling: the latest arrival Q takes, and the window of arrivals that raise $fl (arrival times from the rising edge; negative = before it); the window given is the one both D edges share, each edge's beside it; data 1 ns early must leave $fl low and Q right, data in the window's middle must raise $fl with [expr {$bench(flag_rule) eq "shadow" ? "the shadow latch ($bench(probe))" : "Q"}] holding the late value (D rising and falling)[expr {$bench(flag_rule) eq "shadow" ? "; for each D edge the window must start before Q misses and end after the falling edge ([format %+.3f $bench(high)] ns)" : ""}].\n\n" : ", for D rising and for D falling: the latest arrival Q takes (the earlier of the two).\n\n"}]
+    append md "| corner | vector delays ps | latest arrival Q takes ns (D rising / falling) |[expr {$fl ne "" ? " $fl window ns (width ps) | D rising / D falling window ns |" : ""}] supply energy of the vector fJ |\n|---|---|---|[expr {$fl ne "" ? "---|---|" : ""}]---|\n"
     foreach corner $bench(corners) {
         set r [dict get $res $corner]
         set dl {}
         foreach nm [ff_delay_names] { lappend dl [format "%s %.0f" $nm [dict get $r $nm]] }
-        set row [format "| %s | %s | %+.3f |" $corner [join $dl ", "] [dict get $r tq]]
-        if {$fl ne ""} { lassign [dict get $r window] lo hi; append row [format " %+.3f .. %+.3f (%.0f) |" $lo $hi [expr {($hi-$lo)*1e3}]] }
+        set row [format "| %s | %s | %+.3f (%+.3f / %+.3f) |" $corner [join $dl ", "] [dict get $r tq] {*}[dict get $r tq_edges]]
+        if {$fl ne ""} {
+            lassign [dict get $r window] lo hi
+            append row [format " %+.3f .. %+.3f (%.0f) | %+.3f .. %+.3f / %+.3f .. %+.3f |" $lo $hi [expr {($hi-$lo)*1e3}] {*}[dict get $r window_edges]]
+        }
         append md "$row [format %.1f [dict get $r energy_fj]] |\n"
     }
     append md "\n## Margins (flow/margin/flop.tcl)\n\n"

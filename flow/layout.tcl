@@ -10,6 +10,8 @@
 #   mf::mcon/via1 x y                   contacts with their enclosures
 #   mf::pin    name class use x1 y1 x2 y2 ?layer?
 #   mf::finish                          rails, wells, implant hints, properties, save
+#   mf::net    name pin...              a net to route: each pin a list of access options
+#   mf::prefer name lower upper         double height: the met2 tracks it tries first
 #   mf::half   lower|upper              double-height cells (rows 2): the half drawn next;
 #                                       the upper half is the lower one mirrored, y' = 5.44 - y,
 #                                       for every rect, chain, pad, tie, pin and router option
@@ -353,6 +355,13 @@ proc mf::net {name args} {
     lappend cell(nets) $name
     set cell(net,$name) $args
 }
+# Double-height router: the met2 tracks a net tries first in each half (the others
+# follow in the usual order).  A plan that a cell knows to fit keeps the depth-first
+# search from backtracking through nets routed long before the one that is stuck.
+proc mf::prefer {name lower upper} {
+    variable cell
+    set cell(prefer,$name) [dict create lower $lower upper $upper]
+}
 
 # interval lists: met1 per column, met2 per track; each entry {lo hi net}
 proc mf::free {lst lo hi net gap} {
@@ -599,6 +608,12 @@ proc mf::route_net_dh {i} {
     set halves [lsort -unique $halves]
     set tl [expr {"lower" in $halves ? $tpl(tracks) : [lrange $tpl(tracks) 0 0]}]
     set tu [expr {"upper" in $halves ? $tpl(tracks) : [lrange $tpl(tracks) 0 0]}]
+    if {[info exists cell(prefer,$name)]} {
+        foreach hf {lower upper} v {tl tu} {
+            set first [lmap t [dict get $cell(prefer,$name) $hf] { if {$t in [set $v]} { set t } else continue }]
+            set $v [concat $first [lmap t [set $v] { if {$t in $first} continue; set t }]]
+        }
+    }
     foreach trkL $tl {
         foreach trkU $tu {
             if {[choose_dh $name $cell(net,$name) 0 [dict create lower $trkL upper $trkU] {} $i]} { return 1 }

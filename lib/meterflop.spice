@@ -226,32 +226,34 @@ XMP_SFB VPWR SB es VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
 XMP_SI VPWR S SB VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
 XMN_Q Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
 XMP_Q VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
-XMN_CKBB2 CLKBB2 CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_CKBB2 VPWR CLKB CLKBB2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HIN bh D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HCK SHN CLKBB2 bh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HFC SHN CLKB fh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HFB fh SH VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HI SH SHN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_HIN VPWR D ah VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HCK ah CLKB SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HFC eh CLKBB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HFB VPWR SH eh VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HI VPWR SHN SH VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMN_CKB2 CLKB2 CLKBB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_CKB2 VPWR CLKBB CLKB2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HIN bh D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HCK SHN CLKBB bh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HFC SHN CLKB2 fh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HFB fh SH VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HI SH SHN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_HIN VPWR D ah VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HCK ah CLKB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HFC eh CLKBB SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HFB VPWR SH eh VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HI VPWR SHN SH VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
 XMN_X_SH X SH n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_XN_SHN XN SHN n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_X_SHN X SHN n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_XN_SH XN SH n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_A n1 SB f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_AN n2 S f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
-XMN_FOOT1 f1 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
-XMN_FOOT2 f2 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
-XMP_PRE_X VPWR CLKB X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_PRE_XN VPWR CLKB XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_FOOT1 f1 CLKB2 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT2 f2 CLKB2 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMP_PRE_X VPWR CLKB2 X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PRE_XN VPWR CLKB2 XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_PU_X VPWR XN X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_PU_XN VPWR X XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMN_ERR ERR XN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_ERR VPWR XN ERR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_HIN2 VPWR D ah2 VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HCK2 ah2 CLKB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
 .ends
 
 .subckt me_edff_2 CLK D Q ERR VPWR VPB VGND VNB
@@ -284,32 +286,34 @@ XMN_Q1 Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
 XMP_Q1 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
 XMN_Q2 Q S VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
 XMP_Q2 VPWR S Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
-XMN_CKBB2 CLKBB2 CLKB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_CKBB2 VPWR CLKB CLKBB2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HIN bh D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HCK SHN CLKBB2 bh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HFC SHN CLKB fh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HFB fh SH VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMN_HI SH SHN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_HIN VPWR D ah VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HCK ah CLKB SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HFC eh CLKBB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HFB VPWR SH eh VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
-XMP_HI VPWR SHN SH VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1
+XMN_CKB2 CLKB2 CLKBB VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_CKB2 VPWR CLKBB CLKB2 VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_HIN bh D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HCK SHN CLKBB bh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HFC SHN CLKB2 fh VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HFB fh SH VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMN_HI SH SHN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.63 nf=1 m=1
+XMP_HIN VPWR D ah VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HCK ah CLKB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HFC eh CLKBB SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HFB VPWR SH eh VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HI VPWR SHN SH VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
 XMN_X_SH X SH n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_XN_SHN XN SHN n1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_X_SHN X SHN n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_XN_SH XN SH n2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_A n1 SB f1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
 XMN_AN n2 S f2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
-XMN_FOOT1 f1 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
-XMN_FOOT2 f2 CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
-XMP_PRE_X VPWR CLKB X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMP_PRE_XN VPWR CLKB XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMN_FOOT1 f1 CLKB2 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMN_FOOT2 f2 CLKB2 VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.50 nf=1 m=1
+XMP_PRE_X VPWR CLKB2 X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_PRE_XN VPWR CLKB2 XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_PU_X VPWR XN X VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_PU_XN VPWR X XN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMN_ERR ERR XN VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMP_ERR VPWR XN ERR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP_HIN2 VPWR D ah2 VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
+XMP_HCK2 ah2 CLKB2 SHN VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.54 nf=1 m=1
 .ends
 
 .subckt me_err4_1 A B C D CLK X X_N VPWR VPB VGND VNB

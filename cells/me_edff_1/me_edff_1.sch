@@ -481,7 +481,7 @@ C {lab_pin.sym} 260 570 0 1 {name=l25_d lab=Q}
 C {lab_pin.sym} 220 600 0 0 {name=l25_g lab=S}
 C {lab_pin.sym} 260 630 0 1 {name=l25_s lab=VPWR}
 C {lab_pin.sym} 260 600 0 1 {name=l25_b lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=MN_CKBB2
+C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=MN_CKB2
 L=0.15
 W=0.42
 nf=1
@@ -495,11 +495,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 500 570 0 1 {name=l26_d lab=CLKBB2}
-C {lab_pin.sym} 460 600 0 0 {name=l26_g lab=CLKB}
+C {lab_pin.sym} 500 570 0 1 {name=l26_d lab=CLKB2}
+C {lab_pin.sym} 460 600 0 0 {name=l26_g lab=CLKBB}
 C {lab_pin.sym} 500 630 0 1 {name=l26_s lab=VGND}
 C {lab_pin.sym} 500 600 0 1 {name=l26_b lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MP_CKBB2
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MP_CKB2
 L=0.15
 W=0.42
 nf=1
@@ -513,13 +513,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 740 570 0 1 {name=l27_d lab=CLKBB2}
-C {lab_pin.sym} 700 600 0 0 {name=l27_g lab=CLKB}
+C {lab_pin.sym} 740 570 0 1 {name=l27_d lab=CLKB2}
+C {lab_pin.sym} 700 600 0 0 {name=l27_g lab=CLKBB}
 C {lab_pin.sym} 740 630 0 1 {name=l27_s lab=VPWR}
 C {lab_pin.sym} 740 600 0 1 {name=l27_b lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MN_HIN
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -537,7 +537,7 @@ C {lab_pin.sym} 980 630 0 1 {name=l28_s lab=VGND}
 C {lab_pin.sym} 980 600 0 1 {name=l28_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN_HCK
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -550,12 +550,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 570 0 1 {name=l29_d lab=SHN}
-C {lab_pin.sym} 1180 600 0 0 {name=l29_g lab=CLKBB2}
+C {lab_pin.sym} 1180 600 0 0 {name=l29_g lab=CLKBB}
 C {lab_pin.sym} 1220 630 0 1 {name=l29_s lab=bh}
 C {lab_pin.sym} 1220 600 0 1 {name=l29_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=MN_HFC
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -568,12 +568,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 570 0 1 {name=l30_d lab=SHN}
-C {lab_pin.sym} 1420 600 0 0 {name=l30_g lab=CLKB}
+C {lab_pin.sym} 1420 600 0 0 {name=l30_g lab=CLKB2}
 C {lab_pin.sym} 1460 630 0 1 {name=l30_s lab=fh}
 C {lab_pin.sym} 1460 600 0 1 {name=l30_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MN_HFB
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -591,7 +591,7 @@ C {lab_pin.sym} 1700 630 0 1 {name=l31_s lab=VGND}
 C {lab_pin.sym} 1700 600 0 1 {name=l31_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN_HI
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -609,7 +609,7 @@ C {lab_pin.sym} 20 830 0 1 {name=l32_s lab=VGND}
 C {lab_pin.sym} 20 800 0 1 {name=l32_b lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 800 0 0 {name=MP_HIN
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -627,7 +627,7 @@ C {lab_pin.sym} 260 830 0 1 {name=l33_s lab=VPWR}
 C {lab_pin.sym} 260 800 0 1 {name=l33_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 800 0 0 {name=MP_HCK
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -640,12 +640,12 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 500 770 0 1 {name=l34_d lab=SHN}
-C {lab_pin.sym} 460 800 0 0 {name=l34_g lab=CLKB}
+C {lab_pin.sym} 460 800 0 0 {name=l34_g lab=CLKB2}
 C {lab_pin.sym} 500 830 0 1 {name=l34_s lab=ah}
 C {lab_pin.sym} 500 800 0 1 {name=l34_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 800 0 0 {name=MP_HFC
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -658,12 +658,12 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 740 770 0 1 {name=l35_d lab=SHN}
-C {lab_pin.sym} 700 800 0 0 {name=l35_g lab=CLKBB2}
+C {lab_pin.sym} 700 800 0 0 {name=l35_g lab=CLKBB}
 C {lab_pin.sym} 740 830 0 1 {name=l35_s lab=eh}
 C {lab_pin.sym} 740 800 0 1 {name=l35_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 800 0 0 {name=MP_HFB
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -681,7 +681,7 @@ C {lab_pin.sym} 980 830 0 1 {name=l36_s lab=VPWR}
 C {lab_pin.sym} 980 800 0 1 {name=l36_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 800 0 0 {name=MP_HI
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -820,7 +820,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 980 970 0 1 {name=l44_d lab=f1}
-C {lab_pin.sym} 940 1000 0 0 {name=l44_g lab=CLKB}
+C {lab_pin.sym} 940 1000 0 0 {name=l44_g lab=CLKB2}
 C {lab_pin.sym} 980 1030 0 1 {name=l44_s lab=VGND}
 C {lab_pin.sym} 980 1000 0 1 {name=l44_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MN_FOOT2
@@ -838,7 +838,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 970 0 1 {name=l45_d lab=f2}
-C {lab_pin.sym} 1180 1000 0 0 {name=l45_g lab=CLKB}
+C {lab_pin.sym} 1180 1000 0 0 {name=l45_g lab=CLKB2}
 C {lab_pin.sym} 1220 1030 0 1 {name=l45_s lab=VGND}
 C {lab_pin.sym} 1220 1000 0 1 {name=l45_b lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1000 0 0 {name=MP_PRE_X
@@ -856,7 +856,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 970 0 1 {name=l46_d lab=X}
-C {lab_pin.sym} 1420 1000 0 0 {name=l46_g lab=CLKB}
+C {lab_pin.sym} 1420 1000 0 0 {name=l46_g lab=CLKB2}
 C {lab_pin.sym} 1460 1030 0 1 {name=l46_s lab=VPWR}
 C {lab_pin.sym} 1460 1000 0 1 {name=l46_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 1000 0 0 {name=MP_PRE_XN
@@ -874,7 +874,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 970 0 1 {name=l47_d lab=XN}
-C {lab_pin.sym} 1660 1000 0 0 {name=l47_g lab=CLKB}
+C {lab_pin.sym} 1660 1000 0 0 {name=l47_g lab=CLKB2}
 C {lab_pin.sym} 1700 1030 0 1 {name=l47_s lab=VPWR}
 C {lab_pin.sym} 1700 1000 0 1 {name=l47_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP_PU_X
@@ -949,3 +949,39 @@ C {lab_pin.sym} 740 1170 0 1 {name=l51_d lab=ERR}
 C {lab_pin.sym} 700 1200 0 0 {name=l51_g lab=XN}
 C {lab_pin.sym} 740 1230 0 1 {name=l51_s lab=VPWR}
 C {lab_pin.sym} 740 1200 0 1 {name=l51_b lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 1200 0 0 {name=MP_HIN2
+L=0.15
+W=0.54
+nf=1
+mult=1
+ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
+pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}"
+as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}"
+ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}"
+nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=960
+}
+C {lab_pin.sym} 980 1170 0 1 {name=l52_d lab=ah2}
+C {lab_pin.sym} 940 1200 0 0 {name=l52_g lab=D}
+C {lab_pin.sym} 980 1230 0 1 {name=l52_s lab=VPWR}
+C {lab_pin.sym} 980 1200 0 1 {name=l52_b lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1200 0 0 {name=MP_HCK2
+L=0.15
+W=0.54
+nf=1
+mult=1
+ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
+pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}"
+as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}"
+ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}"
+nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=1200
+}
+C {lab_pin.sym} 1220 1170 0 1 {name=l53_d lab=SHN}
+C {lab_pin.sym} 1180 1200 0 0 {name=l53_g lab=CLKB2}
+C {lab_pin.sym} 1220 1230 0 1 {name=l53_s lab=ah2}
+C {lab_pin.sym} 1220 1200 0 1 {name=l53_b lab=VPB}

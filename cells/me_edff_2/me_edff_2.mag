@@ -1,24 +1,24 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797415463
+timestamp 1797497725
 << checkpaint >>
-rect -1260 2087 3652 2396
-rect -1298 -999 3690 2087
-rect -1260 -1308 3652 -999
+rect -1260 2087 3836 2396
+rect -1298 -999 3874 2087
+rect -1260 -1308 3836 -999
 << nwell >>
-rect -38 261 2430 827
+rect -38 261 2614 827
 << pwell >>
-rect 0 827 2392 1088
-rect 0 0 2392 261
+rect 0 827 2576 1088
+rect 0 0 2576 261
 << scnmos >>
 rect 169 957 199 1041
 rect 261 957 291 1041
-rect 537 957 567 1041
-rect 721 957 751 1041
-rect 813 957 843 1041
-rect 905 957 935 1041
-rect 997 957 1027 1041
+rect 537 915 567 1041
+rect 721 915 751 1041
+rect 813 915 843 1041
+rect 905 915 935 1041
+rect 997 915 1027 1041
 rect 169 47 199 173
 rect 445 47 475 157
 rect 629 47 659 157
@@ -36,10 +36,10 @@ rect 2101 47 2131 173
 << scpmos >>
 rect 169 591 199 675
 rect 261 591 291 675
-rect 1825 591 1855 675
-rect 1917 591 1947 675
 rect 2009 591 2039 675
 rect 2101 591 2131 675
+rect 2193 591 2223 675
+rect 2285 591 2315 675
 rect 169 389 199 497
 rect 445 389 475 497
 rect 537 389 567 497
@@ -55,20 +55,22 @@ rect 1917 389 1947 497
 rect 2009 389 2039 497
 rect 2101 389 2131 497
 << scpmoshvt >>
-rect 537 591 567 675
-rect 629 591 659 675
-rect 813 591 843 675
-rect 905 591 935 675
-rect 1089 591 1119 675
+rect 537 591 567 699
+rect 629 591 659 699
+rect 813 591 843 699
+rect 905 591 935 699
+rect 1089 591 1119 699
+rect 1181 591 1211 699
+rect 1273 591 1303 699
 << nmoslvt >>
-rect 1365 941 1395 1041
-rect 1457 941 1487 1041
 rect 1549 941 1579 1041
 rect 1641 941 1671 1041
 rect 1733 941 1763 1041
+rect 1825 941 1855 1041
 rect 1917 941 1947 1041
-rect 2009 941 2039 1041
+rect 2101 941 2131 1041
 rect 2193 941 2223 1041
+rect 2377 941 2407 1041
 << ndiff >>
 rect 109 1021 169 1041
 rect 109 987 121 1021
@@ -85,40 +87,32 @@ rect 291 957 351 987
 rect 477 1021 537 1041
 rect 477 987 489 1021
 rect 523 987 537 1021
-rect 477 957 537 987
+rect 477 915 537 987
 rect 567 1021 721 1041
 rect 567 987 581 1021
 rect 615 987 673 1021
 rect 707 987 721 1021
-rect 567 957 721 987
+rect 567 915 721 987
 rect 751 1021 813 1041
 rect 751 987 765 1021
 rect 799 987 813 1021
-rect 751 957 813 987
+rect 751 915 813 987
 rect 843 1021 905 1041
 rect 843 987 857 1021
 rect 891 987 905 1021
-rect 843 957 905 987
+rect 843 915 905 987
 rect 935 1021 997 1041
 rect 935 987 949 1021
 rect 983 987 997 1021
-rect 935 957 997 987
+rect 935 915 997 987
 rect 1027 1021 1087 1041
 rect 1027 987 1041 1021
 rect 1075 987 1087 1021
-rect 1027 957 1087 987
-rect 1305 1021 1365 1041
-rect 1305 987 1317 1021
-rect 1351 987 1365 1021
-rect 1305 941 1365 987
-rect 1395 1021 1457 1041
-rect 1395 987 1409 1021
-rect 1443 987 1457 1021
-rect 1395 941 1457 987
-rect 1487 1021 1549 1041
-rect 1487 987 1501 1021
+rect 1027 915 1087 987
+rect 1489 1021 1549 1041
+rect 1489 987 1501 1021
 rect 1535 987 1549 1021
-rect 1487 941 1549 987
+rect 1489 941 1549 987
 rect 1579 1021 1641 1041
 rect 1579 987 1593 1021
 rect 1627 987 1641 1021
@@ -127,24 +121,32 @@ rect 1671 1021 1733 1041
 rect 1671 987 1685 1021
 rect 1719 987 1733 1021
 rect 1671 941 1733 987
-rect 1763 1021 1917 1041
+rect 1763 1021 1825 1041
 rect 1763 987 1777 1021
-rect 1811 987 1869 1021
+rect 1811 987 1825 1021
+rect 1763 941 1825 987
+rect 1855 1021 1917 1041
+rect 1855 987 1869 1021
 rect 1903 987 1917 1021
-rect 1763 941 1917 987
-rect 1947 1021 2009 1041
+rect 1855 941 1917 987
+rect 1947 1021 2101 1041
 rect 1947 987 1961 1021
-rect 1995 987 2009 1021
-rect 1947 941 2009 987
-rect 2039 1021 2193 1041
-rect 2039 987 2053 1021
-rect 2087 987 2145 1021
+rect 1995 987 2053 1021
+rect 2087 987 2101 1021
+rect 1947 941 2101 987
+rect 2131 1021 2193 1041
+rect 2131 987 2145 1021
 rect 2179 987 2193 1021
-rect 2039 941 2193 987
-rect 2223 1021 2283 1041
+rect 2131 941 2193 987
+rect 2223 1021 2377 1041
 rect 2223 987 2237 1021
-rect 2271 987 2283 1021
-rect 2223 941 2283 987
+rect 2271 987 2329 1021
+rect 2363 987 2377 1021
+rect 2223 941 2377 987
+rect 2407 1021 2467 1041
+rect 2407 987 2421 1021
+rect 2455 987 2467 1021
+rect 2407 941 2467 987
 rect 109 101 169 173
 rect 109 67 121 101
 rect 155 67 169 101
@@ -230,52 +232,60 @@ rect 291 645 351 675
 rect 291 611 305 645
 rect 339 611 351 645
 rect 291 591 351 611
-rect 477 645 537 675
+rect 477 645 537 699
 rect 477 611 489 645
 rect 523 611 537 645
 rect 477 591 537 611
-rect 567 645 629 675
+rect 567 645 629 699
 rect 567 611 581 645
 rect 615 611 629 645
 rect 567 591 629 611
-rect 659 645 813 675
+rect 659 645 813 699
 rect 659 611 673 645
 rect 707 611 765 645
 rect 799 611 813 645
 rect 659 591 813 611
-rect 843 645 905 675
+rect 843 645 905 699
 rect 843 611 857 645
 rect 891 611 905 645
 rect 843 591 905 611
-rect 935 645 1089 675
+rect 935 645 1089 699
 rect 935 611 949 645
 rect 983 611 1041 645
 rect 1075 611 1089 645
 rect 935 591 1089 611
-rect 1119 645 1179 675
+rect 1119 645 1181 699
 rect 1119 611 1133 645
-rect 1167 611 1179 645
-rect 1119 591 1179 611
-rect 1765 645 1825 675
-rect 1765 611 1777 645
-rect 1811 611 1825 645
-rect 1765 591 1825 611
-rect 1855 645 1917 675
-rect 1855 611 1869 645
-rect 1903 611 1917 645
-rect 1855 591 1917 611
-rect 1947 645 2009 675
-rect 1947 611 1961 645
+rect 1167 611 1181 645
+rect 1119 591 1181 611
+rect 1211 645 1273 699
+rect 1211 611 1225 645
+rect 1259 611 1273 645
+rect 1211 591 1273 611
+rect 1303 645 1363 699
+rect 1303 611 1317 645
+rect 1351 611 1363 645
+rect 1303 591 1363 611
+rect 1949 645 2009 675
+rect 1949 611 1961 645
 rect 1995 611 2009 645
-rect 1947 591 2009 611
+rect 1949 591 2009 611
 rect 2039 645 2101 675
 rect 2039 611 2053 645
 rect 2087 611 2101 645
 rect 2039 591 2101 611
-rect 2131 645 2191 675
+rect 2131 645 2193 675
 rect 2131 611 2145 645
-rect 2179 611 2191 645
-rect 2131 591 2191 611
+rect 2179 611 2193 645
+rect 2131 591 2193 611
+rect 2223 645 2285 675
+rect 2223 611 2237 645
+rect 2271 611 2285 645
+rect 2223 591 2285 611
+rect 2315 645 2375 675
+rect 2315 611 2329 645
+rect 2363 611 2375 645
+rect 2315 591 2375 611
 rect 109 477 169 497
 rect 109 443 121 477
 rect 155 443 169 477
@@ -359,8 +369,6 @@ rect 765 987 799 1021
 rect 857 987 891 1021
 rect 949 987 983 1021
 rect 1041 987 1075 1021
-rect 1317 987 1351 1021
-rect 1409 987 1443 1021
 rect 1501 987 1535 1021
 rect 1593 987 1627 1021
 rect 1685 987 1719 1021
@@ -370,6 +378,8 @@ rect 1961 987 1995 1021
 rect 2053 987 2087 1021
 rect 2145 987 2179 1021
 rect 2237 987 2271 1021
+rect 2329 987 2363 1021
+rect 2421 987 2455 1021
 rect 121 67 155 101
 rect 213 67 247 101
 rect 397 67 431 101
@@ -403,11 +413,13 @@ rect 857 611 891 645
 rect 949 611 983 645
 rect 1041 611 1075 645
 rect 1133 611 1167 645
-rect 1777 611 1811 645
-rect 1869 611 1903 645
+rect 1225 611 1259 645
+rect 1317 611 1351 645
 rect 1961 611 1995 645
 rect 2053 611 2087 645
 rect 2145 611 2179 645
+rect 2237 611 2271 645
+rect 2329 611 2363 645
 rect 121 443 155 477
 rect 213 443 247 477
 rect 397 443 431 477
@@ -437,14 +449,14 @@ rect 721 1041 751 1067
 rect 813 1041 843 1067
 rect 905 1041 935 1067
 rect 997 1041 1027 1067
-rect 1365 1041 1395 1067
-rect 1457 1041 1487 1067
 rect 1549 1041 1579 1067
 rect 1641 1041 1671 1067
 rect 1733 1041 1763 1067
+rect 1825 1041 1855 1067
 rect 1917 1041 1947 1067
-rect 2009 1041 2039 1067
+rect 2101 1041 2131 1067
 rect 2193 1041 2223 1067
+rect 2377 1041 2407 1067
 rect 169 797 199 957
 rect 261 883 291 957
 rect 249 867 303 883
@@ -457,7 +469,7 @@ rect 201 747 211 781
 rect 157 731 211 747
 rect 169 675 199 731
 rect 261 675 291 817
-rect 537 797 567 957
+rect 537 797 567 915
 rect 617 867 671 883
 rect 617 833 627 867
 rect 661 833 671 867
@@ -466,10 +478,10 @@ rect 525 781 579 797
 rect 525 747 535 781
 rect 569 747 579 781
 rect 525 731 579 747
-rect 537 675 567 731
-rect 629 675 659 817
-rect 721 797 751 957
-rect 813 883 843 957
+rect 537 699 567 731
+rect 629 699 659 817
+rect 721 797 751 915
+rect 813 883 843 915
 rect 801 867 855 883
 rect 801 833 811 867
 rect 845 833 855 867
@@ -478,47 +490,52 @@ rect 709 781 763 797
 rect 709 747 719 781
 rect 753 747 763 781
 rect 709 731 763 747
-rect 813 675 843 817
-rect 905 797 935 957
-rect 997 883 1027 957
-rect 1365 883 1395 941
+rect 813 699 843 817
+rect 905 797 935 915
+rect 997 883 1027 915
+rect 1549 883 1579 941
 rect 985 867 1039 883
 rect 985 833 995 867
 rect 1029 833 1039 867
 rect 985 817 1039 833
-rect 1353 867 1407 883
-rect 1353 833 1363 867
-rect 1397 833 1407 867
-rect 1353 817 1407 833
-rect 1457 797 1487 941
-rect 1549 883 1579 941
 rect 1537 867 1591 883
 rect 1537 833 1547 867
 rect 1581 833 1591 867
 rect 1537 817 1591 833
 rect 1641 797 1671 941
 rect 1733 883 1763 941
-rect 1917 883 1947 941
 rect 1721 867 1775 883
 rect 1721 833 1731 867
 rect 1765 833 1775 867
 rect 1721 817 1775 833
+rect 1825 797 1855 941
+rect 1917 883 1947 941
+rect 2101 883 2131 941
 rect 1905 867 1959 883
 rect 1905 833 1915 867
 rect 1949 833 1959 867
 rect 1905 817 1959 833
+rect 2089 867 2143 883
+rect 2089 833 2099 867
+rect 2133 833 2143 867
+rect 2089 817 2143 833
 rect 893 781 947 797
 rect 893 747 903 781
 rect 937 747 947 781
 rect 893 731 947 747
 rect 1077 781 1131 797
 rect 1077 747 1087 781
-rect 1121 747 1131 781
+rect 1121 779 1131 781
+rect 1261 781 1315 797
+rect 1121 749 1211 779
+rect 1121 747 1131 749
 rect 1077 731 1131 747
-rect 1445 781 1499 797
-rect 1445 747 1455 781
-rect 1489 747 1499 781
-rect 1445 731 1499 747
+rect 905 699 935 731
+rect 1089 699 1119 731
+rect 1181 699 1211 749
+rect 1261 747 1271 781
+rect 1305 747 1315 781
+rect 1261 731 1315 747
 rect 1629 781 1683 797
 rect 1629 747 1639 781
 rect 1673 747 1683 781
@@ -527,26 +544,29 @@ rect 1813 781 1867 797
 rect 1813 747 1823 781
 rect 1857 747 1867 781
 rect 1813 731 1867 747
-rect 905 675 935 731
-rect 1089 675 1119 731
-rect 1825 675 1855 731
-rect 1917 675 1947 817
-rect 2009 797 2039 941
-rect 2089 867 2143 883
-rect 2089 833 2099 867
-rect 2133 833 2143 867
-rect 2089 817 2143 833
 rect 1997 781 2051 797
 rect 1997 747 2007 781
 rect 2041 747 2051 781
 rect 1997 731 2051 747
+rect 1273 699 1303 731
 rect 2009 675 2039 731
 rect 2101 675 2131 817
 rect 2193 797 2223 941
+rect 2273 867 2327 883
+rect 2273 833 2283 867
+rect 2317 833 2327 867
+rect 2273 817 2327 833
 rect 2181 781 2235 797
 rect 2181 747 2191 781
 rect 2225 747 2235 781
 rect 2181 731 2235 747
+rect 2193 675 2223 731
+rect 2285 675 2315 817
+rect 2377 797 2407 941
+rect 2365 781 2419 797
+rect 2365 747 2375 781
+rect 2409 747 2419 781
+rect 2365 731 2419 747
 rect 169 565 199 591
 rect 261 565 291 591
 rect 537 565 567 591
@@ -554,10 +574,12 @@ rect 629 565 659 591
 rect 813 565 843 591
 rect 905 565 935 591
 rect 1089 565 1119 591
-rect 1825 565 1855 591
-rect 1917 565 1947 591
+rect 1181 565 1211 591
+rect 1273 565 1303 591
 rect 2009 565 2039 591
 rect 2101 565 2131 591
+rect 2193 565 2223 591
+rect 2285 565 2315 591
 rect 169 497 199 523
 rect 445 497 475 523
 rect 537 497 567 523
@@ -694,18 +716,19 @@ rect 535 747 569 781
 rect 811 833 845 867
 rect 719 747 753 781
 rect 995 833 1029 867
-rect 1363 833 1397 867
 rect 1547 833 1581 867
 rect 1731 833 1765 867
 rect 1915 833 1949 867
+rect 2099 833 2133 867
 rect 903 747 937 781
 rect 1087 747 1121 781
-rect 1455 747 1489 781
+rect 1271 747 1305 781
 rect 1639 747 1673 781
 rect 1823 747 1857 781
-rect 2099 833 2133 867
 rect 2007 747 2041 781
+rect 2283 833 2317 867
 rect 2191 747 2225 781
+rect 2375 747 2409 781
 rect 443 307 477 341
 rect 167 221 201 255
 rect 627 307 661 341
@@ -751,7 +774,9 @@ rect 1995 1071 2053 1105
 rect 2087 1071 2145 1105
 rect 2179 1071 2237 1105
 rect 2271 1071 2329 1105
-rect 2363 1071 2392 1105
+rect 2363 1071 2421 1105
+rect 2455 1071 2513 1105
+rect 2547 1071 2576 1105
 rect 121 1021 155 1037
 rect 213 1021 247 1071
 rect 213 971 247 987
@@ -768,22 +793,22 @@ rect 949 1021 983 1037
 rect 949 971 983 987
 rect 1041 1021 1075 1071
 rect 1041 971 1075 987
-rect 1317 1021 1351 1037
-rect 1409 1021 1443 1037
 rect 1501 1021 1535 1037
 rect 1593 1021 1627 1037
 rect 1685 1021 1719 1037
 rect 1777 1021 1811 1037
-rect 1777 971 1811 987
 rect 1869 1021 1903 1037
-rect 1869 971 1903 987
-rect 1961 1021 1995 1071
+rect 1961 1021 1995 1037
 rect 1961 971 1995 987
 rect 2053 1021 2087 1037
 rect 2053 971 2087 987
-rect 2145 1021 2179 1037
+rect 2145 1021 2179 1071
 rect 2145 971 2179 987
 rect 2237 1021 2271 1037
+rect 2237 971 2271 987
+rect 2329 1021 2363 1037
+rect 2329 971 2363 987
+rect 2421 1021 2455 1037
 rect 247 833 259 867
 rect 293 833 309 867
 rect 611 833 627 867
@@ -792,15 +817,15 @@ rect 799 833 811 867
 rect 845 833 861 867
 rect 979 833 995 867
 rect 1029 833 1041 867
-rect 1167 833 1363 867
-rect 1397 833 1547 867
-rect 1581 833 1597 867
-rect 1719 833 1731 867
+rect 1167 833 1547 867
+rect 1581 833 1731 867
 rect 1765 833 1781 867
-rect 1899 833 1915 867
-rect 1949 833 1961 867
+rect 1903 833 1915 867
+rect 1949 833 1965 867
 rect 2083 833 2099 867
 rect 2133 833 2145 867
+rect 2267 833 2283 867
+rect 2317 833 2329 867
 rect 151 747 167 781
 rect 201 747 213 781
 rect 519 747 535 781
@@ -811,15 +836,18 @@ rect 887 747 903 781
 rect 937 747 949 781
 rect 1071 747 1087 781
 rect 1121 747 1133 781
-rect 1259 747 1455 781
-rect 1489 747 1639 781
-rect 1673 747 1689 781
-rect 1811 747 1823 781
+rect 1259 747 1271 781
+rect 1305 747 1321 781
+rect 1443 747 1639 781
+rect 1673 747 1823 781
 rect 1857 747 1873 781
 rect 1995 747 2007 781
 rect 2041 747 2057 781
 rect 2179 747 2191 781
 rect 2225 747 2241 781
+rect 2363 747 2375 781
+rect 2409 747 2425 781
+rect 1409 663 1443 747
 rect 121 595 155 611
 rect 213 645 247 661
 rect 213 561 247 611
@@ -838,14 +866,19 @@ rect 1041 645 1075 661
 rect 1041 595 1075 611
 rect 1133 645 1167 661
 rect 1133 561 1167 611
-rect 1777 645 1811 661
-rect 1777 561 1811 611
-rect 1869 595 1903 611
+rect 1225 645 1259 661
+rect 1225 595 1259 611
+rect 1317 645 1443 663
+rect 1351 629 1443 645
 rect 1961 645 1995 661
+rect 1317 595 1351 611
 rect 1961 561 1995 611
 rect 2053 595 2087 611
 rect 2145 645 2179 661
 rect 2145 561 2179 611
+rect 2237 595 2271 611
+rect 2329 645 2363 661
+rect 2329 561 2363 611
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -872,7 +905,9 @@ rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2237 561
 rect 2271 527 2329 561
-rect 2363 527 2392 561
+rect 2363 527 2421 561
+rect 2455 527 2513 561
+rect 2547 527 2576 561
 rect 121 477 155 493
 rect 213 477 247 527
 rect 213 427 247 443
@@ -1007,7 +1042,9 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2392 17
+rect 2363 -17 2421 17
+rect 2455 -17 2513 17
+rect 2547 -17 2576 17
 << viali >>
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -1035,6 +1072,8 @@ rect 2053 1071 2087 1105
 rect 2145 1071 2179 1105
 rect 2237 1071 2271 1105
 rect 2329 1071 2363 1105
+rect 2421 1071 2455 1105
+rect 2513 1071 2547 1105
 rect 121 987 155 1003
 rect 121 969 155 987
 rect 305 987 339 1003
@@ -1043,35 +1082,36 @@ rect 489 987 523 1003
 rect 489 969 523 987
 rect 857 987 891 1003
 rect 857 969 891 987
-rect 1317 987 1351 1003
-rect 1317 969 1351 987
-rect 1409 987 1443 1003
-rect 1409 969 1443 987
 rect 1501 987 1535 1003
 rect 1501 969 1535 987
 rect 1593 987 1627 1003
 rect 1593 969 1627 987
 rect 1685 987 1719 1003
 rect 1685 969 1719 987
-rect 2237 987 2271 1003
-rect 2237 969 2271 987
+rect 1777 987 1811 1003
+rect 1777 969 1811 987
+rect 1869 987 1903 1003
+rect 1869 969 1903 987
+rect 2421 987 2455 1003
+rect 2421 969 2455 987
 rect 213 833 247 867
 rect 673 833 707 867
 rect 765 833 799 867
 rect 1041 833 1075 867
 rect 1133 833 1167 867
-rect 1685 833 1719 867
-rect 1961 833 1995 867
+rect 1869 833 1903 867
 rect 2145 833 2179 867
+rect 2329 833 2363 867
 rect 213 747 247 781
 rect 581 747 615 781
 rect 765 747 799 781
 rect 949 747 983 781
 rect 1133 747 1167 781
 rect 1225 747 1259 781
-rect 1777 747 1811 781
+rect 1409 747 1443 781
 rect 1961 747 1995 781
 rect 2145 747 2179 781
+rect 2329 747 2363 781
 rect 121 645 155 663
 rect 121 629 155 645
 rect 305 645 339 663
@@ -1080,10 +1120,10 @@ rect 489 645 523 663
 rect 489 629 523 645
 rect 857 645 891 663
 rect 857 629 891 645
-rect 1869 645 1903 663
-rect 1869 629 1903 645
 rect 2053 645 2087 663
 rect 2053 629 2087 645
+rect 2237 645 2271 663
+rect 2237 629 2271 645
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -1110,6 +1150,8 @@ rect 2053 527 2087 561
 rect 2145 527 2179 561
 rect 2237 527 2271 561
 rect 2329 527 2363 561
+rect 2421 527 2455 561
+rect 2513 527 2547 561
 rect 121 443 155 459
 rect 121 425 155 443
 rect 397 443 431 459
@@ -1180,8 +1222,10 @@ rect 2053 -17 2087 17
 rect 2145 -17 2179 17
 rect 2237 -17 2271 17
 rect 2329 -17 2363 17
+rect 2421 -17 2455 17
+rect 2513 -17 2547 17
 << metal1 >>
-rect 0 1105 2392 1136
+rect 0 1105 2576 1136
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -1208,8 +1252,10 @@ rect 1995 1071 2053 1105
 rect 2087 1071 2145 1105
 rect 2179 1071 2237 1105
 rect 2271 1071 2329 1105
-rect 2363 1071 2392 1105
-rect 0 1040 2392 1071
+rect 2363 1071 2421 1105
+rect 2455 1071 2513 1105
+rect 2547 1071 2576 1105
+rect 0 1040 2576 1071
 rect 106 1003 170 1009
 rect 106 969 121 1003
 rect 155 969 170 1003
@@ -1217,11 +1263,15 @@ rect 106 663 170 969
 rect 290 1003 354 1009
 rect 290 969 305 1003
 rect 339 969 354 1003
-rect 290 944 354 969
-rect 290 892 296 944
-rect 348 892 354 944
-rect 198 824 204 876
-rect 256 824 262 876
+rect 198 892 204 944
+rect 256 892 262 944
+rect 198 867 262 892
+rect 198 833 213 867
+rect 247 833 262 867
+rect 198 827 262 833
+rect 290 876 354 969
+rect 290 824 296 876
+rect 348 824 354 876
 rect 106 629 121 663
 rect 155 629 170 663
 rect 106 623 170 629
@@ -1231,7 +1281,7 @@ rect 247 747 262 781
 rect 198 672 262 747
 rect 198 620 204 672
 rect 256 620 262 672
-rect 290 663 354 892
+rect 290 663 354 824
 rect 290 629 305 663
 rect 339 629 354 663
 rect 290 623 354 629
@@ -1281,23 +1331,24 @@ rect 1075 833 1090 867
 rect 1026 827 1090 833
 rect 1118 960 1124 1012
 rect 1176 960 1182 1012
-rect 1302 960 1308 1012
-rect 1360 960 1366 1012
-rect 1394 1003 1458 1009
-rect 1394 969 1409 1003
-rect 1443 969 1458 1003
+rect 1486 960 1492 1012
+rect 1544 960 1550 1012
+rect 1578 1003 1642 1009
+rect 1578 969 1593 1003
+rect 1627 969 1642 1003
 rect 1118 867 1182 960
-rect 1394 944 1458 969
-rect 1394 892 1400 944
-rect 1452 892 1458 944
-rect 1486 1003 1550 1009
-rect 1486 969 1501 1003
-rect 1535 969 1550 1003
+rect 1578 944 1642 969
+rect 1578 892 1584 944
+rect 1636 892 1642 944
+rect 1670 1003 1734 1009
+rect 1670 969 1685 1003
+rect 1719 969 1734 1003
 rect 1118 833 1133 867
 rect 1167 833 1182 867
 rect 1118 827 1182 833
 rect 934 781 998 824
-rect 1486 808 1550 969
+rect 1210 824 1216 876
+rect 1268 824 1274 876
 rect 934 747 949 781
 rect 983 747 998 781
 rect 934 741 998 747
@@ -1305,71 +1356,76 @@ rect 1118 781 1182 787
 rect 1118 747 1133 781
 rect 1167 747 1182 781
 rect 1118 740 1182 747
-rect 1210 756 1216 808
-rect 1268 756 1274 808
-rect 1486 756 1492 808
-rect 1544 756 1550 808
-rect 1578 1003 1642 1009
-rect 1578 969 1593 1003
-rect 1627 969 1642 1003
-rect 1210 747 1225 756
-rect 1259 747 1274 756
+rect 1210 781 1274 824
+rect 1670 808 1734 969
+rect 1210 747 1225 781
+rect 1259 747 1274 781
 rect 1210 741 1274 747
+rect 1394 756 1400 808
+rect 1452 756 1458 808
+rect 1670 756 1676 808
+rect 1728 756 1734 808
+rect 1762 1003 1826 1009
+rect 1762 969 1777 1003
+rect 1811 969 1826 1003
+rect 1394 747 1409 756
+rect 1443 747 1458 756
+rect 1394 741 1458 747
 rect 1118 688 1124 740
 rect 1176 688 1182 740
 rect 842 629 857 663
 rect 891 629 906 663
 rect 842 623 906 629
-rect 1578 672 1642 969
-rect 1670 960 1676 1012
-rect 1728 960 1734 1012
-rect 2222 1003 2286 1009
-rect 2222 969 2237 1003
-rect 2271 969 2286 1003
-rect 1854 892 1860 944
-rect 1912 892 1918 944
-rect 1670 867 1734 873
-rect 1670 833 1685 867
-rect 1719 833 1734 867
-rect 1670 740 1734 833
-rect 1670 688 1676 740
-rect 1728 688 1734 740
-rect 1762 781 1826 787
-rect 1762 747 1777 781
-rect 1811 747 1826 781
-rect 1578 620 1584 672
-rect 1636 620 1642 672
-rect 1762 672 1826 747
-rect 1762 620 1768 672
-rect 1820 620 1826 672
-rect 1854 663 1918 892
-rect 2130 892 2136 944
-rect 2188 892 2194 944
-rect 1946 824 1952 876
-rect 2004 824 2010 876
-rect 2130 867 2194 892
-rect 2130 833 2145 867
-rect 2179 833 2194 867
-rect 2130 827 2194 833
-rect 1946 781 2010 824
-rect 2222 808 2286 969
+rect 1762 672 1826 969
+rect 1854 960 1860 1012
+rect 1912 960 1918 1012
+rect 2406 1003 2470 1009
+rect 2406 969 2421 1003
+rect 2455 969 2470 1003
+rect 2038 892 2044 944
+rect 2096 892 2102 944
+rect 1854 867 1918 873
+rect 1854 833 1869 867
+rect 1903 833 1918 867
+rect 1854 740 1918 833
+rect 1854 688 1860 740
+rect 1912 688 1918 740
+rect 1946 781 2010 787
 rect 1946 747 1961 781
 rect 1995 747 2010 781
-rect 1946 741 2010 747
-rect 2130 781 2194 787
+rect 1762 620 1768 672
+rect 1820 620 1826 672
+rect 1946 672 2010 747
+rect 1946 620 1952 672
+rect 2004 620 2010 672
+rect 2038 663 2102 892
+rect 2314 892 2320 944
+rect 2372 892 2378 944
+rect 2130 824 2136 876
+rect 2188 824 2194 876
+rect 2314 867 2378 892
+rect 2314 833 2329 867
+rect 2363 833 2378 867
+rect 2314 827 2378 833
+rect 2130 781 2194 824
+rect 2406 808 2470 969
 rect 2130 747 2145 781
 rect 2179 747 2194 781
-rect 2222 756 2228 808
-rect 2280 756 2286 808
-rect 2130 672 2194 747
-rect 1854 629 1869 663
-rect 1903 629 1918 663
-rect 1854 623 1918 629
-rect 2038 620 2044 672
-rect 2096 620 2102 672
-rect 2130 620 2136 672
-rect 2188 620 2194 672
-rect 0 561 2392 592
+rect 2130 741 2194 747
+rect 2314 781 2378 787
+rect 2314 747 2329 781
+rect 2363 747 2378 781
+rect 2406 756 2412 808
+rect 2464 756 2470 808
+rect 2314 672 2378 747
+rect 2038 629 2053 663
+rect 2087 629 2102 663
+rect 2038 623 2102 629
+rect 2222 620 2228 672
+rect 2280 620 2286 672
+rect 2314 620 2320 672
+rect 2372 620 2378 672
+rect 0 561 2576 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -1396,8 +1452,10 @@ rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2237 561
 rect 2271 527 2329 561
-rect 2363 527 2392 561
-rect 0 496 2392 527
+rect 2363 527 2421 561
+rect 2455 527 2513 561
+rect 2547 527 2576 561
+rect 0 496 2576 527
 rect 106 459 170 465
 rect 106 425 121 459
 rect 155 425 170 459
@@ -1541,7 +1599,7 @@ rect 2188 212 2194 264
 rect 2038 85 2053 119
 rect 2087 85 2102 119
 rect 2038 79 2102 85
-rect 0 17 2392 48
+rect 0 17 2576 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -1568,15 +1626,13 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2392 17
-rect 0 -48 2392 -17
+rect 2363 -17 2421 17
+rect 2455 -17 2513 17
+rect 2547 -17 2576 17
+rect 0 -48 2576 -17
 << via1 >>
-rect 296 892 348 944
-rect 204 867 256 876
-rect 204 833 213 867
-rect 213 833 247 867
-rect 247 833 256 867
-rect 204 824 256 833
+rect 204 892 256 944
+rect 296 824 348 876
 rect 204 620 256 672
 rect 480 1003 532 1012
 rect 480 969 489 1003
@@ -1594,40 +1650,41 @@ rect 756 688 808 740
 rect 848 756 900 808
 rect 940 824 992 876
 rect 1124 960 1176 1012
-rect 1308 1003 1360 1012
-rect 1308 969 1317 1003
-rect 1317 969 1351 1003
-rect 1351 969 1360 1003
-rect 1308 960 1360 969
-rect 1400 892 1452 944
-rect 1216 781 1268 808
-rect 1216 756 1225 781
-rect 1225 756 1259 781
-rect 1259 756 1268 781
-rect 1492 756 1544 808
+rect 1492 1003 1544 1012
+rect 1492 969 1501 1003
+rect 1501 969 1535 1003
+rect 1535 969 1544 1003
+rect 1492 960 1544 969
+rect 1584 892 1636 944
+rect 1216 824 1268 876
+rect 1400 781 1452 808
+rect 1400 756 1409 781
+rect 1409 756 1443 781
+rect 1443 756 1452 781
+rect 1676 756 1728 808
 rect 1124 688 1176 740
-rect 1676 1003 1728 1012
-rect 1676 969 1685 1003
-rect 1685 969 1719 1003
-rect 1719 969 1728 1003
-rect 1676 960 1728 969
-rect 1860 892 1912 944
-rect 1676 688 1728 740
-rect 1584 620 1636 672
+rect 1860 1003 1912 1012
+rect 1860 969 1869 1003
+rect 1869 969 1903 1003
+rect 1903 969 1912 1003
+rect 1860 960 1912 969
+rect 2044 892 2096 944
+rect 1860 688 1912 740
 rect 1768 620 1820 672
-rect 2136 892 2188 944
-rect 1952 867 2004 876
-rect 1952 833 1961 867
-rect 1961 833 1995 867
-rect 1995 833 2004 867
-rect 1952 824 2004 833
-rect 2228 756 2280 808
-rect 2044 663 2096 672
-rect 2044 629 2053 663
-rect 2053 629 2087 663
-rect 2087 629 2096 663
-rect 2044 620 2096 629
-rect 2136 620 2188 672
+rect 1952 620 2004 672
+rect 2320 892 2372 944
+rect 2136 867 2188 876
+rect 2136 833 2145 867
+rect 2145 833 2179 867
+rect 2179 833 2188 867
+rect 2136 824 2188 833
+rect 2412 756 2464 808
+rect 2228 663 2280 672
+rect 2228 629 2237 663
+rect 2237 629 2271 663
+rect 2271 629 2280 663
+rect 2228 620 2280 629
+rect 2320 620 2372 672
 rect 112 212 164 264
 rect 388 459 440 468
 rect 388 425 397 459
@@ -1688,47 +1745,52 @@ rect 1084 972 1124 1000
 rect 1084 960 1090 972
 rect 1118 960 1124 972
 rect 1176 960 1182 1012
-rect 1302 960 1308 1012
-rect 1360 1000 1366 1012
-rect 1670 1000 1676 1012
-rect 1360 972 1676 1000
-rect 1360 960 1366 972
-rect 1670 960 1676 972
-rect 1728 960 1734 1012
-rect 290 892 296 944
-rect 348 932 354 944
+rect 1486 960 1492 1012
+rect 1544 1000 1550 1012
+rect 1854 1000 1860 1012
+rect 1544 972 1860 1000
+rect 1544 960 1550 972
+rect 1854 960 1860 972
+rect 1912 960 1918 1012
+rect 198 932 204 944
+rect 32 904 204 932
+rect 32 252 60 904
+rect 198 892 204 904
+rect 256 932 262 944
 rect 750 932 756 944
-rect 348 904 756 932
-rect 348 892 354 904
+rect 256 904 756 932
+rect 256 892 262 904
 rect 750 892 756 904
 rect 808 892 814 944
-rect 1394 892 1400 944
-rect 1452 932 1458 944
-rect 1854 932 1860 944
-rect 1452 904 1860 932
-rect 1452 892 1458 904
-rect 1854 892 1860 904
-rect 1912 932 1918 944
-rect 2130 932 2136 944
-rect 1912 904 2136 932
-rect 1912 892 1918 904
-rect 2130 892 2136 904
-rect 2188 892 2194 944
-rect 198 864 204 876
-rect 32 836 204 864
-rect 32 116 60 836
-rect 198 824 204 836
-rect 256 864 262 876
+rect 1578 892 1584 944
+rect 1636 932 1642 944
+rect 2038 932 2044 944
+rect 1636 904 2044 932
+rect 1636 892 1642 904
+rect 2038 892 2044 904
+rect 2096 932 2102 944
+rect 2314 932 2320 944
+rect 2096 904 2320 932
+rect 2096 892 2102 904
+rect 2314 892 2320 904
+rect 2372 892 2378 944
+rect 290 824 296 876
+rect 348 864 354 876
 rect 934 864 940 876
-rect 256 836 940 864
-rect 256 824 262 836
+rect 348 836 940 864
+rect 348 824 354 836
 rect 934 824 940 836
 rect 992 864 998 876
-rect 1946 864 1952 876
-rect 992 836 1952 864
+rect 1210 864 1216 876
+rect 992 836 1216 864
 rect 992 824 998 836
-rect 1946 824 1952 836
-rect 2004 824 2010 876
+rect 1210 824 1216 836
+rect 1268 864 1274 876
+rect 2130 864 2136 876
+rect 1268 836 2136 864
+rect 1268 824 1274 836
+rect 2130 824 2136 836
+rect 2188 824 2194 876
 rect 566 756 572 808
 rect 624 796 630 808
 rect 842 796 848 808
@@ -1736,18 +1798,18 @@ rect 624 768 848 796
 rect 624 756 630 768
 rect 842 756 848 768
 rect 900 796 906 808
-rect 1210 796 1216 808
-rect 900 768 1216 796
+rect 1394 796 1400 808
+rect 900 768 1400 796
 rect 900 756 906 768
-rect 1210 756 1216 768
-rect 1268 756 1274 808
-rect 1486 756 1492 808
-rect 1544 796 1550 808
-rect 2222 796 2228 808
-rect 1544 768 2228 796
-rect 1544 756 1550 768
-rect 2222 756 2228 768
-rect 2280 756 2286 808
+rect 1394 756 1400 768
+rect 1452 756 1458 808
+rect 1670 756 1676 808
+rect 1728 796 1734 808
+rect 2406 796 2412 808
+rect 1728 768 2412 796
+rect 1728 756 1734 768
+rect 2406 756 2412 768
+rect 2464 756 2470 808
 rect 750 728 756 740
 rect 124 700 756 728
 rect 124 388 152 700
@@ -1758,29 +1820,29 @@ rect 808 700 1124 728
 rect 808 688 814 700
 rect 1118 688 1124 700
 rect 1176 688 1182 740
-rect 1670 688 1676 740
-rect 1728 728 1734 740
-rect 1728 700 2268 728
-rect 1728 688 1734 700
+rect 1854 688 1860 740
+rect 1912 728 1918 740
+rect 1912 700 2452 728
+rect 1912 688 1918 700
 rect 198 620 204 672
 rect 256 660 262 672
-rect 1578 660 1584 672
-rect 256 632 1584 660
-rect 256 620 262 632
-rect 1578 620 1584 632
-rect 1636 660 1642 672
 rect 1762 660 1768 672
-rect 1636 632 1768 660
-rect 1636 620 1642 632
+rect 256 632 1768 660
+rect 256 620 262 632
 rect 1762 620 1768 632
 rect 1820 660 1826 672
-rect 2038 660 2044 672
-rect 1820 632 2044 660
+rect 1946 660 1952 672
+rect 1820 632 1952 660
 rect 1820 620 1826 632
-rect 2038 620 2044 632
-rect 2096 620 2102 672
-rect 2130 620 2136 672
-rect 2188 620 2194 672
+rect 1946 620 1952 632
+rect 2004 660 2010 672
+rect 2222 660 2228 672
+rect 2004 632 2228 660
+rect 2004 620 2010 632
+rect 2222 620 2228 632
+rect 2280 620 2286 672
+rect 2314 620 2320 672
+rect 2372 620 2378 672
 rect 382 416 388 468
 rect 440 456 446 468
 rect 566 456 572 468
@@ -1812,8 +1874,9 @@ rect 716 360 1032 388
 rect 716 348 722 360
 rect 1026 348 1032 360
 rect 1084 348 1090 400
-rect 2148 264 2176 620
-rect 106 212 112 264
+rect 106 252 112 264
+rect 32 224 112 252
+rect 106 212 112 224
 rect 164 252 170 264
 rect 842 252 848 264
 rect 164 224 848 252
@@ -1836,7 +1899,10 @@ rect 2130 252 2136 264
 rect 1636 224 2136 252
 rect 1636 212 1642 224
 rect 2130 212 2136 224
-rect 2188 212 2194 264
+rect 2188 252 2194 264
+rect 2332 252 2360 620
+rect 2188 224 2360 252
+rect 2188 212 2194 224
 rect 474 144 480 196
 rect 532 184 538 196
 rect 750 184 756 196
@@ -1856,12 +1922,10 @@ rect 1544 156 1676 184
 rect 1544 144 1550 156
 rect 1670 144 1676 156
 rect 1728 184 1734 196
-rect 2240 184 2268 700
-rect 1728 156 2268 184
+rect 2424 184 2452 700
+rect 1728 156 2452 184
 rect 1728 144 1734 156
-rect 198 116 204 128
-rect 32 88 204 116
-rect 198 76 204 88
+rect 198 76 204 128
 rect 256 116 262 128
 rect 658 116 664 128
 rect 256 88 664 116
@@ -1888,20 +1952,20 @@ rlabel locali 2053 51 2087 67 0 Q
 port 3 nsew signal output
 rlabel locali 121 969 155 987 0 ERR
 port 4 nsew signal output
-rlabel metal1 0 496 2392 592 0 VPWR
+rlabel metal1 0 496 2576 592 0 VPWR
 port 5 nsew power bidirectional abutment
 rlabel nwell 20 504 40 524 0 VPB
 port 6 nsew power bidirectional abutment
-rlabel metal1 0 -48 2392 48 0 VGND
+rlabel metal1 0 -48 2576 48 0 VGND
 port 7 nsew ground bidirectional abutment
-rlabel metal1 0 1040 2392 1136 0 VGND
+rlabel metal1 0 1040 2576 1136 0 VGND
 port 7 nsew ground bidirectional abutment
 rlabel pwell 20 20 40 40 0 VNB
 port 8 nsew ground bidirectional abutment
 rlabel pwell 20 1048 40 1068 0 VNB
 port 8 nsew ground bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 2392 1088
+string FIXED_BBOX 0 0 2576 1088
 string LEFclass CORE
 string LEFsite meterflop_dh
 string LEFsymmetry X Y

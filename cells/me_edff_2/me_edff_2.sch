@@ -517,7 +517,7 @@ C {lab_pin.sym} 740 570 0 1 {name=l27_d lab=Q}
 C {lab_pin.sym} 700 600 0 0 {name=l27_g lab=S}
 C {lab_pin.sym} 740 630 0 1 {name=l27_s lab=VPWR}
 C {lab_pin.sym} 740 600 0 1 {name=l27_b lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MN_CKBB2
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MN_CKB2
 L=0.15
 W=0.42
 nf=1
@@ -531,11 +531,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 570 0 1 {name=l28_d lab=CLKBB2}
-C {lab_pin.sym} 940 600 0 0 {name=l28_g lab=CLKB}
+C {lab_pin.sym} 980 570 0 1 {name=l28_d lab=CLKB2}
+C {lab_pin.sym} 940 600 0 0 {name=l28_g lab=CLKBB}
 C {lab_pin.sym} 980 630 0 1 {name=l28_s lab=VGND}
 C {lab_pin.sym} 980 600 0 1 {name=l28_b lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP_CKBB2
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MP_CKB2
 L=0.15
 W=0.42
 nf=1
@@ -549,13 +549,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 570 0 1 {name=l29_d lab=CLKBB2}
-C {lab_pin.sym} 1180 600 0 0 {name=l29_g lab=CLKB}
+C {lab_pin.sym} 1220 570 0 1 {name=l29_d lab=CLKB2}
+C {lab_pin.sym} 1180 600 0 0 {name=l29_g lab=CLKBB}
 C {lab_pin.sym} 1220 630 0 1 {name=l29_s lab=VPWR}
 C {lab_pin.sym} 1220 600 0 1 {name=l29_b lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=MN_HIN
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -573,7 +573,7 @@ C {lab_pin.sym} 1460 630 0 1 {name=l30_s lab=VGND}
 C {lab_pin.sym} 1460 600 0 1 {name=l30_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MN_HCK
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -586,12 +586,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 570 0 1 {name=l31_d lab=SHN}
-C {lab_pin.sym} 1660 600 0 0 {name=l31_g lab=CLKBB2}
+C {lab_pin.sym} 1660 600 0 0 {name=l31_g lab=CLKBB}
 C {lab_pin.sym} 1700 630 0 1 {name=l31_s lab=bh}
 C {lab_pin.sym} 1700 600 0 1 {name=l31_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN_HFC
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -604,12 +604,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 770 0 1 {name=l32_d lab=SHN}
-C {lab_pin.sym} -20 800 0 0 {name=l32_g lab=CLKB}
+C {lab_pin.sym} -20 800 0 0 {name=l32_g lab=CLKB2}
 C {lab_pin.sym} 20 830 0 1 {name=l32_s lab=fh}
 C {lab_pin.sym} 20 800 0 1 {name=l32_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 240 800 0 0 {name=MN_HFB
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -627,7 +627,7 @@ C {lab_pin.sym} 260 830 0 1 {name=l33_s lab=VGND}
 C {lab_pin.sym} 260 800 0 1 {name=l33_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MN_HI
 L=0.15
-W=0.42
+W=0.63
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -645,7 +645,7 @@ C {lab_pin.sym} 500 830 0 1 {name=l34_s lab=VGND}
 C {lab_pin.sym} 500 800 0 1 {name=l34_b lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 720 800 0 0 {name=MP_HIN
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -663,7 +663,7 @@ C {lab_pin.sym} 740 830 0 1 {name=l35_s lab=VPWR}
 C {lab_pin.sym} 740 800 0 1 {name=l35_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 800 0 0 {name=MP_HCK
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -676,12 +676,12 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 980 770 0 1 {name=l36_d lab=SHN}
-C {lab_pin.sym} 940 800 0 0 {name=l36_g lab=CLKB}
+C {lab_pin.sym} 940 800 0 0 {name=l36_g lab=CLKB2}
 C {lab_pin.sym} 980 830 0 1 {name=l36_s lab=ah}
 C {lab_pin.sym} 980 800 0 1 {name=l36_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 800 0 0 {name=MP_HFC
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -694,12 +694,12 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 770 0 1 {name=l37_d lab=SHN}
-C {lab_pin.sym} 1180 800 0 0 {name=l37_g lab=CLKBB2}
+C {lab_pin.sym} 1180 800 0 0 {name=l37_g lab=CLKBB}
 C {lab_pin.sym} 1220 830 0 1 {name=l37_s lab=eh}
 C {lab_pin.sym} 1220 800 0 1 {name=l37_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 800 0 0 {name=MP_HFB
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -717,7 +717,7 @@ C {lab_pin.sym} 1460 830 0 1 {name=l38_s lab=VPWR}
 C {lab_pin.sym} 1460 800 0 1 {name=l38_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1680 800 0 0 {name=MP_HI
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -856,7 +856,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 970 0 1 {name=l46_d lab=f1}
-C {lab_pin.sym} 1420 1000 0 0 {name=l46_g lab=CLKB}
+C {lab_pin.sym} 1420 1000 0 0 {name=l46_g lab=CLKB2}
 C {lab_pin.sym} 1460 1030 0 1 {name=l46_s lab=VGND}
 C {lab_pin.sym} 1460 1000 0 1 {name=l46_b lab=VNB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1000 0 0 {name=MN_FOOT2
@@ -874,7 +874,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 970 0 1 {name=l47_d lab=f2}
-C {lab_pin.sym} 1660 1000 0 0 {name=l47_g lab=CLKB}
+C {lab_pin.sym} 1660 1000 0 0 {name=l47_g lab=CLKB2}
 C {lab_pin.sym} 1700 1030 0 1 {name=l47_s lab=VGND}
 C {lab_pin.sym} 1700 1000 0 1 {name=l47_b lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP_PRE_X
@@ -892,7 +892,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1170 0 1 {name=l48_d lab=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l48_g lab=CLKB}
+C {lab_pin.sym} -20 1200 0 0 {name=l48_g lab=CLKB2}
 C {lab_pin.sym} 20 1230 0 1 {name=l48_s lab=VPWR}
 C {lab_pin.sym} 20 1200 0 1 {name=l48_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1200 0 0 {name=MP_PRE_XN
@@ -910,7 +910,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 260 1170 0 1 {name=l49_d lab=XN}
-C {lab_pin.sym} 220 1200 0 0 {name=l49_g lab=CLKB}
+C {lab_pin.sym} 220 1200 0 0 {name=l49_g lab=CLKB2}
 C {lab_pin.sym} 260 1230 0 1 {name=l49_s lab=VPWR}
 C {lab_pin.sym} 260 1200 0 1 {name=l49_b lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1200 0 0 {name=MP_PU_X
@@ -985,3 +985,39 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l53_d lab=ERR}
 C {lab_pin.sym} 1180 1200 0 0 {name=l53_g lab=XN}
 C {lab_pin.sym} 1220 1230 0 1 {name=l53_s lab=VPWR}
 C {lab_pin.sym} 1220 1200 0 1 {name=l53_b lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 1200 0 0 {name=MP_HIN2
+L=0.15
+W=0.54
+nf=1
+mult=1
+ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
+pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}"
+as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}"
+ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}"
+nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=1440
+}
+C {lab_pin.sym} 1460 1170 0 1 {name=l54_d lab=ah2}
+C {lab_pin.sym} 1420 1200 0 0 {name=l54_g lab=D}
+C {lab_pin.sym} 1460 1230 0 1 {name=l54_s lab=VPWR}
+C {lab_pin.sym} 1460 1200 0 1 {name=l54_b lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1680 1200 0 0 {name=MP_HCK2
+L=0.15
+W=0.54
+nf=1
+mult=1
+ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
+pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}"
+as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}"
+ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}"
+nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=1680
+}
+C {lab_pin.sym} 1700 1170 0 1 {name=l55_d lab=SHN}
+C {lab_pin.sym} 1660 1200 0 0 {name=l55_g lab=CLKB2}
+C {lab_pin.sym} 1700 1230 0 1 {name=l55_s lab=ah2}
+C {lab_pin.sym} 1700 1200 0 1 {name=l55_b lab=VPB}

@@ -13,16 +13,19 @@
 #     6; Q, Q_N and the flag sampled 0.1 ns before every clock edge and compared
 #     with the function (computed here from the events) and the Verilog model.
 #  2. D-arrival sweep (bisection, relative to the rising edge at 6 ns; latch:
-#     the Q boundary relative to the falling edge at 8 ns): t_q, the latest
-#     arrival that Q still takes; the flag window [t_lo, t_hi] of arrivals that
-#     raise the flag; then arrivals at -1 ns and at the window's middle for D
-#     rising and falling.
+#     the Q boundary relative to the falling edge at 8 ns), for D rising and for
+#     D falling: t_q, the latest arrival that Q still takes; the flag window
+#     [t_lo, t_hi] of arrivals that raise the flag; then arrivals at -1 ns and at
+#     the windows' middle for D rising and falling.  The window reported is the
+#     one both D edges share.
 # Checks, per corner: every vector sample right (high > 0.8 VDD, low < 0.2 VDD)
 # and equal to the model; early data (-1 ns) leaves the flag low and Q right;
 # at the window's middle the flag is high and the recovery value is right (the
 # shadow latch for shadow, Q for canary and transition); the window is at least
-# bench(window_min) ns wide; shadow: the window starts no later than Q starts to
-# miss (t_lo <= t_q + resolution: no arrival is both missed and unflagged).
+# bench(window_min) ns wide; shadow, for each D edge: the window starts no later
+# than Q starts to miss (t_lo <= t_q + resolution) and ends after the falling
+# edge (the first unflagged late arrival is later than bench(high)): no arrival
+# before the falling edge is both missed and unflagged.
 
 set bench(corners) {tt_025C_1v80 ss_100C_1v60}
 set bench(edge) 0.1            ;# ns, 0-100 % edges of the vector and sweeps
@@ -205,21 +208,24 @@ proc bench_control {cell pex ports work} {
             set pok($v) [expr {$v ? "pv > [expr {0.8*$V}]" : "pv < [expr {0.2*$V}]"}]
         }
         set fon "fv > [expr {0.8*$V}]"; set foff "fv < [expr {0.2*$V}]"
-        # t_q: latest arrival (relative to tq_ref) that Q takes, D rising
-        append ctl [ctl_bisect ${corner}_tq -1.0e-9 0.5e-9 [string map [list REF ${tq_ref}e-9] $run(1)] $qok(1) 1]
-        append ctl "set tq = \"\$lo\"\n"
-        if {$bench(flag) ne ""} {
-            set r1 [string map {REF 6e-9} $run(1)]
+        # per D edge v (1 rising, 0 falling): t_q, the latest arrival (relative to tq_ref)
+        # that Q takes, and the flag window [t_lo, t_hi] of arrivals that raise the flag
+        foreach v {1 0} {
+            append ctl [ctl_bisect ${corner}_tq$v -1.0e-9 0.5e-9 [string map [list REF ${tq_ref}e-9] $run($v)] $qok($v) 1]
+            if {$bench(flag) eq ""} continue
+            set r [string map {REF 6e-9} $run($v)]
             if {$bench(flag_rule) eq "canary"} {
-                append ctl "let tqm = \$tq - 20e-12\nset tqm = \"\$&tqm\"\nlet tqp = \$tq + 300e-12\nset tqp = \"\$&tqp\"\n"
-                append ctl [ctl_bisect ${corner}_tlo -1.0e-9 \$tqm $r1 $foff 1]
-                append ctl [ctl_bisect ${corner}_thi \$tqm \$tqp $r1 $fon 1]
+                append ctl "let tqm = \$${corner}_tq${v}_v - 20e-12\nset tqm = \"\$&tqm\"\nlet tqp = \$${corner}_tq${v}_v + 300e-12\nset tqp = \"\$&tqp\"\n"
+                append ctl [ctl_bisect ${corner}_tlo$v -1.0e-9 \$tqm $r $foff 1]
+                append ctl [ctl_bisect ${corner}_thi$v \$tqm \$tqp $r $fon 1]
             } else {
-                append ctl [ctl_bisect ${corner}_tlo -1.0e-9 1.0e-9 $r1 $foff 1]
-                append ctl [ctl_bisect ${corner}_thi 1.0e-9 [expr {$bench(high) + 0.5}]e-9 $r1 $fon 1]
+                append ctl [ctl_bisect ${corner}_tlo$v -1.0e-9 1.0e-9 $r $foff 1]
+                append ctl [ctl_bisect ${corner}_thi$v 1.0e-9 [expr {$bench(high) + 0.5}]e-9 $r $fon 1]
             }
-            # the window's middle and the early point, D rising and falling
-            append ctl "let tmid = (\$${corner}_tlo_v + \$${corner}_thi_v) / 2\nset tmid = \"\$&tmid\"\necho RES ${corner}_tmid \$tmid\n"
+        }
+        if {$bench(flag) ne ""} {
+            # the middle of both edges' windows and the early point, D rising and falling
+            append ctl "let tmid = (\$${corner}_tlo1_v + \$${corner}_tlo0_v + \$${corner}_thi1_v + \$${corner}_thi0_v) / 4\nset tmid = \"\$&tmid\"\necho RES ${corner}_tmid \$tmid\n"
             foreach v {1 0} {
                 foreach {pt at} {early -1.0e-9 mid \$tmid} {
                     append ctl "let mid = $at\n[string map {REF 6e-9} $run($v)]echo RES ${corner}_${pt}${v}_q \$&qv\necho RES ${corner}_${pt}${v}_f \$&fv\n"
@@ -267,6 +273,57 @@ proc ff_model {cell work} {
     return [model_samples_of $cell $work $tb]
 }
 
+# The D-arrival sweep of one corner judged: {bad msg rep}, the failures, the
+# message and the figures (tq, tq_edges, window, window_edges) for the report.
+# Its gates are exercised just past their limits by tests/flop_sweep_gates.tcl.
+proc ff_sweep {res corner} {
+    global bench
+    set fl $bench(flag)
+    set bad {}; set msg ""; set rep [dict create]
+    # per D edge v (1 rising, 0 falling)
+    set edge {1 rising 0 falling}
+    foreach v {1 0} {
+        foreach b [concat tq [expr {$fl ne "" ? {tlo thi} : {}}]] {
+            if {[dict exists $res ${corner}_$b${v}_nopass]} { lappend bad "sweep $b, D [dict get $edge $v]: the pass end of the search fails" }
+            if {[dict exists $res ${corner}_$b${v}_failpass]} { lappend bad "sweep $b, D [dict get $edge $v]: the fail end of the search passes (no boundary in range)" }
+        }
+        set tqv($v) [expr {[dict get $res ${corner}_tq$v]*1e9}]
+        set tqres($v) [expr {[dict get $res ${corner}_tq${v}_res]*1e9}]
+    }
+    set tq [expr {min($tqv(1), $tqv(0))}]
+    dict set rep tq $tq
+    dict set rep tq_edges [list $tqv(1) $tqv(0)]
+    set ref [expr {$bench(storage) eq "latch" ? "falling" : "rising"}]
+    append msg [format "; latest D arrival Q takes: %+.3f (D rising) / %+.3f (D falling) ns from the %s edge" $tqv(1) $tqv(0) $ref]
+    if {$fl ne ""} {
+        foreach v {1 0} {
+            set tlo($v) [expr {[dict get $res ${corner}_tlo${v}_res]*1e9}]  ;# first arrival that raises the flag
+            set thi($v) [expr {[dict get $res ${corner}_thi$v]*1e9}]        ;# last arrival that raises it
+            set thires($v) [expr {[dict get $res ${corner}_thi${v}_res]*1e9}]
+            set step($v) [expr {abs([dict get $res ${corner}_tlo${v}_res] - [dict get $res ${corner}_tlo$v])*1e9}]
+        }
+        # the window claimed is the one both D edges share
+        set wlo [expr {max($tlo(1), $tlo(0))}]; set whi [expr {min($thi(1), $thi(0))}]
+        dict set rep window [list $wlo $whi]
+        dict set rep window_edges [list $tlo(1) $thi(1) $tlo(0) $thi(0)]
+        append msg [format "; %s window %+.3f..%+.3f ns from the rising edge (%.0f ps; D rising %+.3f..%+.3f, D falling %+.3f..%+.3f)" \
+            $fl $wlo $whi [expr {($whi-$wlo)*1e3}] $tlo(1) $thi(1) $tlo(0) $thi(0)]
+        if {$whi - $wlo < $bench(window_min)} { lappend bad [format "%s window %.3f ns narrower than %.3f ns" $fl [expr {$whi-$wlo}] $bench(window_min)] }
+        if {$bench(flag_rule) eq "shadow"} {
+            foreach v {1 0} {
+                # no arrival is both missed by Q and unflagged, before the window or before the falling edge
+                if {$tlo($v) > $tqres($v) + $step($v) + 0.001} {
+                    lappend bad [format "D %s arriving %+.3f..%+.3f ns is missed by Q and not flagged" [dict get $edge $v] $tqres($v) $tlo($v)]
+                }
+                if {$thires($v) <= $bench(high)} {
+                    lappend bad [format "D %s arriving %+.3f ns, before the falling edge at %+.3f ns, is missed by Q and not flagged" [dict get $edge $v] $thires($v) $bench(high)]
+                }
+            }
+        }
+    }
+    return [list $bad $msg $rep]
+}
+
 proc bench_check {cell res work tag} {
     global bench CORNER
     set want [ff_expected]
@@ -307,25 +364,11 @@ proc bench_check {cell res work tag} {
         dict set rep $corner energy_fj [expr {-[dict get $res ${corner}_qsup]*$vdd*1e15}]
         set msg [format "%d samples right" [llength [ff_samples]]]
         # sweep
-        foreach b [concat tq [expr {$fl ne "" ? {tlo thi} : {}}]] {
-            if {[dict exists $res ${corner}_${b}_nopass]} { lappend bad "sweep $b: the pass end of the search fails" }
-            if {[dict exists $res ${corner}_${b}_failpass]} { lappend bad "sweep $b: the fail end of the search passes (no boundary in range)" }
-        }
-        set tq [expr {[dict get $res ${corner}_tq]*1e9}]
-        set tqres [expr {[dict get $res ${corner}_tq_res]*1e9}]
-        dict set rep $corner tq $tq
-        set ref [expr {$bench(storage) eq "latch" ? "falling" : "rising"}]
-        append msg [format "; latest D arrival Q takes: %+.3f ns from the %s edge" $tq $ref]
+        lassign [ff_sweep $res $corner] sbad smsg srep
+        lappend bad {*}$sbad
+        append msg $smsg
+        dict for {k x} $srep { dict set rep $corner $k $x }
         if {$fl ne ""} {
-            set tlo [expr {[dict get $res ${corner}_tlo_res]*1e9}]  ;# first arrival that raises the flag
-            set thi [expr {[dict get $res ${corner}_thi]*1e9}]
-            set res_ns [expr {abs([dict get $res ${corner}_tlo_res] - [dict get $res ${corner}_tlo])*1e9}]
-            dict set rep $corner window [list $tlo $thi]
-            append msg [format "; %s window %+.3f..%+.3f ns from the rising edge (%.0f ps)" $fl $tlo $thi [expr {($thi-$tlo)*1e3}]]
-            if {$thi - $tlo < $bench(window_min)} { lappend bad [format "%s window %.3f ns narrower than %.3f ns" $fl [expr {$thi-$tlo}] $bench(window_min)] }
-            if {$bench(flag_rule) eq "shadow" && $tlo > $tqres + $res_ns + 0.001} {
-                lappend bad [format "arrivals %+.3f..%+.3f ns are missed by Q and not flagged" $tqres $tlo]
-            }
             foreach v {1 0} {
                 set q [dict get $res ${corner}_early${v}_q]; set f [dict get $res ${corner}_early${v}_f]
                 if {[apply $lvl $q] ne $v || [apply $lvl $f] ne 0} { lappend bad [format "early D=%d (-1 ns): Q %.3f V, %s %.3f V" $v $q $fl $f] }
@@ -335,6 +378,7 @@ proc bench_check {cell res work tag} {
                 if {[apply $lvl $rv] ne $v} { lappend bad [format "window middle D=%d: %s %.3f V, not the late data" $v [expr {$bench(flag_rule) eq "shadow" ? $bench(probe) : "Q"}] $rv] }
             }
             append msg "; early data: $fl low, Q right; window middle: $fl high, [expr {$bench(flag_rule) eq "shadow" ? "shadow $bench(probe)" : "Q"}] right (D rising and falling)"
+            if {$bench(flag_rule) eq "shadow"} { append msg [format "; both D edges flagged up to the falling edge (%+.3f ns)" $bench(high)] }
         }
         if {$bad eq ""} {
             puts "PASS $cell sim $corner: $msg; [join $dl {, }]"

@@ -102,6 +102,15 @@ lie on the layout and hold an li1 grid point, no cell equals a kit cell
 (XOR of diffusion, poly, li1, met1).  Globally: the template derivation,
 bad-input handling, view damages, and the named damages whose cells do not
 exist yet (reported as pending; the line before the count gives caught/total).
+Late data at the error flops (`tests/late_data.tcl`): one transient per row of
+shared case c-01 (`tests/fixtures/c-01`) and of `tests/cases/late_data.txt`, D
+rising and falling at arrivals before the window, inside it up to 0.05 ns before
+the falling edge, and after the shadow latch has closed, at five corners; Q and
+ERR at the end of the following low phase must be the row's.  The flop bench
+sweeps the flag window for each D edge and reports the window both share; its
+gates (no arrival missed and unflagged before the window or before the falling
+edge, the window's width, the search ends) are each fed a sweep result just inside
+and just past their limits (`tests/flop_sweep_gates.tcl`).
 Isolation: the views and arc checks on lib/ and on damaged copies of it (a Liberty
 cut off halfway, a halved table), started together in three rounds, must each give
 the verdicts they give alone.  So that verdicts do not depend on `-j` or on timing,

@@ -23,12 +23,12 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 
 ## Bench (flow/benches/flop.tcl)
 
-Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection: the latest arrival Q takes, and the window of arrivals that raise WARN (arrival times from the rising edge; negative = before it); data 1 ns early must leave WARN low and Q right, data in the window's middle must raise WARN with Q holding the late value (D rising and falling).
+Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection, for D rising and for D falling: the latest arrival Q takes, and the window of arrivals that raise WARN (arrival times from the rising edge; negative = before it); the window given is the one both D edges share, each edge's beside it; data 1 ns early must leave WARN low and Q right, data in the window's middle must raise WARN with Q holding the late value (D rising and falling).
 
-| corner | vector delays ps | latest arrival Q takes ns | WARN window ns (width ps) | supply energy of the vector fJ |
-|---|---|---|---|---|
-| tt_025C_1v80 | clkq_fall 361, clkq_rise 505 | -0.086 | -0.329 .. -0.086 (244) | 1926.7 |
-| ss_100C_1v60 | clkq_fall 523, clkq_rise 724 | -0.145 | -0.648 .. -0.145 (503) | 1523.6 |
+| corner | vector delays ps | latest arrival Q takes ns (D rising / falling) | WARN window ns (width ps) | D rising / D falling window ns | supply energy of the vector fJ |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | clkq_fall 361, clkq_rise 505 | -0.121 (-0.086 / -0.121) | -0.329 .. -0.120 (210) | -0.329 .. -0.086 / -0.389 .. -0.120 | 1926.7 |
+| ss_100C_1v60 | clkq_fall 523, clkq_rise 724 | -0.174 (-0.145 / -0.174) | -0.635 .. -0.171 (463) | -0.648 .. -0.145 / -0.635 .. -0.171 | 1523.6 |
 
 ## Margins (flow/margin/flop.tcl)
 

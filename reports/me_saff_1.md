@@ -24,12 +24,12 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 
 ## Bench (flow/benches/flop.tcl)
 
-Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection: the latest arrival Q takes.
+Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection, for D rising and for D falling: the latest arrival Q takes (the earlier of the two).
 
-| corner | vector delays ps | latest arrival Q takes ns | supply energy of the vector fJ |
+| corner | vector delays ps | latest arrival Q takes ns (D rising / falling) | supply energy of the vector fJ |
 |---|---|---|---|
-| tt_025C_1v80 | clkq_fall 444, clkq_rise 259 | +0.049 | 754.3 |
-| ss_100C_1v60 | clkq_fall 689, clkq_rise 387 | +0.084 | 598.6 |
+| tt_025C_1v80 | clkq_fall 444, clkq_rise 259 | +0.049 (+0.049 / +0.078) | 754.3 |
+| ss_100C_1v60 | clkq_fall 689, clkq_rise 387 | +0.084 (+0.084 / +0.119) | 598.6 |
 
 ## Margins (flow/margin/flop.tcl)
 

@@ -24,12 +24,12 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 
 ## Bench (flow/benches/flop.tcl)
 
-Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge, two cycles with data changing again 1 ns after the rising edge) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection: the latest arrival Q takes, and the window of arrivals that raise ERR (arrival times from the rising edge; negative = before it); data 1 ns early must leave ERR low and Q right, data in the window's middle must raise ERR with Q holding the late value (D rising and falling).
+Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every output. A 12-cycle vector (data 1.5 ns before the edge, two cycles with data changing again 1 ns after the rising edge) sampled 0.1 ns before every clock edge and compared with the function and the Verilog model; then a D-arrival sweep by bisection, for D rising and for D falling: the latest arrival Q takes, and the window of arrivals that raise ERR (arrival times from the rising edge; negative = before it); the window given is the one both D edges share, each edge's beside it; data 1 ns early must leave ERR low and Q right, data in the window's middle must raise ERR with Q holding the late value (D rising and falling).
 
-| corner | vector delays ps | latest arrival Q takes ns | ERR window ns (width ps) | supply energy of the vector fJ |
-|---|---|---|---|---|
-| tt_025C_1v80 | clkq_fall 338, clkq_rise 233, dq_fall 276, df_rise 441 | -0.115 | -0.188 .. +1.533 (1721) | 1056.9 |
-| ss_100C_1v60 | clkq_fall 487, clkq_rise 330, dq_fall 395, df_rise 641 | -0.168 | -0.273 .. +1.369 (1643) | 841.8 |
+| corner | vector delays ps | latest arrival Q takes ns (D rising / falling) | ERR window ns (width ps) | D rising / D falling window ns | supply energy of the vector fJ |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | clkq_fall 338, clkq_rise 233, dq_fall 276, df_rise 441 | -0.150 (-0.115 / -0.150) | -0.188 .. +1.369 (1557) | -0.188 .. +1.533 / -0.359 .. +1.369 | 1056.9 |
+| ss_100C_1v60 | clkq_fall 487, clkq_rise 330, dq_fall 395, df_rise 641 | -0.215 (-0.168 / -0.215) | -0.273 .. +1.135 (1408) | -0.273 .. +1.369 / -0.539 .. +1.135 | 841.8 |
 
 ## Margins (flow/margin/flop.tcl)
 
@@ -52,7 +52,7 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 - ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.949 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
 - ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
 - ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.000 V, ERR max 0.000 V (bounds 1.755 / 0.195 V)
-- ff_125C_1v95: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped high for 1.0 us: ERR min -0.052 V (bound 1.755 V)
+- ff_125C_1v95: flag hold: ERR raised by data 1 ns after the rising edge, clock stopped high for 1.0 us: ERR min -0.079 V (bound 1.755 V)
 
 Comparison with the kit's flops: reports/flops.md.
 
