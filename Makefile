@@ -55,7 +55,9 @@ tech/template_edges.tcl: tech/derive_template.py
 	klayout -b -r $< -rd gds=$(KIT_GDS) -rd out=$@
 
 # ---- per cell ----
-build/%/layout.stamp: $(FLOW_LAYOUT) flow/gen_layout.tcl cells/%/$$*_layout.tcl | build/setup.stamp
+# the parts a generator sources from a cell folder (`source [cell_dir <cell>]/<file>`: the error flops' shared upper half)
+layout_parts = $(shell sed -n 's|^source \[cell_dir \([a-z0-9_]*\)\]/\([A-Za-z0-9_.]*\)$$|cells/\1/\2|p' cells/$(1)/$(1)_layout.tcl)
+build/%/layout.stamp: $(FLOW_LAYOUT) flow/gen_layout.tcl cells/%/$$*_layout.tcl $$(call layout_parts,$$*) | build/setup.stamp
 	@mkdir -p $(@D)
 	CELL=$* $(MAGIC) flow/gen_layout.tcl > $(@D)/layout.log 2>&1 || { tail -1 $(@D)/layout.log; exit 1; }
 	@grep -q '^meterflop:' $(@D)/layout.log && { grep '^meterflop:' $(@D)/layout.log; exit 1; } || true

@@ -53,8 +53,12 @@ All versions asked for are served (xschem 3.4.7 for 3.4.x).
 - `cells/<cell>/`: the cell's sources: `<cell>.sch`/`.sym` (xschem, the source of
   truth, written independently of the layout), `<cell>_layout.tcl` (Magic Tcl
   generator: placement of diffusion chains and gate contacts; the shared router
-  wires it), the generated `<cell>.mag` (committed; `make test` checks it equals
-  a regeneration, Magic's timestamp line aside), `<cell>.v` (Verilog model),
+  wires it; a part two generators share stays in one folder and is sourced as
+  `source [cell_dir <cell>]/<file>`, which the Makefile takes as a dependency:
+  me_edff_1 and me_edff_2 take their upper half from
+  `cells/me_edff_1/edff_upper_half.tcl`), the generated `<cell>.mag`
+  (committed; `make test` checks it equals a regeneration, Magic's timestamp line
+  aside), `<cell>.v` (Verilog model),
   `<cell>.bench` (which bench simulates it, and its damage boxes).
 - `tech/`: the template (`template.tcl`: rows, grid, rails, routing levels,
   device choices) and `template_edges.tcl`, derived by `derive_template.py`

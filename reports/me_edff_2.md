@@ -65,8 +65,9 @@ nfet_01v8 W = 0.63 and a pfet_01v8 W = 0.54 (MN_Q1/MN_Q2, MP_Q1/MP_Q2; total
 1.26 / 1.08).  The fingers share the Q terminal between them and one VGND/VPWR
 terminal with the CLKB inverter:
 n `CLKB {CLK} VGND {S} Q {S} VGND`, p the same with VPWR.  Their two gates
-(contacts hi and lo) are joined on li1.  Everything else, including the
-generator script's structure and routing plan, is as in me_edff_1 (including
+(contacts hi and lo) are joined on li1.  Everything else is as in me_edff_1: the
+upper half, the nets and the routing plan come from the same file,
+cells/me_edff_1/edff_upper_half.tcl (including
 the shadow latch's two p input stacks and its CLKB2 clock, issue 30).  56 devices
 (netgen merges the parallel output fingers: 54 after merging), 28 double-height
 sites.
