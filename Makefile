@@ -107,7 +107,8 @@ sync: $(foreach c,$(ALL_CELLS),build/$(c)/views.stamp)
 # ---- checks: each writes build/results/<name>.txt ----
 CHECKS := mag drc_magic drc_klayout lvs ports abut sim margins damage arc
 cell_results = $(foreach k,$(CHECKS),$(R)/$(1).$(k).txt)
-GLOBAL_RESULTS := $(R)/originality.txt $(R)/template.txt $(R)/bad_input.txt $(R)/views.txt $(R)/lef_geometry.txt $(R)/damage_views.txt $(R)/damage_pending.txt $(R)/late_data.txt $(R)/flop_sweep_gates.txt
+GLOBAL_RESULTS := $(R)/originality.txt $(R)/template.txt $(R)/bad_input.txt $(R)/views.txt $(R)/lef_geometry.txt $(R)/damage_views.txt $(R)/damage_pending.txt $(R)/late_data.txt $(R)/flop_sweep_gates.txt \
+  $(R)/lib_power.txt $(R)/power_sim.txt $(R)/leak_settle.txt
 
 $(R)/%.mag.txt: build/$$*/views.stamp
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* mag" tclsh flow/sync_mag.tcl check $* > /dev/null
@@ -163,6 +164,16 @@ LATE_DATA_ROWS := tests/fixtures/c-01/stimulus.txt tests/cases/late_data.txt
 LATE_DATA_CELLS := $(sort $(shell sed -n 's/^\(me_[a-z0-9_]*\) .*/\1/p' $(LATE_DATA_ROWS)))
 $(R)/late_data.txt: $(LATE_DATA_CELLS:%=build/%/extract.stamp) $(LATE_DATA_ROWS) tests/late_data.tcl flow/corners.tcl
 	@mkdir -p $(R); tclsh tests/check.tcl $@ late_data tclsh tests/late_data.tcl $(LATE_DATA_ROWS) > /dev/null
+
+# Liberty power against shared cases c-02 (report_power) and c-04 (leakage), on the library this run made
+$(R)/lib_power.txt: build/lib/meterflop__tt_025C_1v80.lib tests/lib_power.tcl tests/fixtures/c-02/power.tcl tests/fixtures/c-02/netlist.v
+	@mkdir -p $(R); tclsh tests/check.tcl $@ lib_power tclsh tests/lib_power.tcl build/lib/meterflop__tt_025C_1v80.lib > /dev/null
+# report_power against ngspice on the extraction, one cell of each kind (tests/cases/power_sim.txt)
+POWER_SIM_CELLS := $(shell sed -n 's/^\(me_[a-z0-9_]*\) .*/\1/p' tests/cases/power_sim.txt)
+$(R)/power_sim.txt: build/lib/meterflop__tt_025C_1v80.lib $(POWER_SIM_CELLS:%=build/%/extract.stamp) tests/power_sim.tcl tests/cases/power_sim.txt flow/corners.tcl
+	@mkdir -p $(R); tclsh tests/check.tcl $@ power_sim tclsh tests/power_sim.tcl build/lib/meterflop__tt_025C_1v80.lib tests/cases/power_sim.txt > /dev/null
+$(R)/leak_settle.txt: tests/leak_settle.tcl flow/corners.tcl
+	@mkdir -p $(R); tclsh tests/check.tcl $@ leak_settle tclsh tests/leak_settle.tcl > /dev/null
 
 check: $(foreach c,$(CELLS),$(call cell_results,$(c)))
 	@tclsh tests/summary.tcl $^

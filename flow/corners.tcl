@@ -54,6 +54,36 @@ set TMAX 20p
 proc ramp {slew} { return [expr {$slew / 0.6}] }  ;# 20-80 % slew -> 0-100 % linear ramp
 # one measurement, printed as "RES name value" (-1 when the measurement fails)
 proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\n" }
+# Leakage of a held state: the sources set the state in the first ns and then
+# hold it for LEAK(hold); nodes between off devices drift for ms, so the mean
+# VPWR current over two windows late in the hold must agree within LEAK(settle)
+# (a current still drifting is not the leakage).  Steps up to a hundredth of the
+# hold (the run costs about the same for any hold; the timestep control still
+# resolves the edges), with Gear integration: the trapezoidal rule rings on
+# such steps (a dynamic node swung -0.07 .. 0.79 V, the current +-1.9 uA).
+# (or within LEAK(floor), the last digit the Liberty writes: at -40 C a state draws 0.3 pW)
+array set LEAK {hold 20 w1 {8 10} w2 {18 20} settle 0.01 floor 1e-5}   ;# ms, ms, ms, relative, nW
+# control text: one transient, RES <name>_w1, <name>_w2 (A) and RES <name>_<node> (V at the
+# end); the session's integration method is trapezoidal again afterwards
+proc ctl_leak {name nodes} {
+    global LEAK
+    set c "option method=gear\ntran 1n $LEAK(hold)m 0 [expr {$LEAK(hold)/100.0}]m\n"
+    foreach w {w1 w2} { append c [ctl_meas ${name}_$w avg i(vpwr) from=[lindex $LEAK($w) 0]m to=[lindex $LEAK($w) 1]m] }
+    foreach n $nodes { append c [ctl_meas ${name}_$n find v($n) at=$LEAK(hold)m] }
+    return "${c}option method=trap\n"
+}
+# leakage (nW) of state `name` from the two windows; an error when it has not settled
+proc leak_value {res name vdd} {
+    global LEAK
+    set a [expr {-[dict get $res ${name}_w1] * $vdd * 1e9}]
+    set b [expr {-[dict get $res ${name}_w2] * $vdd * 1e9}]
+    if {$b <= 0} { error [format "%s: no current drawn from VPWR (%.4g nW over %s ms)" $name $b [join $LEAK(w2) -]] }
+    if {abs($a - $b) > max($LEAK(settle) * $b, $LEAK(floor))} {
+        error [format "%s: supply current not settled (%.4g nW over %s ms, %.4g nW over %s ms; allowed %g %% or %g nW)" \
+            $name $a [join $LEAK(w1) -] $b [join $LEAK(w2) -] [expr {100*$LEAK(settle)}] $LEAK(floor)]
+    }
+    return $b
+}
 # Bisection inside the session (state in control-language variables, which outlive
 # the plots).  `run` simulates at the value "mid" (a vector), `cond` is the pass test.
 # The passing end is simulated first: if it fails, RES <name>_nopass is printed;
@@ -68,6 +98,24 @@ proc ctl_bisect {name pass fail run cond {probe_fail 0}} {
     append c "set lo = $pass\nset hi = $fail\nrepeat $depth\n let mid = (\$lo + \$hi) / 2\n set midv = \"\$&mid\"\n$run"
     append c " if ($cond)\n  set lo = \"\$midv\"\n else\n  set hi = \"\$midv\"\n end\nend\necho RES $name \$lo\necho RES ${name}_res \$hi\nset ${name}_v = \"\$lo\"\n"
     return $c
+}
+# A dynamic cell's CLK energies (fJ) for input case `case` (comparator, or4: RES
+# eck_rise_<case>_<i>, eck_fall_<case>_<i>, the evaluate and precharge halves of
+# char(period) with char(loads) index 1 on each output): {rise {per slew} fall {per
+# slew}}, each the half cycle's supply energy less the static current of the state
+# it ends in (leak: nW per state CLK<case>, booked by the tool as leakage; an SSDL
+# draws ~0.1 mW all through precharge), the precharge also less C_load VDD^2 of the
+# output it recharges (booked by the tool as the output's switching energy)
+proc dyn_clock_energy {res case leak vdd} {
+    global char
+    set cv2 [expr {[lindex $char(loads) 1]*1e-12 * $vdd*$vdd * 1e15}]
+    set half [expr {$char(period)/2.0}]
+    set o {}
+    for {set i 0} {$i < [llength $char(slews)]} {incr i} {
+        dict lappend o rise [expr {-[dict get $res eck_rise_${case}_$i]*$vdd*1e15 - [dict get $leak 1$case]*$half*1e-3}]
+        dict lappend o fall [expr {-[dict get $res eck_fall_${case}_$i]*$vdd*1e15 - [dict get $leak 0$case]*$half*1e-3 - $cv2}]
+    }
+    return $o
 }
 # the cell's Verilog model run on a testbench (text) that prints "S <k> <values...>"
 # lines: dict k -> list of values

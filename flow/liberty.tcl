@@ -19,6 +19,25 @@ proc table {name tmpl vals ind} {
     append o "[join $rows ", \\\n$ind    "]);\n$ind}\n"
     return $o
 }
+# energies: the characterizers measure fJ; the library's unit is 1 V x 1 pF = 1 pJ
+proc pj {vals} { set o {}; foreach v $vals { lappend o [format %.7f [expr {$v / 1000.0}]] }; return $o }
+proc energy_table {name vals ind} {
+    set o "$ind$name (power_5x5) {\n$ind  values ("
+    set rows {}
+    for {set i 0} {$i < 5} {incr i} { lappend rows "\"[join [pj [lrange $vals [expr {$i*5}] [expr {$i*5+4}]]] {, }]\"" }
+    append o "[join $rows ", \\\n$ind    "]);\n$ind}\n"
+    return $o
+}
+# an input pin's energy per edge against its own slew (no output switching)
+# rise and fall: fJ per slew; when: a condition or ""
+proc pin_energy {rise fall when ind} {
+    set o "${ind}internal_power () {\n"
+    if {$when ne ""} { append o "$ind  when : \"$when\";\n" }
+    foreach {name vals} [list rise_power $rise fall_power $fall] {
+        append o "$ind  $name (power_in_5) {\n$ind    values (\"[join [pj $vals] {, }]\");\n$ind  }\n"
+    }
+    return "$o$ind}\n"
+}
 proc cell_area {cell} {
     regexp {FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} [read_file [cell_dir $cell]/$cell.mag] -> x1 y1 x2 y2
     return [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]
@@ -41,17 +60,20 @@ proc lib_head {cell d pins} {
     return $L
 }
 
-# a set/clear latch (bench kind seqlatch): latch group with preset (E&CLK) and dominant clear (!CLR_B)
+# a set/clear latch (bench kind seqlatch): latch group enabled by E&CLK with data 1 (the set) and
+# a dominant clear (!CLR_B); OpenSTA's report_power crashes on a latch group without data_in
 proc liberty_seqlatch {cell d} {
     global char
     if {[dict get $d slews] ne $char(slews) || [dict get $d loads] ne $char(loads)} {
         die $cell liberty "characterized on other axes than the library's template"
     }
     set L "  cell ($cell) {\n[lib_head $cell $d {E CLK CLR_B Q}]"
-    append L "    latch (IQ,IQN) {\n      preset : \"(E&CLK)\";\n      clear : \"!CLR_B\";\n      clear_preset_var1 : L;\n      clear_preset_var2 : H;\n    }\n"
+    append L "    latch (IQ,IQN) {\n      enable : \"(E&CLK)\";\n      data_in : \"1\";\n      clear : \"!CLR_B\";\n    }\n"
     foreach pin {E CLK} {
         append L "    pin ($pin) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-        append L "      capacitance : [f [dict get $d cap $pin]];\n      min_pulse_width_high : [f [dict get $d mpw $pin]];\n    }\n"
+        append L "      capacitance : [f [dict get $d cap $pin]];\n      min_pulse_width_high : [f [dict get $d mpw $pin]];\n"
+        append L [pin_energy [dict get $d pin_energy $pin rise] [dict get $d pin_energy $pin fall] "" "      "]
+        append L "    }\n"
     }
     append L "    pin (CLR_B) {\n      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
     append L "      capacitance : [f [dict get $d cap CLR_B]];\n      min_pulse_width_low : [f [dict get $d mpw CLR_B]];\n"
@@ -73,7 +95,7 @@ proc liberty_seqlatch {cell d} {
     foreach rel {CLK E CLR_B} {
         set clr [expr {$rel eq "CLR_B"}]
         append L "      internal_power () {\n        related_pin : \"$rel\";\n"
-        append L [table [expr {$clr ? "fall_power" : "rise_power"}] power_5x5 [dict get $d arc $rel en] "        "]
+        append L [energy_table [expr {$clr ? "fall_power" : "rise_power"}] [dict get $d arc $rel en] "        "]
         append L "      }\n"
     }
     append L "    }\n  }\n"
@@ -102,6 +124,10 @@ proc liberty_flop {cell d} {
     set A [dict get $d arc]
     set ck $P(clock); set D $P(data)
     set L "  cell ($cell) {\n[lib_head $cell $d [list $ck $D $P(q)]]"
+    if {$P(leak_unheld) ne ""} {
+        append L "    /* states $ck $D $P(q) = [join $P(leak_unheld) {, }] are not held (Q is lost with $ck held high after $D\n"
+        append L "       changed, within the 20 ms hold): no leakage_power for them; cell_leakage_power is the mean of the others. */\n"
+    }
     if {$P(storage) eq "edge"} {
         append L "    ff (IQ,IQN) \{\n      next_state : \"$D\";\n      clocked_on : \"$ck\";\n"
     } else {
@@ -110,9 +136,12 @@ proc liberty_flop {cell d} {
     if {$P(reset) ne ""} { append L "      clear : \"!$P(reset)\";\n" }
     append L "    \}\n"
     set pin "      direction : input;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-    append L "    pin ($ck) {\n$pin      clock : true;\n      capacitance : [f [dict get $d cap $ck]];\n    }\n"
+    append L "    pin ($ck) {\n$pin      clock : true;\n      capacitance : [f [dict get $d cap $ck]];\n"
+    append L [pin_energy [dict get $d pin_energy $ck rise] [dict get $d pin_energy $ck fall] "" "      "]
+    append L "    }\n"
     set edge [expr {$P(storage) eq "edge" ? "rising" : "falling"}]
     append L "    pin ($D) {\n$pin      capacitance : [f [dict get $d cap $D]];\n"
+    append L [pin_energy [dict get $d pin_energy $D rise] [dict get $d pin_energy $D fall] "" "      "]
     append L [lib_constraint $ck setup_$edge [dict get $d setup rise] [dict get $d setup fall]]
     append L [lib_constraint $ck hold_$edge [dict get $d hold rise] [dict get $d hold fall]]
     if {[dict exists $d hold_shadow]} {
@@ -137,12 +166,12 @@ proc liberty_flop {cell d} {
             append L [lib_timing $D combinational positive_unate [list cell_rise [dict get $da d] rise_transition [dict get $da t] cell_fall [dict get $db d] fall_transition [dict get $db t]] "     "]
         }
         if {$P(reset) ne "" && $role eq "q"} {
-            set ra [dict get $A rst_q_fall]
-            append L [lib_timing $P(reset) clear positive_unate [list cell_fall [dict get $ra d] fall_transition [dict get $ra t]] "     "]
+            set xa [dict get $A rst_q_fall]
+            append L [lib_timing $P(reset) clear positive_unate [list cell_fall [dict get $xa d] fall_transition [dict get $xa t]] "     "]
         }
         append L "      internal_power () {\n        related_pin : \"$ck\";\n"
-        append L [table rise_power power_5x5 [dict get $ra en] "        "]
-        append L [table fall_power power_5x5 [dict get $fa en] "        "]
+        append L [energy_table rise_power [dict get $ra en] "        "]
+        append L [energy_table fall_power [dict get $fa en] "        "]
         append L "      }\n    }\n"
     }
     if {$P(flag) ne ""} {
@@ -191,9 +220,40 @@ proc liberty_delay {cell d} {
     append L [table cell_fall delay_5x5 [dict get $d arc fall d] "        "]
     append L [table fall_transition delay_5x5 [dict get $d arc fall t] "        "]
     append L "      }\n      internal_power () {\n        related_pin : \"A\";\n"
-    append L [table rise_power power_5x5 [dict get $d arc rise en] "        "]
-    append L [table fall_power power_5x5 [dict get $d arc fall en] "        "]
+    append L [energy_table rise_power [dict get $d arc rise en] "        "]
+    append L [energy_table fall_power [dict get $d arc fall en] "        "]
     append L "      }\n    }\n  }\n"
+    return $L
+}
+
+# the CLK pin of a dynamic cell (comparator, OR4): every cycle moves one output down and
+# up whatever the data, so the cycle's energy is CLK's, one group per input case
+# (cases: {case when ...})
+proc lib_clock_pin {d cases} {
+    set L "    pin (CLK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+    append L "      capacitance : [f [dict get $d cap CLK]];\n"
+    append L "      min_pulse_width_high : [f [dict get $d mpw high]];\n      min_pulse_width_low : [f [dict get $d mpw low]];\n"
+    foreach {c when} $cases {
+        append L [pin_energy [dict get $d pin_energy CLK $c rise] [dict get $d pin_energy CLK $c fall] $when "      "]
+    }
+    return "$L    }\n"
+}
+# the outputs X, X_N of a dynamic cell: evaluate (fall) on rising CLK, precharge (rise) on falling CLK
+proc lib_dynamic_outputs {d} {
+    global char
+    set L ""
+    foreach o {x x_n} {
+        set tabs [dict get $d arc $o]
+        append L "    pin ([string toupper $o]) {\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
+        append L "      max_capacitance : [f [lindex $char(loads) end]];\n"
+        append L "      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;\n        timing_sense : non_unate;\n"
+        append L [table cell_fall delay_5x5 [dict get $tabs cf] "        "]
+        append L [table fall_transition delay_5x5 [dict get $tabs ft] "        "]
+        append L "      }\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : falling_edge;\n        timing_sense : non_unate;\n"
+        append L [table cell_rise delay_5x5 [dict get $tabs cr] "        "]
+        append L [table rise_transition delay_5x5 [dict get $tabs rt] "        "]
+        append L "      }\n    }\n"
+    }
     return $L
 }
 
@@ -224,24 +284,8 @@ proc liberty_or4 {cell d} {
         }
         append L "    }\n"
     }
-    append L "    pin (CLK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-    append L "      capacitance : [f [dict get $d cap CLK]];\n"
-    append L "      min_pulse_width_high : [f [dict get $d mpw high]];\n      min_pulse_width_low : [f [dict get $d mpw low]];\n    }\n"
-    foreach o {x x_n} {
-        set tabs [dict get $d arc $o]
-        append L "    pin ([string toupper $o]) {\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-        append L "      max_capacitance : [f [lindex $char(loads) end]];\n"
-        append L "      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;\n        timing_sense : non_unate;\n"
-        append L [table cell_fall delay_5x5 [dict get $tabs cf] "        "]
-        append L [table fall_transition delay_5x5 [dict get $tabs ft] "        "]
-        append L "      }\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : falling_edge;\n        timing_sense : non_unate;\n"
-        append L [table cell_rise delay_5x5 [dict get $tabs cr] "        "]
-        append L [table rise_transition delay_5x5 [dict get $tabs rt] "        "]
-        append L "      }\n      internal_power () {\n        related_pin : \"CLK\";\n"
-        append L [table rise_power power_5x5 [dict get $tabs er] "        "]
-        append L [table fall_power power_5x5 [dict get $tabs ef] "        "]
-        append L "      }\n    }\n"
-    }
+    append L [lib_clock_pin $d {0000 "!A&!B&!C&!D" one "A|B|C|D"}]
+    append L [lib_dynamic_outputs $d]
     append L "  }\n"
     return $L
 }
@@ -263,14 +307,23 @@ append L "   Netlists: Magic 8.3 extraction with R and C of each cell's layout (
 append L "   Delay thresholds 50 %; transitions 20-80 %; index_1 = input transition (ns), index_2 = load (pF).\n"
 append L "   Setup: bisection, pass = CLK-to-output within 1.1x its settled value and no false transition (other output above 0.5 VDD).\n"
 append L "   Hold (to falling CLK): no false transition on either output before precharge. A value at the end of a search range is a bound.\n"
-append L "   Internal power (fJ): supply energy of the half cycle less 0.5 C_load VDD^2. Leakage at gmin 1e-15.\n"
+append L "   Energy in pJ (1 V x 1 pF), VPWR's supply energy; outputs loaded by capacitors alone. Dynamic cells (comparators,\n"
+append L "   OR4): every cycle moves one output down and up whatever the data, so the energy is CLK's, per input case (when):\n"
+append L "   rise_power = the evaluate half cycle, fall_power = the precharge half cycle less C_load VDD^2 (3 fF; the output's\n"
+append L "   switching energy, booked by the tool from the output's activity), each less the static current of the state it\n"
+append L "   ends in over the half cycle (that current is the state's leakage_power). Other cells: a clock or enable pin's energy\n"
+append L "   per edge with no output switching (a flop's D: with CLK low); an output's energy = what its arc's edge draws\n"
+append L "   beyond its clock or enable pin's (shared by the outputs switching on that edge), less C_load VDD^2 when the\n"
+append L "   output rises.\n"
+append L "   Leakage: mean VPWR current of the state held 20 ms (8-10 and 18-20 ms agree within 1 % or 1e-5 nW), gmin 1e-15\n"
+append L "   (the delay element: operating points).\n"
 if {"seqlatch" in $kinds} {
     append L "   Set/clear latches (flow/char/seqlatch.tcl): arcs CLK->Q (E high) and E->Q (CLK high), timing_type preset,\n"
     append L "   and CLR_B->Q, timing_type clear; internal energy = supply energy of the arc less C_load VDD^2 when Q rises.\n"
     append L "   min_pulse_width_high of CLK (E high) and of E (CLK high): shortest overlap that sets Q (above 0.9 VDD 5 ns later);\n"
     append L "   min_pulse_width_low of CLR_B: shortest low pulse that clears Q (below 0.1 VDD 5 ns later); bisection, edges 0.05 ns.\n"
     append L "   Recovery of CLR_B (rising) to CLK or E falling: shortest time from its 50 % to the end of the overlap that still sets Q.\n"
-    append L "   Leakage per state E CLK CLR_B Q (operating points); cell_leakage_power is the mean over the states Q can hold.\n"
+    append L "   Leakage per state E CLK CLR_B Q; cell_leakage_power is the mean over the states Q can hold.\n"
 }
 if {"flop" in $kinds} {
     append L "   Flops and latches (flow/char/flop.tcl): CLK->Q rising_edge (latch: also D->Q), RESET_B->Q clear; the flag\n"
@@ -278,7 +331,7 @@ if {"flop" in $kinds} {
     append L "   detector: from D) when data arrived inside the detection window, and is cleared on the next clock edge.\n"
     append L "   Setup: bisection, pass = Q right and CLK->Q within 1.1x its value for data 1 ns early; hold: Q keeps the value.\n"
     append L "   Shadow flops: hold_falling = data must stay until then after the falling edge, or ERR reports an error\n"
-    append L "   (the shadow latch's min-delay constraint). Leakage per state CLK D Q, transient-settled.\n"
+    append L "   (the shadow latch's min-delay constraint). Leakage per state CLK D Q.\n"
 }
 append L "*/\n"
 append L "library (meterflop__$corner) {\n  delay_model : table_lookup;\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
@@ -294,6 +347,7 @@ append L "  lu_table_template (delay_5x5) {\n    variable_1 : input_net_transiti
 append L "    index_1 ([row $char(slews)]);\n    index_2 ([row $char(loads)]);\n  }\n"
 append L "  power_lut_template (power_5x5) {\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
 append L "    index_1 ([row $char(slews)]);\n    index_2 ([row $char(loads)]);\n  }\n"
+append L "  power_lut_template (power_in_5) {\n    variable_1 : input_transition_time;\n    index_1 ([row $char(slews)]);\n  }\n"
 
 foreach cell $cells {
     set d [read_file $ROOT/build/$cell/char_$corner.dict]
@@ -322,24 +376,8 @@ foreach cell $cells {
         }
         append L "    }\n"
     }
-    append L "    pin (CLK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-    append L "      capacitance : [f [dict get $d cap CLK]];\n"
-    append L "      min_pulse_width_high : [f [dict get $d mpw high]];\n      min_pulse_width_low : [f [dict get $d mpw low]];\n    }\n"
-    foreach o {x x_n} {
-        set tabs [dict get $d arc $o]
-        append L "    pin ([string toupper $o]) {\n      direction : output;\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n"
-        append L "      max_capacitance : [f [lindex $char(loads) end]];\n"
-        append L "      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;\n        timing_sense : non_unate;\n"
-        append L [table cell_fall delay_5x5 [dict get $tabs cf] "        "]
-        append L [table fall_transition delay_5x5 [dict get $tabs ft] "        "]
-        append L "      }\n      timing () {\n        related_pin : \"CLK\";\n        timing_type : falling_edge;\n        timing_sense : non_unate;\n"
-        append L [table cell_rise delay_5x5 [dict get $tabs cr] "        "]
-        append L [table rise_transition delay_5x5 [dict get $tabs rt] "        "]
-        append L "      }\n      internal_power () {\n        related_pin : \"CLK\";\n"
-        append L [table rise_power power_5x5 [dict get $tabs er] "        "]
-        append L [table fall_power power_5x5 [dict get $tabs ef] "        "]
-        append L "      }\n    }\n"
-    }
+    append L [lib_clock_pin $d {00 "!A&!B" 10 "A&!B" 01 "!A&B" 11 "A&B"}]
+    append L [lib_dynamic_outputs $d]
     append L "  }\n"
 }
 append L "}\n"

@@ -126,14 +126,14 @@ foreach c $CI_CORNERS_LIB {
         puts "PASS views sta $c: OpenSTA reads meterflop__$c.lib ($n cells, no error)"
     }
 }
-# cells modelled as a Liberty latch with preset/clear (bench kind seqlatch): OpenSTA must build
+# cells modelled as a Liberty latch with preset/clear arcs (bench kind seqlatch): OpenSTA must build
 # every preset/clear arc the file names (an arc it cannot interpret is dropped without an error)
 foreach c $CI_CORNERS_LIB {
     set f $libdir/meterflop__$c.lib
     set txt [read_file $f]
     foreach cell [lib_cells] {
         if {![regexp [format {\n  cell \(%s\) \{\n(.*?)\n  \}\n} $cell] $txt -> body]} continue
-        if {![regexp {\n    latch \(} $body] || ![regexp {\n      preset : } $body]} continue
+        if {![regexp {\n    latch \(} $body] || ![regexp {timing_type : preset;} $body]} continue
         # every timing group of Q must come out as a preset/clear arc
         set want {}
         regexp {\n    pin \(Q\) \{(.*?)\n    \}} $body -> qbody

@@ -33,7 +33,8 @@ set bench(period) 4.0
 set bench(high) 2.0
 set bench(bisect) 8
 set bench(tmax) 20p
-foreach {k v} {storage edge qn "" reset "" flag "" flag_rule "" flag_valid low probe ""} {
+#   leak_unheld: states CLK D Q the cell does not hold (no leakage is written for them)
+foreach {k v} {storage edge qn "" reset "" flag "" flag_rule "" flag_valid low probe "" leak_unheld ""} {
     if {![info exists bench($k)]} { set bench($k) $v }
 }
 if {![info exists bench(window_min)]} {
@@ -54,7 +55,9 @@ proc ff_pwl {pts} {
 }
 
 # deck text: models, supplies, DUT, loads; sources of clock, data, reset given as PWL points
-proc ff_deck {cell pex ports corner title clk d rst} {
+# gate_load 0: outputs loaded by the capacitors alone (characterization: the
+# table's load is all there is, and VPWR feeds the cell alone)
+proc ff_deck {cell pex ports corner title clk d rst {gate_load 1}} {
     global CORNER bench
     lassign $CORNER($corner) lib temp vdd
     set special [string match *special_nfet* [read_file $pex]]
@@ -65,7 +68,8 @@ proc ff_deck {cell pex ports corner title clk d rst} {
     append t "XDUT [string tolower $ports] $cell\n"
     foreach r [ff_outputs] {
         set n [ff_node $r]
-        append t "C$n $n 0 4f\nXL$n $n vgnd vnb vpb vpwr ld_$n sky130_fd_sc_hd__inv_1\n"
+        append t "C$n $n 0 4f\n"
+        if {$gate_load} { append t "XL$n $n vgnd vnb vpb vpwr ld_$n sky130_fd_sc_hd__inv_1\n" }
     }
     return "$t.end\n"
 }

@@ -1,9 +1,11 @@
 # Characterization of a dynamic differential comparator (pins A B CLK X X_N):
 # a clocked cell whose outputs fall on the rising CLK edge (evaluate) and rise
 # on the falling edge (precharge).  Everything for one corner runs in one
-# ngspice session: 5 x 5 delay/transition/energy points, pin capacitances,
-# leakage per state, setup (rising CLK) and hold (falling CLK) of A and B, and
-# CLK minimum pulse widths, each by bisection inside the session.
+# ngspice session: 5 x 5 delay/transition points, the CLK energy per slew and
+# input case (every cycle moves one output down and up, whatever the data: the
+# energy belongs to CLK), pin capacitances, leakage per state (held, settled),
+# setup (rising CLK) and hold (falling CLK) of A and B, and CLK minimum pulse
+# widths, each by bisection inside the session.
 
 set char(slews) {0.02 0.06 0.15 0.40 0.90}          ;# ns, 20-80 %
 set char(loads) {0.0005 0.0030 0.0080 0.0200 0.0500} ;# pF
@@ -43,19 +45,16 @@ proc table_point {i j sl ld vdd} {
             append c [ctl_meas r2_${o}_${i}_${j}_$k when v($o)=$v2 td=[expr {$tf - $r}]n rise=1]
             append c [ctl_meas r8_${o}_${i}_${j}_$k when v($o)=$v8 td=[expr {$tf - $r}]n rise=1]
         }
-        # supply charge in the evaluate half (CLK rise start .. fall start) and the precharge half
-        append c [ctl_meas qe_${i}_${j}_$k integ i(vpwr) from=${tr}n to=[expr {$tr + $P/2}]n]
-        append c [ctl_meas qp_${i}_${j}_$k integ i(vpwr) from=[expr {$tr + $P/2}]n to=[expr {$tr + $P}]n]
     }
     return $c
 }
 
-# values of one table point for output o: {cf ft cr rt ef er} (ns, fJ)
+# values of one table point for output o: {cf ft cr rt} (ns), the worst of its cases
 proc point_values {cell res i j o ld vdd} {
     global char
     set P $char(period)
     set ks [expr {$o eq "x" ? {0 3} : {1 2}}]
-    set cf -1; set ft -1; set cr -1; set rt -1; set ef -1; set er -1
+    set cf -1; set ft -1; set cr -1; set rt -1
     set g {{k} { upvar res res; return [dict get $res $k] }}
     foreach k $ks {
         set tr [expr {($k*$P + $P/2)*1e-9}]
@@ -66,12 +65,23 @@ proc point_values {cell res i j o ld vdd} {
         set ft [expr {max($ft, ([apply $g f2_${o}_${i}_${j}_$k] - [apply $g f8_${o}_${i}_${j}_$k])*1e9)}]
         set cr [expr {max($cr, ([apply $g r50_${o}_${i}_${j}_$k] - $tcf)*1e9)}]
         set rt [expr {max($rt, ([apply $g r8_${o}_${i}_${j}_$k] - [apply $g r2_${o}_${i}_${j}_$k])*1e9)}]
-        # energies (fJ): supply charge x VDD, less half the load's C VDD^2 per output transition
-        set half [expr {0.5 * $ld*1e-12 * $vdd*$vdd * 1e15}]
-        set ef [expr {max($ef, -[apply $g qe_${i}_${j}_$k]*$vdd*1e15 - $half)}]
-        set er [expr {max($er, -[apply $g qp_${i}_${j}_$k]*$vdd*1e15 - $half)}]
     }
-    return [list $cf $ft $cr $rt $ef $er]
+    return [list $cf $ft $cr $rt]
+}
+
+# CLK energy at slew sl with the inputs held at case ab (A B), from the precharged start:
+# evaluate (CLK rise start to fall start) and precharge (fall start to the next rise);
+# 3 fF on each output
+proc clock_energy {i sl ab vdd} {
+    global char
+    set P $char(period)
+    set r [ramp $sl]
+    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n"
+    foreach p {a b} v [split $ab ""] { append c "alter @v$p\[pulse\] = \[ [expr {$v*$vdd}] [expr {$v*$vdd}] 1n 50p 50p 1n 40n \]\n" }
+    append c "alter cx = [lindex $char(loads) 1]p\nalter cxn = [lindex $char(loads) 1]p\ntran 10p [expr {1.5*$P}]n 0 $::TMAX\n"
+    append c [ctl_meas eck_rise_${ab}_$i integ i(vpwr) from=[expr {$P/2}]n to=${P}n]
+    append c [ctl_meas eck_fall_${ab}_$i integ i(vpwr) from=${P}n to=[expr {1.5*$P}]n]
+    return $c
 }
 
 # A and B for the table runs: cycle k evaluates A = bit 0, B = bit 1 of k
@@ -108,6 +118,12 @@ proc char_control {cell deck corner} {
     foreach sl $char(slews) {
         set j 0
         foreach ld $char(loads) { append c [table_point $i $j $sl $ld $vdd]; incr j }
+        incr i
+    }
+    # --- CLK energy per slew and input case
+    set i 0
+    foreach sl $char(slews) {
+        foreach ab {00 10 01 11} { append c [clock_energy $i $sl $ab $vdd] }
         incr i
     }
     # --- pin capacitance: charge drawn from each input source over its 0->VDD edge (others static low)
@@ -158,14 +174,15 @@ proc char_control {cell deck corner} {
     append c [ctl_bisect mpw_low 4e-9 0.01e-9 \
         " let per = 2e-9 + mid + ${r}e-9\n let t2 = 0.5e-9 + per + ${r}e-9 / 2\n set t2v = \"\$&t2\"\n alter @vclk\[pulse\] = \[ 0 $vdd 0.5n ${r}n ${r}n [expr {2 - $r}]n \$&per \]\n tran 5p 9n 0 $::TMAX\n let a1 = 0\n meas tran a1 find v(x_n) at=\$t2v\n let a2 = 0\n meas tran a2 find v(x) at=\$t2v\n" \
         "(a1 >= $v9) & (a2 >= $v9)"]
-    # --- leakage per state (CLK, A, B), operating points
-    append c "alter @vclk\[pulse\] = \[ 0 0 1n 50p 50p 1n 20n \]\n"
+    # --- leakage per state (CLK, A, B): A and B held from the start (precharged with CLK low),
+    # CLK high from 2 ns when the state has it (one evaluation), held
     foreach st {000 001 010 011 100 101 110 111} {
         lassign [split $st ""] k a b
-        append c "alter @vclk\[pulse\] = \[ [expr {$k*$vdd}] [expr {$k*$vdd}] 1n 50p 50p 1n 20n \]\n"
-        append c "alter @va\[pulse\] = \[ [expr {$a*$vdd}] [expr {$a*$vdd}] 1n 50p 50p 1n 20n \]\n"
-        append c "alter @vb\[pulse\] = \[ [expr {$b*$vdd}] [expr {$b*$vdd}] 1n 50p 50p 1n 20n \]\n"
-        append c "op\necho RES leak_$st \$&i(vpwr)\n"
+        append c "alter @vclk\[pulse\] = \[ 0 [expr {$k*$vdd}] 2n 50p 50p 1 2 \]\n"
+        # (every source's period longer than the hold: a period is a breakpoint list)
+        append c "alter @va\[pulse\] = \[ [expr {$a*$vdd}] [expr {$a*$vdd}] 1n 50p 50p 1 2 \]\n"
+        append c "alter @vb\[pulse\] = \[ [expr {$b*$vdd}] [expr {$b*$vdd}] 1n 50p 50p 1 2 \]\n"
+        append c [ctl_leak leak_$st {x x_n}]
     }
     append c "quit\n.endc\n.end\n"
     return $c
@@ -186,7 +203,7 @@ proc char_collect {cell corner res} {
         set tabs {}
         for {set i 0} {$i < 5} {incr i} {
             for {set j 0} {$j < 5} {incr j} {
-                foreach n {cf ft cr rt ef er} v [point_values $cell $res $i $j $o [lindex $char(loads) $j] $vdd] {
+                foreach n {cf ft cr rt} v [point_values $cell $res $i $j $o [lindex $char(loads) $j] $vdd] {
                     dict lappend tabs $n $v
                 }
             }
@@ -202,8 +219,17 @@ proc char_collect {cell corner res} {
     }
     dict set out mpw high [expr {[dict get $res mpw_high]*1e9}]
     dict set out mpw low [expr {[dict get $res mpw_low]*1e9}]
+    # leakage: the state must be the one the cell holds in use (CLK low: both outputs
+    # high; CLK high: X low when A = B, X_N low otherwise)
     foreach st {000 001 010 011 100 101 110 111} {
-        dict set out leak $st [expr {-[dict get $res leak_$st] * $vdd * 1e9}]
+        lassign [split $st ""] k a b
+        set vx [dict get $res leak_${st}_x]; set vxn [dict get $res leak_${st}_x_n]
+        set wx [expr {!$k || $a != $b}]; set wxn [expr {!$k || $a == $b}]
+        if {($vx > $vdd/2) != $wx || ($vxn > $vdd/2) != $wxn} {
+            error [format "leakage state CLK,A,B=%s: held in the wrong state (X=%.2f X_N=%.2f V)" $st $vx $vxn]
+        }
+        dict set out leak $st [leak_value $res leak_$st $vdd]
     }
+    foreach ab {00 10 01 11} { dict set out pin_energy CLK $ab [dyn_clock_energy $res $ab [dict get $out leak] $vdd] }
     return $out
 }

@@ -13,8 +13,14 @@
 #    1 ns after the rising edge, canary 25 ps before the latest arrival Q takes,
 #    transition D 1 ns after the rising edge) and its clearing edge, D->Q (latch), RESET_B->Q;
 #    the measured edge has the table's slew, the load is on every output;
-#  - pin capacitances, leakage per state (CLK, D, Q; transient-settled), and
-#    energy per cycle over 20 cycles with 10 % data activity (2 toggles).
+#  - CLK pin energy per slew: the supply energy of each CLK edge with D held
+#    (0, then 1) and no output switching; a table arc's energy is what its
+#    edge draws beyond that (shared by the outputs switching on that edge),
+#    less C_load VDD^2 when the output rises; D pin energy per slew: each D
+#    edge with CLK low (Q holds);
+#  - pin capacitances, leakage per state (CLK, D, Q; held 20 ms, settled:
+#    flow/corners.tcl ctl_leak), and energy per cycle over 20 cycles with
+#    10 % data activity (2 toggles).
 source [file join [file dirname [info script]] .. benches flop.tcl]
 
 set char(slews) {0.02 0.06 0.15 0.40 0.90}          ;# ns, 20-80 %
@@ -26,7 +32,7 @@ set char(t0) 1.0                                     ;# ns added to every table-
 proc char_deck {cell pex ports corner file} {
     global CORNER
     lassign $CORNER($corner) lib temp vdd
-    write_file $file [ff_deck $cell $pex $ports $corner characterization {0 0 1 0} {0 0 1 0} {0 0 1 0}]
+    write_file $file [ff_deck $cell $pex $ports $corner characterization {0 0 1 0} {0 0 1 0} {0 0 1 0} 0]
 }
 proc ff_alter {src pts} {
     set o {}
@@ -130,8 +136,12 @@ proc ff_pwlvals {pts} {
     return [join $o " "]
 }
 
-# values of one arc at one point: {delay transition energy} (ns, ns, fJ)
-proc arc_values {cell res i j name ld vdd} {
+# values of one arc at one point: {delay transition energy} (ns, ns, fJ).  Energy:
+# the supply energy of the arc's window less `base` (what that edge draws with no
+# output switching), shared by the `nout` outputs switching on the same edge, less
+# C_load VDD^2 when the output rises (the tool books 0.5 C VDD^2 per output
+# transition as switching energy)
+proc arc_values {cell res i j name ld vdd {base 0} {nout 1}} {
     set p ${name}_${i}_$j
     foreach k {o0 in d50 d2 d8 qs} { set $k [dict get $res ${p}_$k] }
     set rising [string match *_rise $name]
@@ -140,7 +150,69 @@ proc arc_values {cell res i j name ld vdd} {
     set dly [expr {($d50 - $in)*1e9}]
     set tr [expr {abs($d8 - $d2)*1e9}]
     set cv2 [expr {$rising ? $ld*1e-12 * $vdd*$vdd * 1e15 : 0}]
-    return [list $dly $tr [expr {-$qs*$vdd*1e15 - $cv2}]]
+    return [list $dly $tr [expr {(-$qs*$vdd*1e15 - $base) / $nout - $cv2}]]
+}
+# outputs switching on the edge that starts arc `name` (same source, same time)
+proc ff_edge_outputs {name} {
+    set a [dict get [ff_arcs] $name]
+    set n 0
+    dict for {k b} [ff_arcs] { if {[lrange $b 0 1] eq [lrange $a 0 1]} { incr n } }
+    return $n
+}
+
+# CLK pin energy at slew sl: CLK as in a table run (rising at 2, 10, 18, 26, high
+# 4 ns), D held 0 (Q = 0) for the edges at 10 and 14, 1 from 17.5 (Q = 1 from the
+# edge at 18) for the edges at 26 and 30; supply energy over 3 ns from each
+# measured edge's start (the table arcs' window)
+proc ff_clock_energy {i sl vdd} {
+    global char
+    set T $char(t0)
+    set r [ramp $sl]; set f [ramp $char(edge)]
+    set ck [list 0.1 1 $f [expr {1.1 + $T}] 0 $f]
+    foreach t {2 10 18 26} { lappend ck [expr {$t + $T}] 1 $r [expr {$t + 4 + $T}] 0 $r }
+    set c [ff_alter vck [ff_ramps 0 $ck $vdd]]
+    append c [ff_alter vd [ff_ramps 0 [list [expr {17.5 + $T}] 1 $f] $vdd]]
+    append c "tran 5p [expr {34 + $T}]n 0 $::TMAX\n"
+    foreach {dd t0 t1} {0 10 14 1 26 30} {
+        foreach {dir t} [list rise $t0 fall $t1] {
+            append c [ctl_meas eclk_${dir}_${dd}_$i integ i(vpwr) from=[expr {$t + $T}]n to=[expr {$t + 3 + $T}]n]
+        }
+    }
+    foreach r [ff_outputs] { append c [ctl_meas eclkq_${r}_$i find v([ff_node $r]) at=[expr {33.9 + $T}]n] }
+    return $c
+}
+# D pin energy at slew sl: CLK low after the first pulse of a table run (Q = 0); D rises
+# at 4 and falls at 8; supply energy over 3 ns from each edge's start
+proc ff_data_energy {i sl vdd} {
+    global char
+    set T $char(t0)
+    set r [ramp $sl]; set f [ramp $char(edge)]
+    set c [ff_alter vck [ff_ramps 0 [list 0.1 1 $f [expr {1.1 + $T}] 0 $f] $vdd]]
+    append c [ff_alter vd [ff_ramps 0 [list [expr {4 + $T}] 1 $r [expr {8 + $T}] 0 $r] $vdd]]
+    append c "tran 5p [expr {12 + $T}]n 0 $::TMAX\n"
+    foreach {dir t} {rise 4 fall 8} { append c [ctl_meas edat_${dir}_$i integ i(vpwr) from=[expr {$t + $T}]n to=[expr {$t + 3 + $T}]n] }
+    foreach r [ff_outputs] { append c [ctl_meas edatq_${r}_$i find v([ff_node $r]) at=[expr {11.9 + $T}]n] }
+    return $c
+}
+# an error unless every output sat at its level at the end of energy run `key` i:
+# Q at q, Q_N its complement, the flag low
+proc ff_check_held {cell res key i q vdd} {
+    global bench
+    foreach r [ff_outputs] {
+        set v [dict get $res ${key}_${r}_$i]
+        set want [expr {$r eq "q" ? $q : ($r eq "qn" ? !$q : 0)}]
+        if {($want && $v < 0.8*$vdd) || (!$want && $v > 0.2*$vdd)} { error "$cell: $bench($r) = [format %.2f $v] V at the end of energy run $key $i" }
+    }
+}
+# D pin energy (fJ) of edge dir at slew index i; the outputs must have held (Q low)
+proc ff_data_energy_value {cell res i dir vdd} {
+    ff_check_held $cell $res edatq $i 0 $vdd
+    return [expr {-[dict get $res edat_${dir}_$i] * $vdd * 1e15}]
+}
+# CLK pin energy (fJ) of edge dir at slew index i: the mean of the D = 0 and D = 1 edges
+proc ff_clock_energy_value {cell res i dir vdd} {
+    ff_check_held $cell $res eclkq $i 1 $vdd
+    return [expr {-([dict get $res eclk_${dir}_0_$i] + [dict get $res eclk_${dir}_1_$i]) / 2.0 * $vdd * 1e15}]
 }
 
 # constraint searches (control text); setup_only: just the rising-D setup (tq_r_v)
@@ -216,15 +288,19 @@ proc char_control {cell deck corner} {
         }
         append c "tran 5p 4n 0 $::TMAX\n[ctl_meas qin_$role integ i($src) from=1.9n to=2.4n]"
     }
-    # --- leakage: Q captured (D = q at 0.5, CLK edge at 2), then CLK k from 5 ns (an edge there
-    # captures q again) and D dd from 6 ns; mean supply current 9..10 ns.  A latch is
-    # transparent while CLK is high: only its states with D = Q there.
+    # --- CLK and D pin energies per slew (3 fF on every output: no output switches)
+    append c [ff_loads 0.003]
+    set i 0
+    foreach sl $char(slews) { append c [ff_clock_energy $i $sl $V][ff_data_energy $i $sl $V]; incr i }
+    # --- leakage: Q captured (D = q at 0.5, CLK edge at 2), then CLK k from 5 ns (an edge
+    # there captures q again) and D dd from 6 ns, held (flow/corners.tcl ctl_leak).  A latch
+    # is transparent while CLK is high: only its states with D = Q there.
     foreach st [ff_leak_states] {
         lassign [split $st ""] k dd qq
         append c [ff_alter vck [ff_ramps 0 [list 2 1 $f 4 0 $f 5 $k $f] $V]]
         append c [ff_alter vd [ff_ramps 0 [list 0.5 $qq $f 6 $dd $f] $V]]
         if {$bench(reset) ne ""} { append c [ff_alter vrst [ff_ramps 0 [list 0.3 1 $f] $V]] }
-        append c "tran 10p 10n 0 $::TMAX\n[ctl_meas leak_$st avg i(vpwr) from=9n to=10n][ctl_meas leakq_$st find v([ff_node q]) at=10n]"
+        append c [ctl_leak leak_$st [ff_node q]]
     }
     # --- energy per cycle, 20 cycles of 4 ns, D toggles twice (10 % activity), 3 fF on every output
     append c [ff_loads 0.003]
@@ -273,10 +349,10 @@ proc char_arc_value {cell res out rel kind ld vdd} {
     error "no arc $rel->$out $kind"
 }
 
-# leakage states CLK D Q
+# leakage states CLK D Q, less those the bench says the cell does not hold
 proc ff_leak_states {} {
-    if {$::bench(storage) eq "latch"} { return {000 010 001 011 100 111} }
-    return {000 010 100 110 001 011 101 111}
+    set all [expr {$::bench(storage) eq "latch" ? {000 010 001 011 100 111} : {000 010 100 110 001 011 101 111}}]
+    return [lmap st $all { if {$st in $::bench(leak_unheld)} continue; set st }]
 }
 
 proc char_collect {cell corner res} {
@@ -285,12 +361,24 @@ proc char_collect {cell corner res} {
     foreach k [dict keys $res *_nopass] { error "[string range $k 0 end-7]: the pass criterion fails even at the easy end of the search" }
     foreach k [dict keys $res *_failpass] { error "[string range $k 0 end-9]: the fail end of the search passes (no boundary in range)" }
     set out [dict create kind flop slews $char(slews) loads $char(loads)]
-    foreach k {storage clock data q qn reset flag flag_rule flag_valid} { dict set out pins $k $bench($k) }
+    foreach k {storage clock data q qn reset flag flag_rule flag_valid leak_unheld} { dict set out pins $k $bench($k) }
+    # CLK and D pin energies (fJ per edge, per slew); the arcs' energies are what their edge draws beyond CLK's
+    foreach dir {rise fall} {
+        set e {}
+        for {set i 0} {$i < 5} {incr i} { lappend e [ff_clock_energy_value $cell $res $i $dir $vdd] }
+        dict set out pin_energy $bench(clock) $dir $e
+        set e {}
+        for {set i 0} {$i < 5} {incr i} { lappend e [ff_data_energy_value $cell $res $i $dir $vdd] }
+        dict set out pin_energy $bench(data) $dir $e
+    }
     dict for {name a} [ff_arcs] {
+        lassign $a src - sdir
+        set nout [ff_edge_outputs $name]
         set tabs {}
         for {set i 0} {$i < 5} {incr i} {
+            set base [expr {$src eq "clock" ? [lindex [dict get $out pin_energy $bench(clock) $sdir] $i] : 0}]
             for {set j 0} {$j < 5} {incr j} {
-                foreach n {d t en} v [arc_values $cell $res $i $j $name [lindex $char(loads) $j] $vdd] { dict lappend tabs $n $v }
+                foreach n {d t en} v [arc_values $cell $res $i $j $name [lindex $char(loads) $j] $vdd $base $nout] { dict lappend tabs $n $v }
             }
         }
         dict set out arc $name $tabs
@@ -311,11 +399,11 @@ proc char_collect {cell corner res} {
         dict set out cap $bench($role) [expr {abs([dict get $res qin_$role]) / $vdd * 1e12}]
     }
     foreach st [ff_leak_states] {
-        set q [dict get $res leakq_$st]
+        set q [dict get $res leak_${st}_[ff_node q]]
         if {([string index $st 2] && $q < 0.8*$vdd) || (![string index $st 2] && $q > 0.2*$vdd)} {
             error "leakage state CLK D Q = $st: Q = $q V"
         }
-        dict set out leak $st [expr {-[dict get $res leak_$st] * $vdd * 1e9}]
+        dict set out leak $st [leak_value $res leak_$st $vdd]
     }
     dict set out energy10 [expr {-[dict get $res e10] * $vdd * 1e15 / 20.0}]
     return $out

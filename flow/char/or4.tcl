@@ -2,9 +2,11 @@
 # clocked cell whose outputs fall on the rising CLK edge (evaluate: X when all
 # inputs are low, X_N when any is high) and rise on the falling edge (precharge).
 # The comparators' method (flow/char/comparator.tcl) with four inputs: one ngspice
-# session per corner: 5 x 5 delay/transition/energy points, pin capacitances,
-# leakage per state (CLK and the 16 input cases, outputs' state checked), setup
-# (rising CLK) and hold (falling CLK) of A..D, CLK minimum pulse widths.
+# session per corner: 5 x 5 delay/transition points, the CLK energy per slew for
+# DCBA = 0000 (X evaluates) and for one input high (X_N evaluates; the mean of
+# A..D alone), pin capacitances, leakage per state (CLK and the 16 input cases,
+# held, settled, outputs' state checked), setup (rising CLK) and hold (falling
+# CLK) of A..D, CLK minimum pulse widths.
 
 set char(slews) {0.02 0.06 0.15 0.40 0.90}          ;# ns, 20-80 %
 set char(loads) {0.0005 0.0030 0.0080 0.0200 0.0500} ;# pF
@@ -17,6 +19,8 @@ set char(pins) {A B C D}
 set char(cycles) 5
 
 proc src_level {pin v} { return "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 1n 50p 50p 1n 40n \]\n" }
+# a level for a held state (the period longer than the hold: a period is a breakpoint list)
+proc src_hold {pin v} { return "alter @v[string tolower $pin]\[pulse\] = \[ $v $v 1n 50p 50p 1 2 \]\n" }
 
 proc char_deck {cell pex ports corner file} {
     global CORNER
@@ -61,18 +65,16 @@ proc table_point {i j sl ld vdd} {
         append c [ctl_meas r50_${o}_${i}_${j}_$k when v($o)=$vh td=${tf}n rise=1]
         append c [ctl_meas r2_${o}_${i}_${j}_$k when v($o)=$v2 td=[expr {$tf - $r}]n rise=1]
         append c [ctl_meas r8_${o}_${i}_${j}_$k when v($o)=$v8 td=[expr {$tf - $r}]n rise=1]
-        append c [ctl_meas qe_${i}_${j}_$k integ i(vpwr) from=${tr}n to=[expr {$tr + $P/2}]n]
-        append c [ctl_meas qp_${i}_${j}_$k integ i(vpwr) from=[expr {$tr + $P/2}]n to=[expr {$tr + $P}]n]
     }
     return $c
 }
 
-# values of one table point for output o: {cf ft cr rt ef er} (ns, fJ), worst over its cycles
+# values of one table point for output o: {cf ft cr rt} (ns), worst over its cycles
 proc point_values {cell res i j o ld vdd} {
     global char
     set P $char(period)
     set ks [expr {$o eq "x" ? {0} : {1 2 3 4}}]
-    set cf -1; set ft -1; set cr -1; set rt -1; set ef -1; set er -1
+    set cf -1; set ft -1; set cr -1; set rt -1
     set g {{k} { upvar res res; if {![dict exists $res $k]} { error "no measurement $k" }; return [dict get $res $k] }}
     foreach k $ks {
         set tr [expr {($k*$P + $P/2)*1e-9}]
@@ -83,11 +85,25 @@ proc point_values {cell res i j o ld vdd} {
         set ft [expr {max($ft, ([apply $g f2_${o}_${i}_${j}_$k] - [apply $g f8_${o}_${i}_${j}_$k])*1e9)}]
         set cr [expr {max($cr, ([apply $g r50_${o}_${i}_${j}_$k] - $tcf)*1e9)}]
         set rt [expr {max($rt, ([apply $g r8_${o}_${i}_${j}_$k] - [apply $g r2_${o}_${i}_${j}_$k])*1e9)}]
-        set half [expr {0.5 * $ld*1e-12 * $vdd*$vdd * 1e15}]
-        set ef [expr {max($ef, -[apply $g qe_${i}_${j}_$k]*$vdd*1e15 - $half)}]
-        set er [expr {max($er, -[apply $g qp_${i}_${j}_$k]*$vdd*1e15 - $half)}]
     }
-    return [list $cf $ft $cr $rt $ef $er]
+    return [list $cf $ft $cr $rt]
+}
+
+# input cases DCBA of the CLK energy runs: none high, then A, B, C, D alone
+proc or4_energy_cases {} { return {0000 0001 0010 0100 1000} }
+# CLK energy at slew sl with the inputs held at DCBA, from the precharged start: evaluate
+# (CLK rise start to fall start) and precharge (fall start to the next rise); 3 fF on
+# each output
+proc clock_energy {i sl dcba vdd} {
+    global char
+    set P $char(period)
+    set r [ramp $sl]
+    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n"
+    foreach p {D C B A} b [split $dcba ""] { append c [src_level $p [expr {$b*$vdd}]] }
+    append c "alter cx = [lindex $char(loads) 1]p\nalter cxn = [lindex $char(loads) 1]p\ntran 10p [expr {1.5*$P}]n 0 $::TMAX\n"
+    append c [ctl_meas eck_rise_${dcba}_$i integ i(vpwr) from=[expr {$P/2}]n to=${P}n]
+    append c [ctl_meas eck_fall_${dcba}_$i integ i(vpwr) from=${P}n to=[expr {1.5*$P}]n]
+    return $c
 }
 
 proc char_point_control {cell deck corner sl ld} {
@@ -110,6 +126,12 @@ proc char_control {cell deck corner} {
     foreach sl $char(slews) {
         set j 0
         foreach ld $char(loads) { append c [table_point $i $j $sl $ld $vdd]; incr j }
+        incr i
+    }
+    # CLK energy per slew and input case
+    set i 0
+    foreach sl $char(slews) {
+        foreach dcba [or4_energy_cases] { append c [clock_energy $i $sl $dcba $vdd] }
         incr i
     }
     # pin capacitance: charge drawn from each input source over its 0->VDD edge (others low, CLK low)
@@ -154,12 +176,14 @@ proc char_control {cell deck corner} {
     append c [ctl_bisect mpw_low 4e-9 0.01e-9 \
         " let per = 2e-9 + mid + ${r}e-9\n let t2 = 0.5e-9 + per + ${r}e-9 / 2\n set t2v = \"\$&t2\"\n alter @vclk\[pulse\] = \[ 0 $vdd 0.5n ${r}n ${r}n [expr {2 - $r}]n \$&per \]\n tran 5p 9n 0 $::TMAX\n let a1 = 0\n meas tran a1 find v(x_n) at=\$t2v\n let a2 = 0\n meas tran a2 find v(x) at=\$t2v\n" \
         "(a1 >= $v9) & (a2 >= $v9)"]
-    # leakage per state: CLK and DCBA, operating points; the outputs' levels recorded
+    # leakage per state: CLK and DCBA; the inputs held from the start (precharged with CLK
+    # low), CLK high from 2 ns when the state has it (one evaluation), held; the outputs'
+    # levels recorded
     foreach st [or4_states] {
         set k [string index $st 0]
-        append c [src_level CLK [expr {$k*$vdd}]]
-        foreach p {D C B A} b [split [string range $st 1 end] ""] { append c [src_level $p [expr {$b*$vdd}]] }
-        append c "op\necho RES leak_$st \$&i(vpwr)\necho RES leakx_$st \$&v(x)\necho RES leakxn_$st \$&v(x_n)\n"
+        append c "alter @vclk\[pulse\] = \[ 0 [expr {$k*$vdd}] 2n 50p 50p 1 2 \]\n"
+        foreach p {D C B A} b [split [string range $st 1 end] ""] { append c [src_hold $p [expr {$b*$vdd}]] }
+        append c [ctl_leak leak_$st {x x_n}]
     }
     append c "quit\n.endc\n.end\n"
     return $c
@@ -187,7 +211,7 @@ proc char_collect {cell corner res} {
         set tabs {}
         for {set i 0} {$i < 5} {incr i} {
             for {set j 0} {$j < 5} {incr j} {
-                foreach n {cf ft cr rt ef er} v [point_values $cell $res $i $j $o [lindex $char(loads) $j] $vdd] {
+                foreach n {cf ft cr rt} v [point_values $cell $res $i $j $o [lindex $char(loads) $j] $vdd] {
                     dict lappend tabs $n $v
                 }
             }
@@ -203,17 +227,28 @@ proc char_collect {cell corner res} {
     }
     dict set out mpw high [expr {[dict get $res mpw_high]*1e9}]
     dict set out mpw low [expr {[dict get $res mpw_low]*1e9}]
-    # leakage: an operating point counts only in the state the cell holds in use
+    # leakage: a state counts only as the cell holds it in use
     # (CLK low: both outputs high; CLK high: X = A|B|C|D, X_N its complement)
     foreach st [or4_states] {
         set k [string index $st 0]
         set x [expr {[string range $st 1 end] ne "0000"}]
-        set vx [dict get $res leakx_$st]; set vxn [dict get $res leakxn_$st]
+        set vx [dict get $res leak_${st}_x]; set vxn [dict get $res leak_${st}_x_n]
         set wx [expr {$k ? $x : 1}]; set wxn [expr {$k ? !$x : 1}]
         if {($vx > $vdd/2) != $wx || ($vxn > $vdd/2) != $wxn} {
-            error [format "leakage state CLK,DCBA=%s: operating point in the wrong state (X=%.2f X_N=%.2f V)" $st $vx $vxn]
+            error [format "leakage state CLK,DCBA=%s: held in the wrong state (X=%.2f X_N=%.2f V)" $st $vx $vxn]
         }
-        dict set out leak $st [expr {-[dict get $res leak_$st] * $vdd * 1e9}]
+        dict set out leak $st [leak_value $res leak_$st $vdd]
     }
+    # CLK energy (fJ per edge, per slew): DCBA = 0000, and the mean of the one-input cases
+    dict set out pin_energy CLK 0000 [dyn_clock_energy $res 0000 [dict get $out leak] $vdd]
+    set one {}
+    foreach dir {rise fall} {
+        for {set i 0} {$i < 5} {incr i} {
+            set e 0
+            foreach dcba [lrange [or4_energy_cases] 1 end] { set e [expr {$e + [lindex [dict get [dyn_clock_energy $res $dcba [dict get $out leak] $vdd] $dir] $i] / 4.0}] }
+            dict lappend one $dir $e
+        }
+    }
+    dict set out pin_energy CLK one $one
     return $out
 }

@@ -3,7 +3,8 @@
 # low.  Everything for one corner runs in one ngspice session on the extracted
 # netlist: per slew x load point one run with three arcs (CLK rising -> Q
 # rising with E high; CLR_B falling -> Q falling; E rising -> Q rising with CLK
-# high), pin capacitances, leakage per state (operating points), and by
+# high), the pin energies of CLK (E low) and E (CLK low) per slew with Q held
+# low, pin capacitances, leakage per state (held, settled), and by
 # bisection: the shortest CLK pulse (E high) and E pulse (CLK high) that set Q,
 # the shortest CLR_B low pulse that clears it, and the recovery of CLR_B rising
 # before the end of the E&CLK overlap (CLK falling, E falling) that still sets Q.
@@ -32,13 +33,11 @@ proc seq_alter {src pts} { return "alter @$src\[pwl\] = \[ [seq_pwl $pts] \]\n" 
 proc char_deck {cell pex ports corner file} {
     global CORNER
     lassign $CORNER($corner) lib temp vdd
-    foreach {f qv} [list $file 0 [file rootname $file]_q1.cir $vdd] {
-        set d "* $cell characterization $corner (nodeset Q = $qv V for the operating points)\n.include [model_file $lib]\n.include $pex\n.temp $temp\n.option gmin=1e-15\n"
-        append d "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\n"
-        append d "VE e 0 PWL(0 0 1n 0)\nVCLK clk 0 PWL(0 0 1n 0)\nVCLR_B clr_b 0 PWL(0 0 1n 0)\n"
-        append d "XDUT [string tolower $ports] $cell\nCQ q 0 1f\n.nodeset v(q)=$qv\n.end\n"
-        write_file $f $d
-    }
+    set d "* $cell characterization $corner\n.include [model_file $lib]\n.include $pex\n.temp $temp\n.option gmin=1e-15\n"
+    append d "VPWR vpwr 0 $vdd\nVPB vpb 0 $vdd\nVGND vgnd 0 0\nVNB vnb 0 0\n"
+    append d "VE e 0 PWL(0 0 1n 0)\nVCLK clk 0 PWL(0 0 1n 0)\nVCLR_B clr_b 0 PWL(0 0 1n 0)\n"
+    append d "XDUT [string tolower $ports] $cell\nCQ q 0 1f\n.end\n"
+    write_file $file $d
 }
 
 # one table point: input slew sl (ns) on the measured edge of each arc, load ld (pF)
@@ -65,8 +64,9 @@ proc table_point {i j sl ld vdd} {
     return $c
 }
 
-# values of one arc at one table point: {delay transition energy} (ns, ns, fJ)
-proc arc_values {cell res i j arc ld vdd} {
+# values of one arc at one table point: {delay transition energy} (ns, ns, fJ);
+# base: what the arc's input edge draws without setting Q (its pin energy)
+proc arc_values {cell res i j arc ld vdd {base 0}} {
     global char
     set t [dict get {clk t_clk clr t_clr e t_e} $arc]
     set t0 $char($t)
@@ -78,12 +78,33 @@ proc arc_values {cell res i j arc ld vdd} {
     if {$d50 < 0 || $d50 > ($t0 + $char(win))*1e-9} { error "$cell: Q did not switch in the $arc arc at point $i,$j" }
     set dly [expr {($d50 - ($t0 + $r/2)*1e-9)*1e9}]
     set tr [expr {abs($d8 - $d2)*1e9}]
-    # internal energy: supply energy in the arc's window, less the load's C VDD^2 when Q rises
-    # (the tool books 0.5 C VDD^2 per output transition as switching energy, which sums to the
-    # C VDD^2 the supply gives the load on the rise; a fall draws nothing for the load)
+    # internal energy: supply energy in the arc's window less base, less the load's C VDD^2
+    # when Q rises (the tool books 0.5 C VDD^2 per output transition as switching energy,
+    # which sums to the C VDD^2 the supply gives the load on the rise; a fall draws nothing
+    # for the load)
     set cv2 [expr {$rising ? $ld*1e-12 * $vdd*$vdd * 1e15 : 0}]
-    set en [expr {-$qs*$vdd*1e15 - $cv2}]
+    set en [expr {-$qs*$vdd*1e15 - $base - $cv2}]
     return [list $dly $tr $en]
+}
+
+# pin energies at slew sl, Q held low (CLR_B low until 1 ns): CLK rises at t_clk and
+# falls a window later with E low, then E rises and falls with CLK low; supply
+# energy over one arc window from each edge's start
+proc pin_energy {i sl vdd} {
+    global char
+    set r [ramp $sl]; set f [ramp $char(edge)]
+    set t1 $char(t_clk); set w $char(win)
+    set c [seq_alter vclr_b [list 0 0 1 0 [expr {1+$f}] $vdd]]
+    append c [seq_alter vclk [list 0 0 $t1 0 [expr {$t1+$r}] $vdd [expr {$t1+$w}] $vdd [expr {$t1+$w+$r}] 0]]
+    set t2 [expr {$t1 + 2*$w}]
+    append c [seq_alter ve [list 0 0 $t2 0 [expr {$t2+$r}] $vdd [expr {$t2+$w}] $vdd [expr {$t2+$w+$r}] 0]]
+    set stop [expr {$t1 + 4*$w}]
+    append c "alter cq = [lindex $char(loads) 1]p\ntran 10p ${stop}n 0 $::TMAX\n"
+    foreach {name t} [list CLK_rise $t1 CLK_fall [expr {$t1+$w}] E_rise $t2 E_fall [expr {$t2+$w}]] {
+        append c [ctl_meas epin_${name}_$i integ i(vpwr) from=${t}n to=[expr {$t+$w}]n]
+    }
+    append c [ctl_meas epinq_$i find v(q) at=${stop}n]
+    return $c
 }
 
 proc char_control {cell deck corner} {
@@ -99,6 +120,9 @@ proc char_control {cell deck corner} {
         foreach ld $char(loads) { append c [table_point $i $j $sl $ld $vdd]; incr j }
         incr i
     }
+    # --- pin energies
+    set i 0
+    foreach sl $char(slews) { append c [pin_energy $i $sl $vdd]; incr i }
     # --- pin capacitance: charge drawn from the input's source over its 0->VDD edge (100 ps at 2 ns),
     #     Q cleared and no set: CLR_B with E, CLK low; E with CLK low; CLK with E low
     append c "alter cq = 1f\n"
@@ -141,14 +165,19 @@ proc char_control {cell deck corner} {
             " let t2 = 4e-9 - mid\n let t3 = t2 + ${f}e-9\n alter @vclr_b\[pwl\] = \[ 0 0 \$&t2 0 \$&t3 $V 20n $V \]\n tran 5p [expr {$end + 0.5}]n 0 $::TMAX\n let qv = 0\n meas tran qv find v(q) at=${end}n\n" \
             "qv > $v9"]
     }
-    # --- leakage per state (E CLK CLR_B Q), operating points; Q chosen by the deck's nodeset
-    foreach {dk states} [list $deck {0000 0100 1000 1100 0010 0110 1010} [file rootname $deck]_q1.cir {0011 0111 1011 1111}] {
-        append c "source $dk\n"
-        foreach st $states {
-            lassign [split $st ""] e k cb q
-            foreach s {ve vclk vclr_b} b [list $e $k $cb] { append c [seq_alter $s [list 0 [expr {$b*$V}] 1 [expr {$b*$V}]]] }
-            append c "op\necho RES leak_$st \$&i(vpwr)\necho RES leakq_$st \$&v(q)\n"
+    # --- leakage per state (E CLK CLR_B Q), held: CLR_B low until 1 ns clears Q; a state
+    # with Q high sets it with E and CLK high 1.5..2.5 ns; E, CLK, CLR_B take the state's
+    # levels at 4 ns (CLR_B low from the start when the state has it low)
+    foreach st [seq_leak_states] {
+        lassign [split $st ""] e k cb q
+        append c [seq_alter vclr_b [expr {$cb ? [list 0 0 1 0 [expr {1+$f}] $V] : [list 0 0]}]]
+        foreach s {ve vclk} b [list $e $k] {
+            set p [list 0 0]
+            if {$q} { lappend p 1.5 0 [expr {1.5+$f}] $V 2.5 $V [expr {2.5+$f}] 0 }
+            lappend p 4 0 [expr {4+$f}] [expr {$b*$V}]
+            append c [seq_alter $s $p]
         }
+        append c [ctl_leak leak_$st q]
     }
     append c "quit\n.endc\n.end\n"
     return $c
@@ -163,6 +192,9 @@ proc char_point_control {cell deck corner sl ld} {
     append c "quit\n.endc\n.end\n"
     return $c
 }
+
+# leakage states E CLK CLR_B Q (the ones the latch can hold)
+proc seq_leak_states {} { return {0000 0100 1000 1100 0010 0110 1010 0011 0111 1011 1111} }
 
 # arcs for tests/check_arc.tcl: {output related_pin table}
 proc char_arcs {} { return {{Q CLK cell_rise} {Q CLR_B cell_fall} {Q E cell_rise}} }
@@ -181,11 +213,24 @@ proc char_collect {cell corner res} {
     set cons {mpw_clk mpw_e mpw_clr rec_clk rec_e}
     foreach k $cons { if {![dict exists $res ${k}_endok]} { error "$k: no result" } }
     set out [dict create kind seqlatch slews $char(slews) loads $char(loads)]
+    # pin energies (fJ per edge, per slew) of CLK and E; Q must have stayed low
+    foreach pin {CLK E} {
+        foreach dir {rise fall} {
+            set e {}
+            for {set i 0} {$i < 5} {incr i} { lappend e [expr {-[dict get $res epin_${pin}_${dir}_$i]*$vdd*1e15}] }
+            dict set out pin_energy $pin $dir $e
+        }
+    }
+    for {set i 0} {$i < 5} {incr i} {
+        if {[dict get $res epinq_$i] > 0.1*$vdd} { error "Q set in the pin energy run $i" }
+    }
+    # an arc's energy is what its edge draws beyond the pin's own energy (CLR_B has none)
     foreach {arc pin} {clk CLK clr CLR_B e E} {
         set tabs {}
         for {set i 0} {$i < 5} {incr i} {
+            set base [expr {$pin eq "CLR_B" ? 0 : [lindex [dict get $out pin_energy $pin rise] $i]}]
             for {set j 0} {$j < 5} {incr j} {
-                foreach n {d t en} v [arc_values $cell $res $i $j $arc [lindex $char(loads) $j] $vdd] { dict lappend tabs $n $v }
+                foreach n {d t en} v [arc_values $cell $res $i $j $arc [lindex $char(loads) $j] $vdd $base] { dict lappend tabs $n $v }
             }
         }
         dict set out arc $pin $tabs
@@ -199,12 +244,12 @@ proc char_collect {cell corner res} {
     dict set out mpw CLR_B [expr {[dict get $res mpw_clr]*1e9}]
     dict set out recovery CLK [expr {[dict get $res rec_clk]*1e9}]
     dict set out recovery E [expr {[dict get $res rec_e]*1e9}]
-    foreach st {0000 0100 1000 1100 0010 0110 1010 0011 0111 1011 1111} {
-        set q [dict get $res leakq_$st]
+    foreach st [seq_leak_states] {
+        set q [dict get $res leak_${st}_q]
         if {([string index $st 3] && $q < 0.9*$vdd) || (![string index $st 3] && $q > 0.1*$vdd)} {
-            error "leakage state E CLK CLR_B Q = $st: operating point found Q = $q V"
+            error "leakage state E CLK CLR_B Q = $st: held Q = $q V"
         }
-        dict set out leak $st [expr {-[dict get $res leak_$st] * $vdd * 1e9}]
+        dict set out leak $st [leak_value $res leak_$st $vdd]
     }
     return $out
 }

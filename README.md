@@ -115,6 +115,12 @@ sweeps the flag window for each D edge and reports the window both share; its
 gates (no arrival missed and unflagged before the window or before the falling
 edge, the window's width, the search ends) are each fed a sweep result just inside
 and just past their limits (`tests/flop_sweep_gates.tcl`).
+Liberty power (`tests/lib_power.tcl`, `tests/power_sim.tcl`, see Library views):
+shared cases c-02 and c-04 (`tests/fixtures/`) on the tt library this run made, with
+damaged copies (energies x1000, CLK's energy removed, a leakage x41) that must fail;
+`report_power` of one cell of each kind against ngspice (`tests/cases/power_sim.txt`);
+each bound and the leakage settling gate (`tests/leak_settle.tcl`) fed values just
+inside and just past it.
 Isolation: the views and arc checks on lib/ and on damaged copies of it (a Liberty
 cut off halfway, a halved table), started together in three rounds, must each give
 the verdicts they give alone.  So that verdicts do not depend on `-j` or on timing,
@@ -129,8 +135,39 @@ takes its scripts on standard input, and xschem keeps its undo in memory.
   and met1 shapes; the met2 straps inside a pin are written as OBS (a router landing on
   one would put a via pad within met2 spacing of the cell's other met2).
 - `meterflop__<corner>.lib`: from `flow/characterize.tcl` (one single-threaded ngspice session
-  per cell and corner, on the extraction with R and C) and `flow/liberty.tcl`;
-  each file's header names tool, models, corner, extraction and command.
+  per cell and corner, on the extraction with R and C, outputs loaded by capacitors
+  alone) and `flow/liberty.tcl`; each file's header names tool, models, corner,
+  extraction and command.  Power, as OpenSTA's `report_power` reads it (energy in pJ,
+  1 V x 1 pF; leakage in nW):
+  - flops and latches: CLK's energy per edge with D held, D's per edge with CLK
+    low (`internal_power` on the input pins, against their slew); Q's (and Q_N's)
+    energy per CLK arc is what that edge draws beyond CLK's own, shared by the
+    outputs that switch on it, less C_load VDD^2 on a rise (the tool books
+    0.5 C VDD^2 per output transition as switching power).  ERR and WARN carry no
+    energy: an error event's energy is not in the library.  The error latch:
+    CLK's and E's energy, Q's beyond them.
+  - comparators and me_err4_1: every cycle moves one output down and up whatever
+    the data, so the cycle's energy is on CLK, one `when` per input case (rise =
+    evaluate, fall = precharge less C_load VDD^2), less the static current of the
+    state, which is that state's leakage (me_ssdl_xor2_1 draws 0.115 mW while CLK
+    is low at tt).  X and X_N have no function, so OpenSTA gives them no activity: the
+    switching power of their loads counts only when the user sets it
+    (`set_power_activity -pins`).  The inputs' own toggling energy (A, B; A..D)
+    is not in the library: at activity 0.2 `report_power` reads me_dcvsl_xor2_1
+    7.7 % and me_err4_1 6 % under ngspice.
+  - leakage per state: the state set by a short stimulus (a comparator precharged,
+    then evaluated) and held 20 ms (Gear integration; the trapezoidal rule rings
+    on such steps); the mean supply current over 8-10 ms and 18-20 ms must agree
+    within 1 % (or 1e-5 nW, the file's last digit).  me_saff_1/_2 do not hold CLK D Q = 101 and 110 (Q is lost with CLK
+    held high after D changed, issue 33): the file has no leakage for them.  The
+    delay element (static): operating points.
+  - checked in `make test` (`tests/lib_power.tcl`, `tests/power_sim.tcl`): shared
+    cases c-02 (`report_power` of one me_edff_1: 11.7 uW at tt against the 12.46 uW
+    ngspice gave, allowed 9.4-15.6) and c-04 (me_edff_1 `!CLK&!D&!Q` leakage 0.455
+    nW, allowed 0.38-0.65); `report_power` of nine cells (every kind but the error
+    latch, whose power with no error is below what the comparison resolves) against
+    ngspice on the extraction with the same stimulus, within 25 % (measured: 0.92 to
+    1.06).
 - `meterflop.v`: behavioural models with specify blocks; `meterflop.spice`:
   the schematics' transistor netlists for block LVS.
 

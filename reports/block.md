@@ -57,42 +57,42 @@ receive them while transparent and borrow the time (OpenSTA reports borrowed tim
 
 | corner | setup ns | hold ns |
 |---|---|---|
-| tt_025C_1v80 | 0.000 | 0.171 |
-| ss_100C_1v60 | 0.000 | 0.169 |
+| tt_025C_1v80 | 0.000 | 0.146 |
+| ss_100C_1v60 | 0.000 | 0.139 |
 
 ## Runtime of each step (s)
 
 | step | s |
 |---|---|
-| synth | 1.256 |
-| pnr | 322.685 |
-| rails | 0.38 |
-| sta_tt_025C_1v80 | 0.637 |
-| sta_ss_100C_1v60 | 0.629 |
-| sta_damage | 0.637 |
-| merge | 2.617 |
-| drc_klayout | 6.727 |
-| drc_magic | 4.128 |
-| extract | 1.618 |
-| lvs | 0.742 |
-| sim | 0.23 |
-| sim_damage1 | 0.222 |
-| sim_damage2 | 0.222 |
+| synth | 1.394 |
+| pnr | 358.428 |
+| rails | 0.441 |
+| sta_tt_025C_1v80 | 0.664 |
+| sta_ss_100C_1v60 | 0.746 |
+| sta_damage | 0.603 |
+| merge | 2.784 |
+| drc_klayout | 8.327 |
+| drc_magic | 5.08 |
+| extract | 1.755 |
+| lvs | 1.124 |
+| sim | 0.214 |
+| sim_damage1 | 0.198 |
+| sim_damage2 | 0.268 |
 
 Inside OpenROAD:
 
 | step | s |
 |---|---|
-| read | 0.74 |
-| floorplan | 0.01 |
+| read | 0.62 |
+| floorplan | 0.00 |
 | tapcell | 0.00 |
-| pdn | 0.03 |
-| global_place | 1.00 |
+| pdn | 0.01 |
+| global_place | 1.51 |
 | detailed_place | 0.03 |
-| global_route | 0.07 |
-| detailed_route | 320.24 |
-| write | 0.04 |
-| rcx | 0.03 |
+| global_route | 0.11 |
+| detailed_route | 355.39 |
+| write | 0.05 |
+| rcx | 0.04 |
 
 ## How it is built
 

@@ -16,17 +16,17 @@ Pins (netlist order): A B C D CLK X X_N VPWR VPB VGND VNB. Size: 12.42 x 2.72 um
 
 ## Timing, power and margins per corner
 
-Delays from the Liberty tables at CLK slew 0.06 ns and load 0.0030 pF (CLK->X fall: case 0000 through the 4-high stack and its foot; CLK->X_N fall: worst one-input case); setup/hold worst over A..D rising/falling (hold is to the falling CLK edge). Leakage: min-max over the 16 input states with CLK low / CLK high (operating points, each checked to hold the state the cell holds in use).
+Delays from the Liberty tables at CLK slew 0.06 ns and load 0.0030 pF (CLK->X fall: case 0000 through the 4-high stack and its foot; CLK->X_N fall: worst one-input case); setup/hold worst over A..D rising/falling (hold is to the falling CLK edge). Leakage: min-max over the 16 input states with CLK low / CLK high (each state precharged, evaluated when CLK is high, held 20 ms and checked to be the state the cell holds in use).
 
 | corner | CLK->X fall ns | CLK->X_N fall ns | CLK->X / X_N rise (precharge) ns | setup ns | hold ns | min CLK high / low ns | pin cap A / B / C / D / CLK fF | keeper: node after 1 us / extra current | charge-sharing min V (trip) | noise pulse V | precharge width ns | leakage nW CLK=0 / CLK=1 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.1384 | 0.0765 | 0.2091 / 0.2025 | 0.0732 | -0.1279 | 0.1385 / 0.2983 | 5.22 / 5.48 / 4.52 / 5.06 / 7.69 | 1.800 V / 9.21 uA | 1.794 (0.797) | 1.357 | 0.551 | 0.0085-0.3269 / 0.0587-0.3658 |
 | ss_100C_1v60 | 0.2384 | 0.1164 | 0.2778 / 0.2747 | 0.0885 | -0.1689 | 0.2144 / 0.4230 | 5.20 / 5.46 / 4.50 / 5.04 / 7.57 | 1.600 V / 0.72 uA | 1.595 (0.733) | 1.444 | 0.731 | 0.0806-2.8235 / 0.5020-3.1775 |
-| ff_n40C_1v95 | 0.0906 | 0.0555 | 0.1646 / 0.1578 | 0.0631 | -0.1006 | 0.1034 / 0.2282 | 5.24 / 5.50 / 4.54 / 5.08 / 7.76 | - | - | - | - | 0.0006-0.0321 / 0.0046-0.0352 |
-| ss_125C_1v60 | 0.2463 | 0.1197 | 0.2671 / 0.2652 | 0.0834 | -0.1758 | 0.2202 / 0.4152 | 5.22 / 5.47 / 4.51 / 5.05 / 7.58 | 1.600 V / 0.92 uA | 1.595 (0.744) | 1.469 | 0.721 | 0.3422-8.9769 / 1.7434-10.2070 |
+| ff_n40C_1v95 | 0.0906 | 0.0555 | 0.1646 / 0.1578 | 0.0631 | -0.1006 | 0.1034 / 0.2282 | 5.24 / 5.50 / 4.54 / 5.08 / 7.76 | - | - | - | - | 0.0006-0.0321 / 0.0046-0.0353 |
+| ss_125C_1v60 | 0.2463 | 0.1197 | 0.2671 / 0.2652 | 0.0834 | -0.1758 | 0.2202 / 0.4152 | 5.22 / 5.47 / 4.51 / 5.05 / 7.58 | 1.600 V / 0.92 uA | 1.595 (0.744) | 1.469 | 0.721 | 0.3422-8.9769 / 1.7435-10.2070 |
 | ff_125C_1v95 | 0.1178 | 0.0670 | 0.1415 / 0.1385 | 0.0529 | -0.1143 | 0.1268 / 0.2048 | 5.31 / 5.56 / 4.61 / 5.14 / 7.89 | 1.950 V / 24.71 uA | 1.942 (0.893) | 1.402 | 0.424 | 5.0911-238.0853 / 68.6915-295.3353 |
-| sf_025C_1v80 | 0.1186 | 0.0671 | 0.2667 / 0.2553 | 0.0910 | -0.1074 | 0.1210 / 0.3919 | 5.20 / 5.45 / 4.50 / 5.04 / 7.68 | - | - | - | - | 0.0335-0.1141 / 0.0122-0.1976 |
-| fs_025C_1v80 | 0.1633 | 0.0880 | 0.1716 / 0.1686 | 0.0580 | -0.1416 | 0.1618 / 0.2360 | 5.25 / 5.50 / 4.55 / 5.08 / 7.71 | - | - | - | - | 0.0007-4.4577 / 1.2103-5.6661 |
+| sf_025C_1v80 | 0.1186 | 0.0671 | 0.2667 / 0.2553 | 0.0910 | -0.1074 | 0.1210 / 0.3919 | 5.20 / 5.45 / 4.50 / 5.04 / 7.68 | - | - | - | - | 0.0336-0.1141 / 0.0123-0.1976 |
+| fs_025C_1v80 | 0.1633 | 0.0880 | 0.1716 / 0.1686 | 0.0580 | -0.1416 | 0.1618 / 0.2360 | 5.25 / 5.50 / 4.55 / 5.08 / 7.71 | - | - | - | - | 0.0008-4.4578 / 1.2103-5.6661 |
 
 Margin bounds (flow/margin/or4.tcl, the comparators' bounds): a held-high node stays above 0.8 VDD for 1 us of evaluate (cases 0000 for X_N; one input high, the leakiest for X, and 1111); charge sharing (every previous case -> 0000 and the four one-input cases, inputs changed in mid-precharge) leaves it above the trip point of the next stage (a kit inv_1, measured); the largest harmless 0.2 ns input pulse during evaluate is at least 0.25 VDD; the precharge width (worst of X and X_N) is at most 1.0 ns.
 
