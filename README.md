@@ -118,7 +118,8 @@ and just past their limits (`tests/flop_sweep_gates.tcl`).
 Liberty power (`tests/lib_power.tcl`, `tests/power_sim.tcl`, see Library views):
 shared cases c-02 and c-04 (`tests/fixtures/`) on the tt library this run made, with
 damaged copies (energies x1000, CLK's energy removed, a leakage x41) that must fail;
-`report_power` of one cell of each kind against ngspice (`tests/cases/power_sim.txt`);
+`report_power` of nine cells, every kind but the set/clear latch, against ngspice
+(`tests/cases/power_sim.txt`);
 each bound and the leakage settling gate (`tests/leak_settle.tcl`) fed values just
 inside and just past it.
 Isolation: the views and arc checks on lib/ and on damaged copies of it (a Liberty
@@ -158,9 +159,9 @@ takes its scripts on standard input, and xschem keeps its undo in memory.
   - leakage per state: the state set by a short stimulus (a comparator precharged,
     then evaluated) and held 20 ms (Gear integration; the trapezoidal rule rings
     on such steps); the mean supply current over 8-10 ms and 18-20 ms must agree
-    within 1 % (or 1e-5 nW, the file's last digit).  me_saff_1/_2 do not hold CLK D Q = 101 and 110 (Q is lost with CLK
-    held high after D changed, issue 33): the file has no leakage for them.  The
-    delay element (static): operating points.
+    within 1 % (or 1e-5 nW, the file's last digit).  me_saff_1/_2 do not hold
+    CLK D Q = 101 and 110 (Q is lost with CLK held high after D changed, issue 33):
+    the file has no leakage for them.  The delay element (static): operating points.
   - checked in `make test` (`tests/lib_power.tcl`, `tests/power_sim.tcl`): shared
     cases c-02 (`report_power` of one me_edff_1: 11.7 uW at tt against the 12.46 uW
     ngspice gave, allowed 9.4-15.6) and c-04 (me_edff_1 `!CLK&!D&!Q` leakage 0.455
