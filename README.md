@@ -31,7 +31,11 @@ Liberty of four extra corners is in lib/; fs_025C_1v80 has none, because the can
 flops' CLK->WARN arc does not switch there at the 0.9 ns CLK slew (the
 characterizer stops; reports/corners.md), and me_tdlat_1 fails its ERR hold margin
 at ff_125C_1v95 (its datasheet).  `tclsh tools/ci_time.tcl`
-measures `make test` on 2 cores into reports/ci_time.md.
+measures `make test` on 2 cores into reports/ci_time.md: last run 3055 s (50.9 min).
+The machine's speed varies: the run before it took 1.24x as long in sum (1.0-1.45x)
+for the stages the last change did not touch; at that speed this sign-off would take
+about 62 min, past the users' 60 (the Liberty power runs of issue 31 added about 15 %
+to characterization).
 
 ## Tools (found on this machine, used where they lie)
 
