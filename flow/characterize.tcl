@@ -37,8 +37,7 @@ set t0 [clock milliseconds]
 catch {exec ngspice -b run.sp << "" 2>@1} log
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 write_file $work/ngspice.log $log
-set res [dict create]
-foreach line [split $log \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k v]} { dict set res $k $v } }
+set res [ctl_results $log]
 if {[catch {char_collect $cell $corner $res} d]} { die $cell characterize "$corner: $d (see $work/ngspice.log)" }
 dict set d seconds $secs
 write_file $dict $d

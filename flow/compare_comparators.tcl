@@ -37,7 +37,7 @@ proc run_session {name ctl} {
     catch {exec ngspice -b run.sp << "" 2>@1} log
     write_file $d/ngspice.log $log
     set r [dict create seconds [expr {([clock milliseconds] - $t0)/1000.0}]]
-    foreach l [split $log \n] { if {[regexp {^RES (\S+) (\S+)} $l -> k v]} { dict set r $k $v } }
+    set r [dict merge $r [ctl_results $log]]
     return $r
 }
 

@@ -35,8 +35,7 @@ proc run_session {name ctl} {
     cd $d
     catch {exec ngspice -b run.sp << "" 2>@1} log
     write_file $d/ngspice.log $log
-    set r [dict create]
-    foreach l [split $log \n] { if {[regexp {^RES (\S+) (\S+)} $l -> k v]} { dict set r $k $v } }
+    set r [ctl_results $log]
     return $r
 }
 proc need {r k} { if {![dict exists $r $k] || [dict get $r $k] == -1} { die $::cell compare "no measurement $k" }; return [dict get $r $k] }

@@ -52,8 +52,22 @@ set TMAX 20p
 
 # ---- ngspice control-language helpers shared by the benches, characterizers and margins
 proc ramp {slew} { return [expr {$slew / 0.6}] }  ;# 20-80 % slew -> 0-100 % linear ramp
-# one measurement, printed as "RES name value" (-1 when the measurement fails)
-proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\n" }
+# one measurement, printed as "RES name value" (-1 when the measurement fails) and
+# by `print` as "name = value": echo keeps 6 digits, 0.1 ps of a time near 10 ns,
+# print keeps numdgt (15, set by spiceinit); ctl_results takes the longer one
+proc ctl_meas {name args} { return "let $name = -1\nmeas tran $name [join $args]\necho RES $name \$&$name\nprint $name\n" }
+# the results of a session's log: dict name -> value
+# (print writes names in lower case)
+proc ctl_results {log} {
+    set res [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^RES (\S+) (\S+)} $line -> k v]} { dict set res $k $v; set key([string tolower $k]) $k }
+    }
+    foreach line [split $log \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> k v] && [info exists key($k)] && [string is double -strict $v]} { dict set res $key($k) $v }
+    }
+    return $res
+}
 # Leakage of a held state: the sources set the state in the first ns and then
 # hold it for LEAK(hold); nodes between off devices drift for ms, so the mean
 # VPWR current over two windows late in the hold must agree within LEAK(settle)
@@ -134,5 +148,5 @@ proc model_samples_of {cell work tb} {
 # starts 2 threads by default (OMP_NUM_THREADS is not read), whose spin-waits
 # made two sessions on 2 cores run 10-40x slower (measured: 25 s alone, >90 s as a pair).
 proc spiceinit {dir} {
-    write_file $dir/.spiceinit "[read_file $::PDK/libs.tech/ngspice/spinit]\nset num_threads=1\n"
+    write_file $dir/.spiceinit "[read_file $::PDK/libs.tech/ngspice/spinit]\nset num_threads=1\nset numdgt=15\n"
 }

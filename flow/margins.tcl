@@ -23,8 +23,7 @@ foreach corner [lrange $argv 1 end] {
     set t0 [clock milliseconds]
     catch {exec ngspice -b run.sp << "" 2>@1} log
     write_file $work/ngspice.log $log
-    set res [dict create]
-    foreach l [split $log \n] { if {[regexp {^RES (\S+) (\S+)} $l -> k v]} { dict set res $k $v } }
+    set res [ctl_results $log]
     if {[catch {margin_check $cell $corner $res} m]} { die $cell margins "$corner: $m (see $work/ngspice.log)" }
     dict set m seconds [expr {([clock milliseconds] - $t0)/1000.0}]
     write_file $out/margins_$corner.dict $m

@@ -44,10 +44,7 @@ catch {exec ngspice -b run.sp << "" 2>@1} log
 set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fh [open $work/ngspice.log w]; puts $fh $log; close $fh
 # results: lines "RES name value"
-set res [dict create]
-foreach line [split $log \n] {
-    if {[regexp {^RES (\S+) (\S+)} $line -> k v]} { dict set res $k $v }
-}
+set res [ctl_results $log]
 if {[dict size $res] == 0} { die $cell simulate "ngspice gave no results (see $work/ngspice.log)" }
 dict set res ngspice_seconds $dt
 bench_check $cell $res $work $tag

@@ -60,8 +60,7 @@ write_file $work/ngspice.log $log
 # env KEEP keeps the run's folder (deck, ngspice.log) for a look
 cd $ROOT
 if {![info exists ::env(KEEP)]} { file delete -force $work }
-set res [dict create]
-foreach line [split $log \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k v]} { dict set res $k $v } }
+set res [ctl_results $log]
 if {[info procs char_arc_value] ne ""} {
     if {[catch {char_arc_value $cell $res $out $rel $kind $ld $vdd} sim]} { puts "FAIL $cell arc $corner $rel->$out: $sim"; exit }
 } else {

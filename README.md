@@ -104,7 +104,9 @@ by the test, re-simulated off the table grid (within 10 %); damage cases that
 each check must catch.
 Library: committed lib/ views equal the regenerated ones (LEF, Verilog, spice byte
 for byte; Liberty text byte for byte and each number within 1e-4 relative, since
-ngspice's last digits differ between hosts; a 0.1 % change is a damage it must catch), OpenSTA
+ngspice's last digits differ between hosts; a 0.1 % change is a damage it must catch;
+the measurements are read at 15 digits: echo's 6 left 0.1 ps of a time near 10 ns,
+and one host's last digit flipped a 0.47 ns delay by 2e-4), OpenSTA
 reads each Liberty, pins agree across LEF/Liberty/Verilog/spice, LEF pin shapes
 lie on the layout and hold an li1 grid point, no cell equals a kit cell
 (XOR of diffusion, poly, li1, met1).  Globally: the template derivation,

@@ -18,7 +18,7 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 | ss_100C_1v60 | 0.6956 / 0.4982 | 0.6820 (from CLK rise) / 0.7275 | 0.1562 / 0.4316 | -0.1250 / -0.1367 | CLK 2.08, D 8.54 | 83.8 | 3.217-5.407 |
 | ff_n40C_1v95 | 0.3505 / 0.2481 | 0.3276 (from CLK rise) / 0.3718 | 0.0625 / 0.2148 | -0.0605 / -0.0488 | CLK 2.16, D 8.87 | 124.4 | 0.028-0.062 |
 | ss_125C_1v60 | 0.6855 / 0.4862 | 0.6731 (from CLK rise) / 0.7111 | 0.1621 / 0.4141 | -0.1133 / -0.1367 | CLK 2.09, D 8.57 | 84.3 | 10.395-17.097 |
-| ff_125C_1v95 | 0.3575 / 0.2443 | 0.3368 (from CLK rise) / 0.3588 | 0.0742 / 0.1914 | -0.0371 / -0.0664 | CLK 2.24, D 9.13 | 133.0 | 240.154-459.923 |
+| ff_125C_1v95 | 0.3575 / 0.2443 | 0.3368 (from CLK rise) / 0.3588 | 0.0742 / 0.1914 | -0.0371 / -0.0664 | CLK 2.24, D 9.13 | 133.0 | 240.153-459.923 |
 | sf_025C_1v80 | 0.4997 / 0.3646 | 0.4800 (from CLK rise) / 0.5593 | 0.0801 / 0.3496 | -0.1250 / -0.0664 | CLK 2.11, D 8.72 | 105.0 | 0.042-0.091 |
 
 ## Bench (flow/benches/flop.tcl)
@@ -27,7 +27,7 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 
 | corner | vector delays ps | latest arrival Q takes ns (D rising / falling) | WARN window ns (width ps) | D rising / D falling window ns | supply energy of the vector fJ |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | clkq_fall 361, clkq_rise 505 | -0.121 (-0.086 / -0.121) | -0.329 .. -0.120 (210) | -0.329 .. -0.086 / -0.389 .. -0.120 | 1926.7 |
+| tt_025C_1v80 | clkq_fall 362, clkq_rise 505 | -0.121 (-0.086 / -0.121) | -0.329 .. -0.120 (210) | -0.329 .. -0.086 / -0.389 .. -0.120 | 1926.7 |
 | ss_100C_1v60 | clkq_fall 523, clkq_rise 724 | -0.174 (-0.145 / -0.174) | -0.635 .. -0.171 (463) | -0.648 .. -0.145 / -0.635 .. -0.171 | 1523.6 |
 
 ## Margins (flow/margin/flop.tcl)
