@@ -113,6 +113,20 @@ proc ctl_bisect {name pass fail run cond {probe_fail 0}} {
     append c " if ($cond)\n  set lo = \"\$midv\"\n else\n  set hi = \"\$midv\"\n end\nend\necho RES $name \$lo\necho RES ${name}_res \$hi\nset ${name}_v = \"\$lo\"\n"
     return $c
 }
+# A dynamic cell's CLK energy run (comparator, or4) at slew index i, slew sl, input case
+# `case` (inputs: control text holding the inputs at that case), from the precharged
+# start: evaluate (CLK rise start to fall start) and precharge (fall start to the next
+# rise), char(loads) index 1 on each output
+proc dyn_clock_energy_run {i sl case inputs vdd} {
+    global char
+    set P $char(period)
+    set r [ramp $sl]
+    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n$inputs"
+    append c "alter cx = [lindex $char(loads) 1]p\nalter cxn = [lindex $char(loads) 1]p\ntran 10p [expr {1.5*$P}]n 0 $::TMAX\n"
+    append c [ctl_meas eck_rise_${case}_$i integ i(vpwr) from=[expr {$P/2}]n to=${P}n]
+    append c [ctl_meas eck_fall_${case}_$i integ i(vpwr) from=${P}n to=[expr {1.5*$P}]n]
+    return $c
+}
 # A dynamic cell's CLK energies (fJ) for input case `case` (comparator, or4: RES
 # eck_rise_<case>_<i>, eck_fall_<case>_<i>, the evaluate and precharge halves of
 # char(period) with char(loads) index 1 on each output): {rise {per slew} fall {per

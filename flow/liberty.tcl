@@ -11,30 +11,24 @@ if {$outfile eq ""} { set outfile $ROOT/lib/meterflop__$corner.lib }
 source $ROOT/flow/char/comparator.tcl   ;# index values (char(slews), char(loads))
 
 proc f {v} { return [format %.5f $v] }
-proc row {vals} { set o {}; foreach v $vals { lappend o [f $v] }; return "\"[join $o {, }]\"" }
-proc table {name tmpl vals ind} {
+# energies: the characterizers measure fJ; the library's unit is 1 V x 1 pF = 1 pJ
+proc pj {v} { return [format %.7f [expr {$v / 1000.0}]] }
+proc row {vals {fmt f}} { set o {}; foreach v $vals { lappend o [$fmt $v] }; return "\"[join $o {, }]\"" }
+proc table {name tmpl vals ind {fmt f}} {
     set o "$ind$name ($tmpl) {\n$ind  values ("
     set rows {}
-    for {set i 0} {$i < 5} {incr i} { lappend rows [row [lrange $vals [expr {$i*5}] [expr {$i*5+4}]]] }
+    for {set i 0} {$i < 5} {incr i} { lappend rows [row [lrange $vals [expr {$i*5}] [expr {$i*5+4}]] $fmt] }
     append o "[join $rows ", \\\n$ind    "]);\n$ind}\n"
     return $o
 }
-# energies: the characterizers measure fJ; the library's unit is 1 V x 1 pF = 1 pJ
-proc pj {vals} { set o {}; foreach v $vals { lappend o [format %.7f [expr {$v / 1000.0}]] }; return $o }
-proc energy_table {name vals ind} {
-    set o "$ind$name (power_5x5) {\n$ind  values ("
-    set rows {}
-    for {set i 0} {$i < 5} {incr i} { lappend rows "\"[join [pj [lrange $vals [expr {$i*5}] [expr {$i*5+4}]]] {, }]\"" }
-    append o "[join $rows ", \\\n$ind    "]);\n$ind}\n"
-    return $o
-}
+proc energy_table {name vals ind} { return [table $name power_5x5 $vals $ind pj] }
 # an input pin's energy per edge against its own slew (no output switching)
 # rise and fall: fJ per slew; when: a condition or ""
 proc pin_energy {rise fall when ind} {
     set o "${ind}internal_power () {\n"
     if {$when ne ""} { append o "$ind  when : \"$when\";\n" }
     foreach {name vals} [list rise_power $rise fall_power $fall] {
-        append o "$ind  $name (power_in_5) {\n$ind    values (\"[join [pj $vals] {, }]\");\n$ind  }\n"
+        append o "$ind  $name (power_in_5) {\n$ind    values ([row $vals pj]);\n$ind  }\n"
     }
     return "$o$ind}\n"
 }

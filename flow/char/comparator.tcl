@@ -69,20 +69,6 @@ proc point_values {cell res i j o ld vdd} {
     return [list $cf $ft $cr $rt]
 }
 
-# CLK energy at slew sl with the inputs held at case ab (A B), from the precharged start:
-# evaluate (CLK rise start to fall start) and precharge (fall start to the next rise);
-# 3 fF on each output
-proc clock_energy {i sl ab vdd} {
-    global char
-    set P $char(period)
-    set r [ramp $sl]
-    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n"
-    foreach p {a b} v [split $ab ""] { append c "alter @v$p\[pulse\] = \[ [expr {$v*$vdd}] [expr {$v*$vdd}] 1n 50p 50p 1n 40n \]\n" }
-    append c "alter cx = [lindex $char(loads) 1]p\nalter cxn = [lindex $char(loads) 1]p\ntran 10p [expr {1.5*$P}]n 0 $::TMAX\n"
-    append c [ctl_meas eck_rise_${ab}_$i integ i(vpwr) from=[expr {$P/2}]n to=${P}n]
-    append c [ctl_meas eck_fall_${ab}_$i integ i(vpwr) from=${P}n to=[expr {1.5*$P}]n]
-    return $c
-}
 
 # A and B for the table runs: cycle k evaluates A = bit 0, B = bit 1 of k
 proc case_inputs {vdd} {
@@ -120,10 +106,14 @@ proc char_control {cell deck corner} {
         foreach ld $char(loads) { append c [table_point $i $j $sl $ld $vdd]; incr j }
         incr i
     }
-    # --- CLK energy per slew and input case
+    # --- CLK energy per slew and input case A B (flow/corners.tcl dyn_clock_energy_run)
     set i 0
     foreach sl $char(slews) {
-        foreach ab {00 10 01 11} { append c [clock_energy $i $sl $ab $vdd] }
+        foreach ab {00 10 01 11} {
+            set in ""
+            foreach p {a b} v [split $ab ""] { append in "alter @v$p\[pulse\] = \[ [expr {$v*$vdd}] [expr {$v*$vdd}] 1n 50p 50p 1n 40n \]\n" }
+            append c [dyn_clock_energy_run $i $sl $ab $in $vdd]
+        }
         incr i
     }
     # --- pin capacitance: charge drawn from each input source over its 0->VDD edge (others static low)

@@ -91,20 +91,6 @@ proc point_values {cell res i j o ld vdd} {
 
 # input cases DCBA of the CLK energy runs: none high, then A, B, C, D alone
 proc or4_energy_cases {} { return {0000 0001 0010 0100 1000} }
-# CLK energy at slew sl with the inputs held at DCBA, from the precharged start: evaluate
-# (CLK rise start to fall start) and precharge (fall start to the next rise); 3 fF on
-# each output
-proc clock_energy {i sl dcba vdd} {
-    global char
-    set P $char(period)
-    set r [ramp $sl]
-    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n"
-    foreach p {D C B A} b [split $dcba ""] { append c [src_level $p [expr {$b*$vdd}]] }
-    append c "alter cx = [lindex $char(loads) 1]p\nalter cxn = [lindex $char(loads) 1]p\ntran 10p [expr {1.5*$P}]n 0 $::TMAX\n"
-    append c [ctl_meas eck_rise_${dcba}_$i integ i(vpwr) from=[expr {$P/2}]n to=${P}n]
-    append c [ctl_meas eck_fall_${dcba}_$i integ i(vpwr) from=${P}n to=[expr {1.5*$P}]n]
-    return $c
-}
 
 proc char_point_control {cell deck corner sl ld} {
     global CORNER
@@ -128,10 +114,14 @@ proc char_control {cell deck corner} {
         foreach ld $char(loads) { append c [table_point $i $j $sl $ld $vdd]; incr j }
         incr i
     }
-    # CLK energy per slew and input case
+    # CLK energy per slew and input case DCBA (flow/corners.tcl dyn_clock_energy_run)
     set i 0
     foreach sl $char(slews) {
-        foreach dcba [or4_energy_cases] { append c [clock_energy $i $sl $dcba $vdd] }
+        foreach dcba [or4_energy_cases] {
+            set in ""
+            foreach p {D C B A} b [split $dcba ""] { append in [src_level $p [expr {$b*$vdd}]] }
+            append c [dyn_clock_energy_run $i $sl $dcba $in $vdd]
+        }
         incr i
     }
     # pin capacitance: charge drawn from each input source over its 0->VDD edge (others low, CLK low)
@@ -241,11 +231,12 @@ proc char_collect {cell corner res} {
     }
     # CLK energy (fJ per edge, per slew): DCBA = 0000, and the mean of the one-input cases
     dict set out pin_energy CLK 0000 [dyn_clock_energy $res 0000 [dict get $out leak] $vdd]
+    set cases [lmap dcba [lrange [or4_energy_cases] 1 end] { dyn_clock_energy $res $dcba [dict get $out leak] $vdd }]
     set one {}
     foreach dir {rise fall} {
         for {set i 0} {$i < 5} {incr i} {
             set e 0
-            foreach dcba [lrange [or4_energy_cases] 1 end] { set e [expr {$e + [lindex [dict get [dyn_clock_energy $res $dcba [dict get $out leak] $vdd] $dir] $i] / 4.0}] }
+            foreach ce $cases { set e [expr {$e + [lindex [dict get $ce $dir] $i] / 4.0}] }
             dict lappend one $dir $e
         }
     }
