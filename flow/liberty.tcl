@@ -129,10 +129,6 @@ proc liberty_flop {cell d} {
     set A [dict get $d arc]
     set ck $P(clock); set D $P(data)
     set L "  cell ($cell) {\n[lib_head $cell $d [list $ck $D $P(q)]]"
-    if {$P(leak_unheld) ne ""} {
-        append L "    /* states $ck $D $P(q) = [join $P(leak_unheld) {, }] are not held (Q is lost with $ck held high after $D\n"
-        append L "       changed, within the 20 ms hold): no leakage_power for them; cell_leakage_power is the mean of the others. */\n"
-    }
     if {$P(storage) eq "edge"} {
         append L "    ff (IQ,IQN) \{\n      next_state : \"$D\";\n      clocked_on : \"$ck\";\n"
     } else {

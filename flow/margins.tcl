@@ -2,7 +2,7 @@
 # netlist with parasitics; the bench kind's flow/margin/<kind>.tcl names the
 # nodes, stimuli and stated bounds.  Prints PASS/FAIL per margin and writes
 # build/<cell>/margins_<corner>.dict.
-# tclsh flow/margins.tcl <cell> <corner>...
+# tclsh flow/margins.tcl <cell> <corner>...   (env OUT: the folder of another extraction, a damaged copy's)
 source [file join [file dirname [info script]] env.tcl]
 source $ROOT/flow/corners.tcl
 set cell [lindex $argv 0]
@@ -10,7 +10,7 @@ need_cell $cell margins
 source [cell_dir $cell]/$cell.bench
 if {![file exists $ROOT/flow/margin/$bench(kind).tcl]} { die $cell margins "no margin bench for kind $bench(kind)" }
 source $ROOT/flow/margin/$bench(kind).tcl
-set out [build_dir $cell]
+set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : [build_dir $cell]}]
 set pex $out/$cell.pex.spice
 regsub -all {\n\+} [read_file $pex] " " t
 regexp -line "^\\.subckt $cell (.*)\$" $t -> ports

@@ -380,6 +380,7 @@ XMNIN X1 D F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMNINB X2 DN F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMNXS SN RN X1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMNXR RN SN X2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNSH X1 CLK X2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMPXS VPWR RN SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMPXR VPWR SN RN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMPPS VPWR CLK SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
@@ -404,12 +405,13 @@ XMNIN X1 D F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMNINB X2 DN F VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMNXS SN RN X1 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMNXR RN SN X2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
+XMNSH X1 CLK X2 VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.52 nf=1 m=1
 XMPXS VPWR RN SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMPXR VPWR SN RN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMPPS VPWR CLK SN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMPPR VPWR CLK RN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMNDN DN D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
-XMPDN VPWR D DN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNDN DN D VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
+XMPDN VPWR D DN VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1
 XMNQS1 Q SN m1 VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
 XMNQQ1 m1 Q_N VGND VNB sky130_fd_pr__nfet_01v8 L=0.15 W=0.55 nf=1 m=1
 XMPQS1 VPWR SN Q VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 nf=1 m=1

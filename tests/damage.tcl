@@ -51,7 +51,7 @@ proc lvs_of {out} {
 proc caught {kind check lines} {
     global cell
     if {[string match "*FAIL*" $lines]} {
-        puts "PASS $cell damage $kind: caught by $check ([string range [lindex $lines 0] 0 160])"
+        puts "PASS $cell damage $kind: caught by $check ([string range [lsearch -inline $lines FAIL*] 0 160])"
     } else {
         puts "FAIL $cell damage $kind: $check did not catch it ([lindex $lines 0])"
     }
@@ -176,7 +176,7 @@ if {[regexp -line {^string LEFsite meterflop_dh$} $t]} {
     caught vpwr_outer abut [verdicts [list {*}$MAGIC $ROOT/flow/abut.tcl]]
 }
 
-foreach kind {drc_spacing contact_removed gate_cut inputs_swapped} {
+foreach kind {drc_spacing contact_removed gate_cut inputs_swapped hold_path_removed} {
     if {![info exists bench(damage,$kind)]} { continue }
     set spec $bench(damage,$kind)
     switch $kind {
@@ -189,12 +189,19 @@ foreach kind {drc_spacing contact_removed gate_cut inputs_swapped} {
             catch {exec tclsh $ROOT/flow/drc_klayout.tcl $cell $out/$cell.gds $out/drc_klayout.txt 2>@1}
             caught $kind drc_klayout [verdicts [list tclsh $ROOT/tests/check_drc.tcl $cell klayout $out/drc_klayout.txt]]
         }
-        contact_removed - gate_cut {
+        contact_removed - gate_cut - hold_path_removed {
             # spec: {layer box} erased, optionally followed by a layer painted back
             lassign $spec layer x1 y1 x2 y2
             set edits [list [list erase $layer $x1 $y1 $x2 $y2]]
             foreach fill [lrange $spec 5 end] { lappend edits [list paint $fill $x1 $y1 $x2 $y2] }
-            caught $kind lvs [lvs_of [damaged $kind $edits]]
+            set out [damaged $kind $edits]
+            caught $kind lvs [lvs_of $out]
+            if {$kind eq "hold_path_removed"} {
+                # a device that keeps a value static taken out: the margins at tt must see the value lost
+                set ::env(OUT) $out
+                caught $kind margins [verdicts [list tclsh $ROOT/flow/margins.tcl $cell tt_025C_1v80]]
+                unset ::env(OUT)
+            }
         }
         inputs_swapped {
             # relabel: the two pins' labels exchanged in the copy's .mag text

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797414959
+timestamp 1797546264
 << checkpaint >>
 rect -1260 2087 2364 2396
 rect -1298 -999 2402 2087
@@ -16,24 +16,25 @@ rect 169 931 199 1041
 rect 261 931 291 1041
 rect 353 931 383 1041
 rect 445 931 475 1041
-rect 905 47 935 131
+rect 905 957 935 1041
 << scpmos >>
 rect 169 591 199 699
 rect 261 591 291 699
 rect 353 591 383 699
 rect 445 591 475 699
+rect 905 591 935 675
 rect 169 413 199 497
+rect 261 413 291 497
 rect 353 413 383 497
-rect 445 413 475 497
-rect 629 413 659 497
-rect 905 413 935 497
+rect 721 413 751 497
 << nmoslvt >>
 rect 169 47 199 151
 rect 261 47 291 151
 rect 353 47 383 151
-rect 445 47 475 151
-rect 537 47 567 151
 rect 629 47 659 151
+rect 721 47 751 151
+rect 813 47 843 151
+rect 905 47 935 151
 << ndiff >>
 rect 109 1021 169 1041
 rect 109 987 121 1021
@@ -55,6 +56,14 @@ rect 475 1021 535 1041
 rect 475 987 489 1021
 rect 523 987 535 1021
 rect 475 931 535 987
+rect 845 1021 905 1041
+rect 845 987 857 1021
+rect 891 987 905 1021
+rect 845 957 905 987
+rect 935 1021 995 1041
+rect 935 987 949 1021
+rect 983 987 995 1021
+rect 935 957 995 987
 rect 109 101 169 151
 rect 109 67 121 101
 rect 155 67 169 101
@@ -67,27 +76,27 @@ rect 291 101 353 151
 rect 291 67 305 101
 rect 339 67 353 101
 rect 291 47 353 67
-rect 383 101 445 151
+rect 383 101 443 151
 rect 383 67 397 101
-rect 431 67 445 101
-rect 383 47 445 67
-rect 475 101 537 151
-rect 475 67 489 101
-rect 523 67 537 101
-rect 475 47 537 67
-rect 567 101 629 151
-rect 567 67 581 101
+rect 431 67 443 101
+rect 383 47 443 67
+rect 569 101 629 151
+rect 569 67 581 101
 rect 615 67 629 101
-rect 567 47 629 67
-rect 659 101 719 151
+rect 569 47 629 67
+rect 659 101 721 151
 rect 659 67 673 101
-rect 707 67 719 101
-rect 659 47 719 67
-rect 845 101 905 131
-rect 845 67 857 101
+rect 707 67 721 101
+rect 659 47 721 67
+rect 751 101 813 151
+rect 751 67 765 101
+rect 799 67 813 101
+rect 751 47 813 67
+rect 843 101 905 151
+rect 843 67 857 101
 rect 891 67 905 101
-rect 845 47 905 67
-rect 935 101 995 131
+rect 843 47 905 67
+rect 935 101 995 151
 rect 935 67 949 101
 rect 983 67 995 101
 rect 935 47 995 67
@@ -112,49 +121,53 @@ rect 475 645 535 699
 rect 475 611 489 645
 rect 523 611 535 645
 rect 475 591 535 611
+rect 845 645 905 675
+rect 845 611 857 645
+rect 891 611 905 645
+rect 845 591 905 611
+rect 935 645 995 675
+rect 935 611 949 645
+rect 983 611 995 645
+rect 935 591 995 611
 rect 109 477 169 497
 rect 109 443 121 477
 rect 155 443 169 477
 rect 109 413 169 443
-rect 199 477 353 497
+rect 199 477 261 497
 rect 199 443 213 477
-rect 247 443 305 477
+rect 247 443 261 477
+rect 199 413 261 443
+rect 291 477 353 497
+rect 291 443 305 477
 rect 339 443 353 477
-rect 199 413 353 443
-rect 383 477 445 497
+rect 291 413 353 443
+rect 383 477 443 497
 rect 383 443 397 477
-rect 431 443 445 477
-rect 383 413 445 443
-rect 475 477 629 497
-rect 475 443 489 477
-rect 523 443 581 477
-rect 615 443 629 477
-rect 475 413 629 443
-rect 659 477 719 497
-rect 659 443 673 477
-rect 707 443 719 477
-rect 659 413 719 443
-rect 845 477 905 497
-rect 845 443 857 477
-rect 891 443 905 477
-rect 845 413 905 443
-rect 935 477 995 497
-rect 935 443 949 477
-rect 983 443 995 477
-rect 935 413 995 443
+rect 431 443 443 477
+rect 383 413 443 443
+rect 661 477 721 497
+rect 661 443 673 477
+rect 707 443 721 477
+rect 661 413 721 443
+rect 751 477 811 497
+rect 751 443 765 477
+rect 799 443 811 477
+rect 751 413 811 443
 << ndiffc >>
 rect 121 987 155 1021
 rect 213 987 247 1021
 rect 305 987 339 1021
 rect 397 987 431 1021
 rect 489 987 523 1021
+rect 857 987 891 1021
+rect 949 987 983 1021
 rect 121 67 155 101
 rect 213 67 247 101
 rect 305 67 339 101
 rect 397 67 431 101
-rect 489 67 523 101
 rect 581 67 615 101
 rect 673 67 707 101
+rect 765 67 799 101
 rect 857 67 891 101
 rect 949 67 983 101
 << pdiffc >>
@@ -163,20 +176,20 @@ rect 213 611 247 645
 rect 305 611 339 645
 rect 397 611 431 645
 rect 489 611 523 645
+rect 857 611 891 645
+rect 949 611 983 645
 rect 121 443 155 477
 rect 213 443 247 477
 rect 305 443 339 477
 rect 397 443 431 477
-rect 489 443 523 477
-rect 581 443 615 477
 rect 673 443 707 477
-rect 857 443 891 477
-rect 949 443 983 477
+rect 765 443 799 477
 << poly >>
 rect 169 1041 199 1067
 rect 261 1041 291 1067
 rect 353 1041 383 1067
 rect 445 1041 475 1067
+rect 905 1041 935 1067
 rect 169 883 199 931
 rect 157 867 211 883
 rect 157 833 167 867
@@ -196,78 +209,84 @@ rect 249 731 303 747
 rect 261 699 291 731
 rect 353 699 383 817
 rect 445 797 475 931
+rect 905 883 935 957
+rect 893 867 947 883
+rect 893 833 903 867
+rect 937 833 947 867
+rect 893 817 947 833
 rect 433 781 487 797
 rect 433 747 443 781
 rect 477 747 487 781
 rect 433 731 487 747
 rect 445 699 475 731
+rect 905 675 935 817
 rect 169 565 199 591
 rect 261 565 291 591
 rect 353 565 383 591
 rect 445 565 475 591
+rect 905 565 935 591
 rect 169 497 199 523
+rect 261 497 291 523
 rect 353 497 383 523
-rect 445 497 475 523
-rect 629 497 659 523
-rect 905 497 935 523
-rect 169 271 199 413
-rect 249 341 303 357
-rect 249 307 259 341
-rect 293 307 303 341
-rect 249 291 303 307
-rect 157 255 211 271
-rect 157 221 167 255
-rect 201 221 211 255
-rect 157 205 211 221
-rect 169 151 199 205
-rect 261 151 291 291
-rect 353 271 383 413
-rect 445 357 475 413
-rect 629 357 659 413
-rect 433 341 487 357
-rect 433 307 443 341
-rect 477 307 487 341
-rect 433 291 487 307
+rect 721 497 751 523
+rect 169 357 199 413
+rect 157 341 211 357
+rect 157 307 167 341
+rect 201 307 211 341
+rect 157 291 211 307
+rect 169 151 199 291
+rect 261 271 291 413
+rect 353 357 383 413
+rect 341 341 395 357
+rect 341 307 351 341
+rect 385 307 395 341
+rect 341 291 395 307
 rect 617 341 671 357
 rect 617 307 627 341
 rect 661 307 671 341
 rect 617 291 671 307
-rect 341 255 395 271
-rect 341 221 351 255
-rect 385 221 395 255
-rect 341 205 395 221
-rect 353 151 383 205
-rect 445 151 475 291
-rect 525 255 579 271
-rect 525 221 535 255
-rect 569 221 579 255
-rect 525 205 579 221
-rect 537 151 567 205
+rect 249 255 303 271
+rect 249 221 259 255
+rect 293 221 303 255
+rect 249 205 303 221
+rect 261 151 291 205
+rect 353 151 383 291
 rect 629 151 659 291
-rect 905 271 935 413
+rect 721 271 751 413
+rect 801 341 855 357
+rect 801 307 811 341
+rect 845 307 855 341
+rect 801 291 855 307
+rect 709 255 763 271
+rect 709 221 719 255
+rect 753 221 763 255
+rect 709 205 763 221
+rect 721 151 751 205
+rect 813 151 843 291
 rect 893 255 947 271
 rect 893 221 903 255
 rect 937 221 947 255
 rect 893 205 947 221
-rect 905 131 935 205
+rect 905 151 935 205
 rect 169 21 199 47
 rect 261 21 291 47
 rect 353 21 383 47
-rect 445 21 475 47
-rect 537 21 567 47
 rect 629 21 659 47
+rect 721 21 751 47
+rect 813 21 843 47
 rect 905 21 935 47
 << polycont >>
 rect 167 833 201 867
 rect 351 833 385 867
 rect 259 747 293 781
+rect 903 833 937 867
 rect 443 747 477 781
-rect 259 307 293 341
-rect 167 221 201 255
-rect 443 307 477 341
+rect 167 307 201 341
+rect 351 307 385 341
 rect 627 307 661 341
-rect 351 221 385 255
-rect 535 221 569 255
+rect 259 221 293 255
+rect 811 307 845 341
+rect 719 221 753 255
 rect 903 221 937 255
 << locali >>
 rect 0 1071 29 1105
@@ -291,10 +310,15 @@ rect 305 971 339 987
 rect 397 1021 431 1037
 rect 397 971 431 987
 rect 489 1021 523 1037
+rect 857 1021 891 1071
+rect 857 971 891 987
+rect 949 1021 983 1037
 rect 155 833 167 867
 rect 201 833 217 867
 rect 339 833 351 867
 rect 385 833 401 867
+rect 891 833 903 867
+rect 937 833 953 867
 rect 243 747 259 781
 rect 293 747 305 781
 rect 431 747 443 781
@@ -307,6 +331,9 @@ rect 305 561 339 611
 rect 397 595 431 611
 rect 489 645 523 661
 rect 489 561 523 611
+rect 857 645 891 661
+rect 857 561 891 611
+rect 949 595 983 611
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -323,47 +350,40 @@ rect 1075 527 1104 561
 rect 121 477 155 527
 rect 121 427 155 443
 rect 213 477 247 493
-rect 213 427 247 443
-rect 305 477 339 493
-rect 397 477 431 527
-rect 397 427 431 443
-rect 489 477 523 493
-rect 581 477 615 493
-rect 581 427 615 443
-rect 673 477 707 527
-rect 673 427 707 443
-rect 857 477 891 493
-rect 949 477 983 527
-rect 949 427 983 443
-rect 243 307 259 341
-rect 293 307 305 341
-rect 427 307 443 341
-rect 477 307 493 341
+rect 305 477 339 527
+rect 305 427 339 443
+rect 397 477 431 493
+rect 673 477 707 493
+rect 765 477 799 527
+rect 765 427 799 443
+rect 151 307 167 341
+rect 201 307 213 341
+rect 339 307 351 341
+rect 385 307 401 341
 rect 615 307 627 341
 rect 661 307 677 341
-rect 305 289 339 307
-rect 443 255 477 307
-rect 151 221 167 255
-rect 201 221 213 255
-rect 305 221 351 255
-rect 385 221 477 255
-rect 519 221 535 255
-rect 569 221 581 255
+rect 795 307 811 341
+rect 845 307 861 341
+rect 581 289 615 307
+rect 811 255 845 307
+rect 243 221 259 255
+rect 293 221 305 255
+rect 703 221 719 255
+rect 753 221 765 255
+rect 799 221 845 255
 rect 887 221 903 255
 rect 937 221 949 255
 rect 121 51 155 67
-rect 213 101 247 117
+rect 213 101 247 153
 rect 213 51 247 67
 rect 305 51 339 67
-rect 397 101 431 117
-rect 397 17 431 67
-rect 489 51 523 67
-rect 581 101 615 117
+rect 397 51 431 67
 rect 581 51 615 67
 rect 673 51 707 67
+rect 765 101 799 117
+rect 765 17 799 67
 rect 857 51 891 67
-rect 949 101 983 117
-rect 949 17 983 67
+rect 949 51 983 67
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -394,14 +414,19 @@ rect 121 987 155 1003
 rect 121 969 155 987
 rect 489 987 523 1003
 rect 489 969 523 987
+rect 949 987 983 1003
+rect 949 969 983 987
 rect 121 833 155 867
 rect 305 833 339 867
+rect 857 833 891 867
 rect 305 747 339 781
 rect 397 747 431 781
 rect 213 645 247 663
 rect 213 629 247 645
 rect 397 645 431 663
 rect 397 629 431 645
+rect 949 645 983 663
+rect 949 629 983 645
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -414,27 +439,33 @@ rect 765 527 799 561
 rect 857 527 891 561
 rect 949 527 983 561
 rect 1041 527 1075 561
-rect 305 443 339 459
-rect 305 425 339 443
-rect 489 443 523 459
-rect 489 425 523 443
-rect 857 443 891 459
-rect 857 425 891 443
+rect 213 443 247 459
+rect 213 425 247 443
+rect 397 443 431 459
+rect 397 425 431 443
+rect 673 443 707 459
+rect 673 425 707 443
+rect 213 307 247 341
 rect 305 307 339 341
 rect 581 307 615 341
-rect 213 221 247 255
-rect 581 221 615 255
+rect 305 221 339 255
+rect 765 221 799 255
 rect 949 221 983 255
+rect 213 153 247 187
 rect 121 101 155 119
 rect 121 85 155 101
 rect 305 101 339 119
 rect 305 85 339 101
-rect 489 101 523 119
-rect 489 85 523 101
+rect 397 101 431 119
+rect 397 85 431 101
+rect 581 101 615 119
+rect 581 85 615 101
 rect 673 101 707 119
 rect 673 85 707 101
 rect 857 101 891 119
 rect 857 85 891 101
+rect 949 101 983 119
+rect 949 85 983 101
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -493,12 +524,28 @@ rect 474 1003 538 1009
 rect 474 969 489 1003
 rect 523 969 538 1003
 rect 474 672 538 969
+rect 934 1003 998 1009
+rect 934 969 949 1003
+rect 983 969 998 1003
+rect 934 944 998 969
+rect 842 892 848 944
+rect 900 892 906 944
+rect 842 867 906 892
+rect 842 833 857 867
+rect 891 833 906 867
+rect 842 827 906 833
+rect 934 892 940 944
+rect 992 892 998 944
 rect 290 620 296 672
 rect 348 620 354 672
 rect 382 620 388 672
 rect 440 620 446 672
 rect 474 620 480 672
 rect 532 620 538 672
+rect 934 663 998 892
+rect 934 629 949 663
+rect 983 629 998 663
+rect 934 623 998 629
 rect 0 561 1104 592
 rect 0 527 29 561
 rect 63 527 121 561
@@ -516,60 +563,79 @@ rect 1075 527 1104 561
 rect 0 496 1104 527
 rect 106 416 112 468
 rect 164 416 170 468
+rect 198 416 204 468
+rect 256 416 262 468
 rect 290 416 296 468
 rect 348 416 354 468
-rect 474 459 538 465
-rect 474 425 489 459
-rect 523 425 538 459
 rect 106 119 170 416
-rect 290 341 354 347
+rect 198 341 262 347
+rect 198 332 213 341
+rect 247 332 262 341
 rect 198 280 204 332
 rect 256 280 262 332
-rect 198 255 262 280
-rect 198 221 213 255
-rect 247 221 262 255
-rect 198 215 262 221
+rect 290 341 354 416
 rect 290 307 305 341
 rect 339 307 354 341
-rect 290 264 354 307
-rect 474 332 538 425
-rect 474 280 480 332
-rect 532 280 538 332
-rect 566 416 572 468
-rect 624 416 630 468
-rect 566 341 630 416
+rect 290 301 354 307
+rect 382 459 446 465
+rect 382 425 397 459
+rect 431 425 446 459
+rect 382 332 446 425
+rect 658 459 722 465
+rect 658 425 673 459
+rect 707 425 722 459
+rect 382 280 388 332
+rect 440 280 446 332
+rect 566 348 572 400
+rect 624 348 630 400
+rect 566 341 630 348
 rect 566 307 581 341
 rect 615 307 630 341
-rect 842 459 906 465
-rect 842 425 857 459
-rect 891 425 906 459
 rect 566 301 630 307
+rect 658 332 722 425
 rect 658 280 664 332
 rect 716 280 722 332
+rect 934 348 940 400
+rect 992 348 998 400
 rect 290 212 296 264
 rect 348 212 354 264
-rect 566 255 630 261
-rect 566 221 581 255
-rect 615 221 630 255
-rect 566 128 630 221
+rect 198 144 204 196
+rect 256 144 262 196
 rect 106 85 121 119
 rect 155 85 170 119
 rect 106 79 170 85
 rect 290 76 296 128
 rect 348 76 354 128
-rect 474 76 480 128
-rect 532 76 538 128
-rect 566 76 572 128
-rect 624 76 630 128
-rect 658 119 722 280
+rect 382 119 446 280
+rect 750 212 756 264
+rect 808 212 814 264
+rect 934 255 998 348
+rect 934 221 949 255
+rect 983 221 998 255
+rect 934 215 998 221
+rect 382 85 397 119
+rect 431 85 446 119
+rect 382 79 446 85
+rect 566 144 572 196
+rect 624 144 630 196
+rect 566 119 630 144
+rect 566 85 581 119
+rect 615 85 630 119
+rect 566 79 630 85
+rect 658 144 664 196
+rect 716 144 722 196
+rect 658 119 722 144
 rect 658 85 673 119
 rect 707 85 722 119
 rect 658 79 722 85
-rect 842 128 906 425
-rect 934 212 940 264
-rect 992 212 998 264
-rect 842 76 848 128
-rect 900 76 906 128
+rect 842 144 848 196
+rect 900 144 906 196
+rect 842 119 906 144
+rect 842 85 857 119
+rect 891 85 906 119
+rect 842 79 906 85
+rect 934 76 940 128
+rect 992 76 998 128
 rect 0 17 1104 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -599,6 +665,8 @@ rect 155 833 164 867
 rect 112 824 164 833
 rect 296 960 348 1012
 rect 388 960 440 1012
+rect 848 892 900 944
+rect 940 892 992 944
 rect 296 620 348 672
 rect 388 663 440 672
 rect 388 629 397 663
@@ -607,37 +675,48 @@ rect 431 629 440 663
 rect 388 620 440 629
 rect 480 620 532 672
 rect 112 416 164 468
-rect 296 459 348 468
-rect 296 425 305 459
-rect 305 425 339 459
-rect 339 425 348 459
-rect 296 416 348 425
-rect 204 280 256 332
-rect 480 280 532 332
-rect 572 416 624 468
+rect 204 459 256 468
+rect 204 425 213 459
+rect 213 425 247 459
+rect 247 425 256 459
+rect 204 416 256 425
+rect 296 416 348 468
+rect 204 307 213 332
+rect 213 307 247 332
+rect 247 307 256 332
+rect 204 280 256 307
+rect 388 280 440 332
+rect 572 348 624 400
 rect 664 280 716 332
-rect 296 212 348 264
+rect 940 348 992 400
+rect 296 255 348 264
+rect 296 221 305 255
+rect 305 221 339 255
+rect 339 221 348 255
+rect 296 212 348 221
+rect 204 187 256 196
+rect 204 153 213 187
+rect 213 153 247 187
+rect 247 153 256 187
+rect 204 144 256 153
 rect 296 119 348 128
 rect 296 85 305 119
 rect 305 85 339 119
 rect 339 85 348 119
 rect 296 76 348 85
-rect 480 119 532 128
-rect 480 85 489 119
-rect 489 85 523 119
-rect 523 85 532 119
-rect 480 76 532 85
-rect 572 76 624 128
-rect 940 255 992 264
-rect 940 221 949 255
-rect 949 221 983 255
-rect 983 221 992 255
-rect 940 212 992 221
-rect 848 119 900 128
-rect 848 85 857 119
-rect 857 85 891 119
-rect 891 85 900 119
-rect 848 76 900 85
+rect 756 255 808 264
+rect 756 221 765 255
+rect 765 221 799 255
+rect 799 221 808 255
+rect 756 212 808 221
+rect 572 144 624 196
+rect 664 144 716 196
+rect 848 144 900 196
+rect 940 119 992 128
+rect 940 85 949 119
+rect 949 85 983 119
+rect 983 85 992 119
+rect 940 76 992 85
 << metal2 >>
 rect 106 960 112 1012
 rect 164 1000 170 1012
@@ -653,8 +732,10 @@ rect 290 960 296 972
 rect 348 960 354 1012
 rect 382 960 388 1012
 rect 440 1000 446 1012
-rect 440 972 704 1000
+rect 440 972 1072 1000
 rect 440 960 446 972
+rect 842 932 848 944
+rect 584 904 848 932
 rect 106 864 112 876
 rect 32 836 112 864
 rect 32 456 60 836
@@ -676,57 +757,76 @@ rect 106 456 112 468
 rect 32 428 112 456
 rect 106 416 112 428
 rect 164 456 170 468
-rect 290 456 296 468
-rect 164 428 296 456
+rect 198 456 204 468
+rect 164 428 204 456
 rect 164 416 170 428
+rect 198 416 204 428
+rect 256 456 262 468
+rect 290 456 296 468
+rect 256 428 296 456
+rect 256 416 262 428
 rect 290 416 296 428
-rect 348 456 354 468
-rect 566 456 572 468
-rect 348 428 572 456
-rect 348 416 354 428
-rect 566 416 572 428
-rect 624 416 630 468
-rect 676 332 704 972
+rect 348 416 354 468
+rect 584 400 612 904
+rect 842 892 848 904
+rect 900 892 906 944
+rect 934 892 940 944
+rect 992 892 998 944
+rect 952 400 980 892
+rect 566 348 572 400
+rect 624 348 630 400
+rect 934 348 940 400
+rect 992 348 998 400
 rect 198 280 204 332
 rect 256 320 262 332
-rect 474 320 480 332
-rect 256 292 480 320
+rect 382 320 388 332
+rect 256 292 388 320
 rect 256 280 262 292
-rect 474 280 480 292
-rect 532 320 538 332
+rect 382 280 388 292
+rect 440 320 446 332
 rect 658 320 664 332
-rect 532 292 664 320
-rect 532 280 538 292
+rect 440 292 664 320
+rect 440 280 446 292
 rect 658 280 664 292
-rect 716 280 722 332
+rect 716 320 722 332
+rect 1044 320 1072 972
+rect 716 292 1072 320
+rect 716 280 722 292
 rect 290 212 296 264
 rect 348 252 354 264
-rect 934 252 940 264
-rect 348 224 940 252
+rect 750 252 756 264
+rect 348 224 756 252
 rect 348 212 354 224
-rect 934 212 940 224
-rect 992 212 998 264
+rect 750 212 756 224
+rect 808 212 814 264
+rect 198 144 204 196
+rect 256 184 262 196
+rect 566 184 572 196
+rect 256 156 572 184
+rect 256 144 262 156
+rect 566 144 572 156
+rect 624 144 630 196
+rect 658 144 664 196
+rect 716 184 722 196
+rect 842 184 848 196
+rect 716 156 848 184
+rect 716 144 722 156
+rect 842 144 848 156
+rect 900 144 906 196
 rect 290 76 296 128
 rect 348 116 354 128
-rect 474 116 480 128
-rect 348 88 480 116
+rect 934 116 940 128
+rect 348 88 940 116
 rect 348 76 354 88
-rect 474 76 480 88
-rect 532 76 538 128
-rect 566 76 572 128
-rect 624 116 630 128
-rect 842 116 848 128
-rect 624 88 848 116
-rect 624 76 630 88
-rect 842 76 848 88
-rect 900 76 906 128
+rect 934 76 940 88
+rect 992 76 998 128
 << labels >>
 rlabel viali 138 102 138 102 0 SN
-rlabel viali 690 102 690 102 0 RN
-rlabel viali 874 102 874 102 0 DN
-rlabel locali 305 221 385 255 0 CLK
+rlabel viali 414 102 414 102 0 RN
+rlabel viali 966 986 966 986 0 DN
+rlabel locali 719 221 799 255 0 CLK
 port 1 nsew signal input
-rlabel locali 259 307 339 341 0 D
+rlabel locali 581 307 661 341 0 D
 port 2 nsew signal input
 rlabel locali 121 969 155 987 0 Q
 port 3 nsew signal output

@@ -1,55 +1,29 @@
 # Layout of me_saff_1: sense-amplifier flop, double height, 12 sites.
-# Lower half: the sense amplifier.  n row (lvt), one diffusion with the foot in
-# two fingers around a shared VGND:  SN -RN- X1 -D- F -CLK- VGND -CLK- F -DN- X2 -SN- RN
-# p row: cross-coupled and precharge pfets on the same gate columns,
-#   VPWR -RN- SN . SN -CLK- VPWR -CLK- RN . RN -SN- VPWR   (. = gate-free diffusion)
+# Lower half: the sense amplifier (saff_lower_half.tcl).
 # Upper half: NAND SR latch (n row Q -SN- m1 -Q_N- VGND -Q- m2 -RN- Q_N, p row
-# VPWR -SN- Q -Q_N- VPWR -Q- Q_N -RN- VPWR) and the D_N inverter.
+# VPWR -SN- Q -Q_N- VPWR -Q- Q_N -RN- VPWR) and the D_N inverter (columns 9-10).
 mf::begin me_saff_1 12 2
-
-mf::half lower
-mf::chain n 1 0.52 {SN {RN sense} X1 {D sense} F {CLK eval} VGND {CLK eval} F {DN sense} X2 {SN sense} RN}
-mf::chain p 1 0.42 {VPWR {RN pullup} SN - SN {CLK precharge} VPWR {CLK precharge} RN - RN {SN pullup} VPWR}
-mf::chain n 9 0.42 {DN {D logic_n} VGND}
-mf::chain p 9 0.42 {DN {D logic_p} VPWR}
-foreach {t row} {4 n 1 p 4 p 7 p 10 n 10 p} { mf::tie $t $row }
-# the two foot gates: lo and hi contacts joined on li1
-mf::pad 4 lo; mf::pad 5 hi
-mf::wire locali 0.17 [list [mf::gx 4] 1.19 [mf::gx 5] 1.19 [mf::gx 5] 1.62]
-mf::probe SN 1 n
-mf::probe RN 7 n
-mf::probe DN 9 n
-# options narrowed by hand to the plan that fits (the search is then short)
-set SN_lo [list [mf::at_term 1 n] [mf::at_term 3 p] [lrange [mf::at_pad 7 hi] 0 0]]
-set RN_lo [list [mf::at_term 7 n] [mf::at_term 5 p] [lrange [mf::at_pad 2 lo] 1 1]]
-set F_lo  [list [mf::at_term 3 n] [mf::at_term 5 n]]
-set D_lo  [list [lrange [mf::at_pad 3 hi] 1 1] [lrange [mf::at_pad 10 lo] 1 1]]
-set DN_lo [list [lrange [mf::at_pad 6 lo] 1 1] [mf::at_term 9 n] [mf::at_term 9 p]]
-set CLK   [list [lrange [mf::at_pad 4 lo] 0 0]]
+source [cell_dir me_saff_1]/saff_lower_half.tcl
 
 mf::half upper
 mf::chain n 1 0.55 {Q {SN logic_n} m1 {Q_N logic_n} VGND {Q logic_n} m2 {RN logic_n} Q_N}
 mf::chain p 1 0.54 {VPWR {SN logic_p} Q {Q_N logic_p} VPWR {Q logic_p} Q_N {RN logic_p} VPWR}
-foreach {t row} {3 n 1 p 3 p 5 p} { mf::tie $t $row }
+mf::chain n 9 0.42 {VGND {D logic_n} DN}
+mf::chain p 9 0.42 {VPWR {D logic_p} DN}
+foreach {t row} {3 n 1 p 3 p 5 p 9 n 9 p} { mf::tie $t $row }
+mf::probe DN 10 n
 set SN_up [list [mf::at_pad 2 lo]]
 set RN_up [list [mf::at_pad 5 hi]]
 set Q_up  [list [mf::at_term 1 n] [mf::at_term 2 p] [mf::at_pad 4 lo]]
-set QN_up [list [mf::at_term 5 n] [mf::at_term 4 p] [mf::at_pad 3 hi]]
+set Q_N_up [list [mf::at_term 5 n] [mf::at_term 4 p] [mf::at_pad 3 hi]]
+set D_up  [list [mf::at_pad 10 lo]]
+set DN_up [list [mf::at_term 10 n] [mf::at_term 10 p]]
 
-# net order matters to the depth-first router: local nets first
-mf::net F   {*}$F_lo
-mf::net DN  {*}$DN_lo
-mf::net D   {*}$D_lo
-mf::net RN  {*}$RN_lo {*}$RN_up
-mf::net SN  {*}$SN_lo {*}$SN_up
-mf::net Q   {*}$Q_up
-mf::net Q_N {*}$QN_up
-mf::net CLK {*}$CLK
-mf::route
+# the tracks of the plan that fits
+foreach {n lower upper} {X2 0.51 {} X1 0.85 {} F 0.85 {} CLK 1.19 {} Q {} 0.51 Q_N {} 2.21
+                         SN 2.21 1.19 RN 1.53 0.51 D 1.87 0.85 DN 1.87 0.85} { mf::prefer $n $lower $upper }
+saff_route
 
-mf::half lower
-mf::pin_pad CLK input signal 4
-mf::pin_pad D input signal 3
 mf::half upper
 mf::pin_term Q output signal 1 n
 mf::pin_term Q_N output signal 5 n

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {me_saff_2: sense-amplifier flop, double Q/Q_N drive (double height). SA precharged while CLK=0 (SN=RN=1), decides D at the rising CLK edge; NAND SR latch (two fingers) holds Q, Q_N.} -40 -260 0 0 0.4 0.4 {}
+T {me_saff_2: sense-amplifier flop, double Q/Q_N drive (double height). SA precharged while CLK=0 (SN=RN=1), decides D at the rising CLK edge; MNSH (CLK) joins X1 and X2 so that the low side keeps a path to VGND while CLK is high; NAND SR latch (two fingers) holds Q, Q_N.} -40 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -40 -160 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 40 -160 0 0 {name=p2 lab=D}
 C {opin.sym} 120 -160 0 0 {name=p3 lab=Q}
@@ -121,6 +121,24 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l5_d lab=RN}
 C {lab_pin.sym} 1180 0 0 0 {name=l5_g lab=SN}
 C {lab_pin.sym} 1220 30 0 1 {name=l5_s lab=X2}
 C {lab_pin.sym} 1220 0 0 1 {name=l5_b lab=VNB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=MNSH
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
+pd="expr{2*int((@nf + 1)/2) * (@W / @nf + 0.29)}"
+as="expr{int((@nf + 2)/2) * @W / @nf * 0.29}"
+ps="expr{2*int((@nf + 2)/2) * (@W / @nf + 0.29)}"
+nrd="expr{0.29 / @W }" nrs="expr{0.29 / @W }"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -230 0 1 {name=l20_d lab=X1}
+C {lab_pin.sym} 1180 -200 0 0 {name=l20_g lab=CLK}
+C {lab_pin.sym} 1220 -170 0 1 {name=l20_s lab=X2}
+C {lab_pin.sym} 1220 -200 0 1 {name=l20_b lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MPXS
 L=0.15
 W=0.42
@@ -195,7 +213,7 @@ C {lab_pin.sym} 2180 30 0 1 {name=l9_s lab=VPWR}
 C {lab_pin.sym} 2180 0 0 1 {name=l9_b lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNDN
 L=0.15
-W=0.42
+W=0.55
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"
@@ -213,7 +231,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l10_s lab=VGND}
 C {lab_pin.sym} 20 200 0 1 {name=l10_b lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 240 200 0 0 {name=MPDN
 L=0.15
-W=0.42
+W=0.54
 nf=1
 mult=1
 ad="expr{int((@nf + 1)/2) * @W / @nf * 0.29}"

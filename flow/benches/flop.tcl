@@ -33,8 +33,7 @@ set bench(period) 4.0
 set bench(high) 2.0
 set bench(bisect) 8
 set bench(tmax) 20p
-#   leak_unheld: states CLK D Q the cell does not hold (no leakage is written for them)
-foreach {k v} {storage edge qn "" reset "" flag "" flag_rule "" flag_valid low probe "" leak_unheld ""} {
+foreach {k v} {storage edge qn "" reset "" flag "" flag_rule "" flag_valid low probe ""} {
     if {![info exists bench($k)]} { set bench($k) $v }
 }
 if {![info exists bench(window_min)]} {

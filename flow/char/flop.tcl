@@ -361,10 +361,9 @@ proc char_arc_value {cell res out rel kind ld vdd} {
     error "no arc $rel->$out $kind"
 }
 
-# leakage states CLK D Q, less those the bench says the cell does not hold
+# leakage states CLK D Q (a latch is transparent while CLK is high: there only D = Q)
 proc ff_leak_states {} {
-    set all [expr {$::bench(storage) eq "latch" ? {000 010 001 011 100 111} : {000 010 100 110 001 011 101 111}}]
-    return [lmap st $all { if {$st in $::bench(leak_unheld)} continue; set st }]
+    return [expr {$::bench(storage) eq "latch" ? {000 010 001 011 100 111} : {000 010 100 110 001 011 101 111}}]
 }
 
 proc char_collect {cell corner res} {
@@ -372,7 +371,7 @@ proc char_collect {cell corner res} {
     lassign $CORNER($corner) lib temp vdd
     ctl_bisect_errors $res
     set out [dict create kind flop slews $char(slews) loads $char(loads)]
-    foreach k {storage clock data q qn reset flag flag_rule flag_valid leak_unheld} { dict set out pins $k $bench($k) }
+    foreach k {storage clock data q qn reset flag flag_rule flag_valid} { dict set out pins $k $bench($k) }
     # CLK and D pin energies (fJ per edge, per slew); the arcs' energies are what their edge draws beyond CLK's
     foreach dir {rise fall} {
         set e {}

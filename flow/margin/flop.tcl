@@ -1,9 +1,14 @@
 # Margins of the flops and latches (bench kind flop), per corner, 4 fF plus a
 # kit inv_1 on every output (flow/benches/flop.tcl decks):
-#  - hold: a value captured (edge at 2 ns), then the clock stopped for hold_us
-#    low and, separately, high: Q (and Q_N) stay above hold_frac VDD / below
-#    (1 - hold_frac) VDD, and the flag stays low (no false report from leakage
-#    on the comparator's or detector's dynamic nodes);
+#  - hold: a value captured (edge at 2 ns), the clock stopped low (falls at
+#    4 ns) or high, then D takes the other value 2 ns after the edge that
+#    stopped the clock (a latch stopped high is transparent: there D stays), and
+#    all is held for the leakage hold (flow/corners.tcl LEAK(hold), ms: the
+#    nodes between off devices settle over that time): from D's change on, Q
+#    (and Q_N) stay above hold_frac VDD / below (1 - hold_frac) VDD and the flag
+#    stays low (no false report from leakage on the comparator's or detector's
+#    dynamic nodes; a sense amplifier whose low side floats once D has turned
+#    its input off loses the value, issue 33);
 #  - flag hold (shadow, transition): an error made (D changes 1 ns after the
 #    rising edge), then the clock stopped for hold_us in the flag's valid phase:
 #    the flag stays above hold_frac VDD (the evaluated node is not restored by
@@ -19,8 +24,13 @@ set margin(thr_band) 0.25       ;# fraction of VDD around VDD/2
 set margin(bisect) 9
 set bench(bisect) $margin(bisect)   ;# depth of ctl_bisect here
 
+# D after the change in the hold run of value v, clock stopped in phase ph
+proc hold_d_after {v ph} {
+    return [expr {($::bench(storage) eq "latch" && $ph eq "high") ? $v : !$v}]
+}
+
 proc margin_control {cell pex ports corner work} {
-    global margin CORNER bench
+    global margin CORNER bench LEAK
     lassign $CORNER($corner) lib temp vdd
     set V $vdd
     set T [expr {$margin(hold_us)*1000}]
@@ -29,15 +39,19 @@ proc margin_control {cell pex ports corner work} {
     set c "* $cell margins $corner\n.control\nset noaskquit\nsource $work/deck.cir\n"
     set rst [expr {$bench(reset) ne "" ? "alter @vrst\[pwl\] = \[ 0 0 0.3n 0 0.35n $V ${end}n $V \]\n" : ""}]
     set outs [ff_outputs]
-    # hold: D = v from 0.5 ns, captured at 2 ns; clock low from 4 ns (phase low) or high from 2 ns (phase high)
+    # hold: D = v from 0.5 ns, captured at 2 ns; clock low from 4 ns (phase low) or high from 2 ns
+    # (phase high); D = !v from 4 ns (high) or 5 ns (low), where the cell must not follow it
+    set H $LEAK(hold)
     foreach v {1 0} {
         foreach ph {low high} {
-            set ck [expr {$ph eq "low" ? "0 0 1.95n 0 2.05n $V 3.95n $V 4.05n 0 ${end}n 0" : "0 0 1.95n 0 2.05n $V ${end}n $V"}]
-            append c "alter @vck\[pwl\] = \[ $ck \]\nalter @vd\[pwl\] = \[ 0 0 0.5n 0 0.55n [expr {$v*$V}] ${end}n [expr {$v*$V}] \]\n$rst"
-            append c "tran 1n ${end}n\n"
+            set ck [expr {$ph eq "low" ? "0 0 1.95n 0 2.05n $V 3.95n $V 4.05n 0 ${H}m 0" : "0 0 1.95n 0 2.05n $V ${H}m $V"}]
+            set td [expr {$ph eq "low" ? 5 : 4}]
+            set w [hold_d_after $v $ph]
+            append c "alter @vck\[pwl\] = \[ $ck \]\nalter @vd\[pwl\] = \[ 0 0 0.5n 0 0.55n [expr {$v*$V}] ${td}n [expr {$v*$V}] [expr {$td + 0.05}]n [expr {$w*$V}] ${H}m [expr {$w*$V}] \]\n$rst"
+            append c "option method=gear\ntran 1n ${H}m 0 [expr {$H/100.0}]m\noption method=trap\n"
             foreach r $outs {
-                append c [ctl_meas hold_${v}_${ph}_${r}_min min v([ff_node $r]) from=6n to=${end}n]
-                append c [ctl_meas hold_${v}_${ph}_${r}_max max v([ff_node $r]) from=6n to=${end}n]
+                append c [ctl_meas hold_${v}_${ph}_${r}_min min v([ff_node $r]) from=${td}n to=${H}m]
+                append c [ctl_meas hold_${v}_${ph}_${r}_max max v([ff_node $r]) from=${td}n to=${H}m]
             }
         }
     }
@@ -59,7 +73,7 @@ proc margin_control {cell pex ports corner work} {
 }
 
 proc margin_check {cell corner res} {
-    global margin CORNER bench
+    global margin CORNER bench LEAK
     lassign $CORNER($corner) lib temp vdd
     set hi [expr {$margin(hold_frac)*$vdd}]; set lo [expr {(1-$margin(hold_frac))*$vdd}]
     set out [dict create]; set lines {}
@@ -79,7 +93,7 @@ proc margin_check {cell corner res} {
                 lappend parts [format "%s %s %.3f V" $bench($r) [expr {$want ? "min" : "max"}] $w]
                 dict set out hold $v $ph $r $w
             }
-            lappend lines [list $ok [format "hold: D=%d captured, clock stopped %s for %.1f us: %s (bounds %.3f / %.3f V)" $v $ph $margin(hold_us) [join $parts ", "] $hi $lo]]
+            lappend lines [list $ok [format "hold: D=%d captured, clock stopped %s, then D=%d, for %g ms: %s (bounds %.3f / %.3f V)" $v $ph [hold_d_after $v $ph] $LEAK(hold) [join $parts ", "] $hi $lo]]
         }
     }
     if {[dict exists $res flaghold]} {

@@ -104,7 +104,10 @@ ports on their nets); netgen LVS
 (report parsed: unique match, no property errors); port order of the
 extractions; extracted simulation at tt and ss with the cell's bench and
 agreement with the Verilog model; dynamic-node margins (keeper, charge sharing,
-input noise, precharge width) against stated bounds; one Liberty arc, chosen
+input noise, precharge width; a flop's or latch's value held for 20 ms with the
+clock stopped low or high and D changed to the other value 2 ns after that edge,
+where the cell is opaque; a copy of me_saff_1/_2 without the shorting nfet that
+keeps the sense amplifier static, issue 33, must fail it) against stated bounds; one Liberty arc, chosen
 by the test, re-simulated off the table grid (within 10 %); damage cases that
 each check must catch.
 Library: committed lib/ views equal the regenerated ones (LEF, Verilog, spice byte
@@ -186,9 +189,9 @@ takes its scripts on standard input, and xschem keeps its undo in memory.
   - leakage per state: the state set by a short stimulus (a comparator precharged,
     then evaluated) and held 20 ms (Gear integration; the trapezoidal rule rings
     on such steps); the mean supply current over 8-10 ms and 18-20 ms must agree
-    within 1 % (or 1e-5 nW, the file's last digit).  me_saff_1/_2 do not hold
-    CLK D Q = 101 and 110 (Q is lost with CLK held high after D changed, issue 33):
-    the file has no leakage for them.  The delay element (static): operating points.
+    within 1 % (or 1e-5 nW, the file's last digit), and Q must still hold its value at
+    20 ms (every state of every flop, CLK D Q = 101 and 110 included: D changed while
+    CLK stays high).  The delay element (static): operating points.
   - checked in `make test` (`tests/lib_power.tcl`, `tests/power_sim.tcl`): shared
     cases c-02 (`report_power` of one me_edff_1: 11.7 uW at tt against the 12.46 uW
     ngspice gave, allowed 9.4-15.6) and c-04 (me_edff_1 `!CLK&!D&!Q` leakage 0.455

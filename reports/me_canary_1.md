@@ -15,7 +15,7 @@ From the characterization (flow/char/flop.tcl): delays at input slew 0.06 ns and
 | corner | CLK->Q rise / fall ns | WARN rise / clear ns | setup ns | hold ns | pin cap fF | energy per cycle fJ | leakage nW min-max |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 0.4869 / 0.3245 | 0.4559 (from CLK rise) / 0.5152 | 0.0918 / 0.2969 | -0.0781 / -0.0781 | CLK 2.24, D 8.75 | 105.9 | 0.248-0.456 |
-| ss_100C_1v60 | 0.7023 / 0.4710 | 0.6889 (from CLK rise) / 0.7452 | 0.1504 / 0.4258 | -0.1309 / -0.1133 | CLK 2.19, D 8.54 | 83.6 | 2.582-3.955 |
+| ss_100C_1v60 | 0.7023 / 0.4709 | 0.6889 (from CLK rise) / 0.7452 | 0.1504 / 0.4258 | -0.1309 / -0.1133 | CLK 2.19, D 8.54 | 83.6 | 2.582-3.955 |
 | ff_n40C_1v95 | 0.3560 / 0.2334 | 0.3285 (from CLK rise) / 0.3762 | 0.0566 / 0.2148 | -0.0488 / -0.0547 | CLK 2.27, D 8.87 | 124.1 | 0.020-0.044 |
 | ss_125C_1v60 | 0.6918 / 0.4613 | 0.6800 (from CLK rise) / 0.7290 | 0.1562 / 0.4082 | -0.1367 / -0.1016 | CLK 2.20, D 8.57 | 84.2 | 8.502-12.651 |
 | ff_125C_1v95 | 0.3615 / 0.2333 | 0.3357 (from CLK rise) / 0.3622 | 0.0742 / 0.1855 | -0.0605 / -0.0312 | CLK 2.35, D 9.13 | 132.1 | 203.784-358.180 |
@@ -32,22 +32,22 @@ Clock period 4 ns (2 ns high), 0.1 ns edges, 4 fF plus a kit inv_1 on every outp
 
 ## Margins (flow/margin/flop.tcl)
 
-- tt_025C_1v80: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.800 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
-- tt_025C_1v80: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.800 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
-- tt_025C_1v80: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
-- tt_025C_1v80: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.001 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
-- ss_100C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ss_100C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ss_100C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ss_100C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.006 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ss_125C_1v60: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ss_125C_1v60: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ss_125C_1v60: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ss_125C_1v60: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.004 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
-- ff_125C_1v95: hold: D=1 captured, clock stopped low for 1.0 us: Q min 1.950 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
-- ff_125C_1v95: hold: D=1 captured, clock stopped high for 1.0 us: Q min 1.950 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
-- ff_125C_1v95: hold: D=0 captured, clock stopped low for 1.0 us: Q max 0.000 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
-- ff_125C_1v95: hold: D=0 captured, clock stopped high for 1.0 us: Q max 0.002 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- tt_025C_1v80: hold: D=1 captured, clock stopped low, then D=0, for 20 ms: Q min 1.800 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
+- tt_025C_1v80: hold: D=1 captured, clock stopped high, then D=0, for 20 ms: Q min 1.799 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
+- tt_025C_1v80: hold: D=0 captured, clock stopped low, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
+- tt_025C_1v80: hold: D=0 captured, clock stopped high, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.620 / 0.180 V)
+- ss_100C_1v60: hold: D=1 captured, clock stopped low, then D=0, for 20 ms: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_100C_1v60: hold: D=1 captured, clock stopped high, then D=0, for 20 ms: Q min 1.599 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_100C_1v60: hold: D=0 captured, clock stopped low, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_100C_1v60: hold: D=0 captured, clock stopped high, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped low, then D=0, for 20 ms: Q min 1.600 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=1 captured, clock stopped high, then D=0, for 20 ms: Q min 1.599 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped low, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ss_125C_1v60: hold: D=0 captured, clock stopped high, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.440 / 0.160 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped low, then D=0, for 20 ms: Q min 1.949 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=1 captured, clock stopped high, then D=0, for 20 ms: Q min 1.950 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped low, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
+- ff_125C_1v95: hold: D=0 captured, clock stopped high, then D=1, for 20 ms: Q max 0.000 V, WARN max 0.000 V (bounds 1.755 / 0.195 V)
 
 Comparison with the kit's flops: reports/flops.md.
 

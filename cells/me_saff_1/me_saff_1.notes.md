@@ -22,12 +22,14 @@ the Matsui/Nikolic SA flop structure).  Pins CLK D Q Q_N (then VPWR VPB VGND VNB
 
 Sense amplifier (lower half):
 - MNF1, MNF2: clocked foot, two fingers of nfet_01v8_lvt sharing the VGND
-  terminal (one diffusion SN-RN-X1-D-F-CLK-VGND-CLK-F-DN-X2-SN-RN).
+  terminal.
 - MNIN (gate D, X1-F) and MNINB (gate DN, X2-F): the input pair.
 - MNXS (gate RN, SN-X1) and MNXR (gate SN, RN-X2): cross-coupled nfets.
+- MNSH (gate CLK, X1-X2): the shorting nfet between the sources of the
+  cross-coupled pair (the Nikolic SA flop's, here clocked).
 - MPXS (gate RN, SN-VPWR) and MPXR (gate SN, RN-VPWR): cross-coupled pfets, so
   that SN/RN form a full latch once resolved (the resolved high side is held
-  statically; the low side stays low through its nfet path).
+  statically).
 - MPPS, MPPR (gate CLK): precharge of SN and RN while CLK is low.  X1 and X2
   are charged to VDD - Vtn through MNXS/MNXR during precharge (no own precharge).
 - MNDN/MPDN: the D_N inverter.
@@ -39,22 +41,30 @@ and it routed in 12 sites; the price is the slower Q fall (two gate delays).
 
 Topology choice: the SSDL sense amplifier (precharge + cross-coupled latch +
 input pair + clocked foot) resolves the full-swing D/D_N pair in one
-regenerative step (SN/RN 50 % at 77/90 ps after CLK at tt), independent of
-logic depth; the comparator has no static current (precharge pfets and foot
-never conduct together, the MSSDL objection of the study does not arise).
-No Nikolic shorting nfet between X1 and X2: after resolution, if D falls
-while CLK is high, the low SA output floats low (its pfets are off); the
-function deck toggles D 0.5 ns after every rising edge and Q holds (tt, ss).
+regenerative step, independent of logic depth; the comparator has no static
+current (precharge pfets and foot never conduct together, the MSSDL objection
+of the study does not arise).
+Why MNSH (issue 33): once the SA has resolved, its low output reaches VGND
+only through the input nfet on its side.  If D changes while CLK is still
+high, that nfet turns off and the low output floats (its pfets are off);
+leakage raises it until MNXR/MNXS turn on and the pair flips, and the NAND
+latch follows (without MNSH Q followed D after 0.15-0.20 us at ff_125C_1v95 and
+0.24 ms at tt_025C_1v80: table below).  MNSH, on while CLK is high,
+joins X1 and X2, so the low output keeps a path to VGND through whichever
+input nfet D turns on: the decision is static while CLK is high, whatever D
+does after the hold time.  No static current flows (the high output's nfet,
+gated by the low output, is off).  The price is a slower resolution (MNSH
+shares the discharge between the two sides): see the figures.
 While the SA is unresolved (input differential near its offset) SN and RN
 both sag; the NAND latch then drives Q and Q_N both high for that time.
 
 ## Sizes (L = 0.15 um everywhere)
 
-- SA nfets (foot, input pair, cross-coupled), nfet_01v8_lvt W = 0.52: low Vt
-  for speed at ss/1.6 V with three devices in series (cross-coupled, input,
+- SA nfets (foot, input pair, cross-coupled, MNSH), nfet_01v8_lvt W = 0.52: low
+  Vt for speed at ss/1.6 V with three devices in series (cross-coupled, input,
   foot); 0.52 is one licon per terminal in the 2.72 row; the foot is two
   fingers (1.04 total) so that it is not the bottleneck of both branches.
-  All seven on one diffusion keeps the two halves of the SA mirror images.
+  MNSH shares its diffusion with MNXS and MNXR, hence their width and Vt.
 - SA pfets (precharge and cross-coupled), pfet_01v8 W = 0.42 (minimum): the
   precharge has a whole low phase to restore SN/RN; the cross-coupled pfets
   only hold the resolved high side and must not slow the falling side.
@@ -66,61 +76,44 @@ both sag; the NAND latch then drives Q and Q_N both high for that time.
 ## Layout
 
 12 sites x 2 rows (5.52 x 5.44 um = 30.0 um2, 1.5x the kit dfxtp_1's
-20.02 um2).  The D_N inverter sits in the lower half beside the SA so that only
-SN and RN cross the middle rail (with D and D_N also crossing, the router found
-no plan at 10 sites).  Router options were narrowed by hand to one plan.
+20.02 um2).  Lower half (cells/me_saff_1/saff_lower_half.tcl, shared with
+me_saff_2): the SA's nfets need two diffusions once MNSH is in (X1 and X2 then
+have three devices each), SN -RN- X1 -CLK- X2 -SN- RN and
+X1 -D- F -CLK- VGND -CLK- F -DN- X2, which fill the n row; the p row follows the
+gate columns (VPWR -RN- SN -CLK- VPWR -SN- RN, and RN -CLK- VPWR over the
+first foot finger).  The D_N inverter moved to the upper half beside the latch
+(D and DN cross the middle rail besides SN and RN).  Router options were
+narrowed by hand to one plan.
 
 ## Measured figures
 
-On the extraction with R and C (build/me_saff_1/me_saff_1.pex.spice), 0.1 ns
-linear CLK and D edges, 5 fF on Q and Q_N; own decks in
-build/me_saff_1/scratch.
-
-| figure | tt_025C_1v80 | ss_100C_1v60 | kit dfxtp_1 tt / ss (same deck, its extraction) |
-|---|---|---|---|
-| CLK->Q rise (D=1) | 244 ps | 368 ps | 336 / 534 ps |
-| CLK->Q fall (D=0) | 416 ps | 646 ps | 318 / 511 ps |
-| CLK->Q_N fall / rise | 385 / 275 ps | 598 / 417 ps | - |
-| setup D rise, 10 % push-out / failure | 5 / -46 ps | 0 / -66 ps | failure 55 / 102 ps |
-| setup D fall, 10 % push-out / failure | 58 / -72 ps | 72 / -65 ps | failure 109 / 195 ps |
-| hold D=1 captured, 10 % push-out / failure | 143 / 92 ps | 231 / 159 ps | |
-| hold D=0 captured, 10 % push-out / failure | 126 / 68 ps | 221 / 164 ps | |
-| SN / RN 50 % after CLK 50 % | 77 / 90 ps | | |
-
-Setup: D switches to the new value with its 50 % point at t before the CLK
-50 % point (previous Q opposite); bisection for the last t at which CLK->Q is
-within 1.1x its value with D 1.5 ns early, and for the last t at which Q is
-still correct (a negative setup: D may arrive after the edge).  Hold: D holds
-the captured value and switches away t after the edge; bisection for the
-first t with CLK->Q within 1.1x (and correct).  The hold time is positive and
-large: the SA keeps listening to D until SN/RN have resolved.
-
-Resolving margin (input-referred offset of the SA): on a copy of the
-extraction with the D_N inverter (its two devices) removed and DN made a
-port, DN is held at a fixed level Vcm and D = Vcm + dV; the bench clocks one
-decision (previous decision 0 or 1, with D at Vcm -/+ 0.3 V), then the test
-edge, and reads SN and RN 0.9 ns after it (decision 1 if SN < RN).
-Bisection on dV (14 steps, +-0.4 V) gives the dV where the decision flips:
-| Vcm (DN) | previous 0 | previous 1 |
+The datasheet's tables are this layout's.  Measured when MNSH went in
+(issue 33), on the extraction with R and C, 4 fF on Q and Q_N, CLK rising at
+2 ns and held high, D changed to the other value 2 ns after the edge, a 20 ms
+transient (Gear, steps up to 0.2 ms; own decks): the time Q crossed VDD/2
+| corner | before MNSH, D 1->0 / 0->1 | with MNSH |
 |---|---|---|
-| tt 0.90 V | -21.7 mV | -36.2 mV |
-| tt 1.20 V | -56.6 mV | -92.4 mV |
-| ss 0.80 V | -17.9 mV | -22.3 mV |
-| ss 1.00 V | -30.8 mV | -48.1 mV |
-Negative: the SA favours 1 (SN falls first).  It is a systematic offset of the
-drawn layout (nominal models, no mismatch): RN carries 6.1 fF of wiring
-against 4.5 fF on SN (RN's met2 runs next to D's, and RN reaches Q/Q_N more),
-so RN discharges later.  The difference between the two columns is the
-history effect: X1/X2 of the previously falling side are recharged only to
-about VDD - Vtn through the cross-coupled nfet.  Resolved levels 0.9 ns after
-the edge, tt Vcm 0.9 V: offset + 1 mV gives SN 0.45 / RN 1.17 V (still
-resolving), + 10 mV gives 0.08 / 1.65 V; ss Vcm 0.8 V: + 10 mV gives 0.95 / 1.04 V
-(not resolved in 0.9 ns), + 100 mV 0.25 / 1.48 V.  D and D_N are full-swing in
-use, so this offset does not limit the flop's function; it shows in the
-setup asymmetry (D rise vs D fall) and in metastability.  Fixes not done:
-route SN and RN as mirror images, precharge X1/X2, a Nikolic shorting nfet.
+| tt_025C_1v80 | 0.25 / 0.24 ms | held 20 ms |
+| ss_100C_1v60 | 14 / 21 us | held 20 ms |
+| ss_125C_1v60 | 3.9 / 4.7 us | held 20 ms |
+| ff_125C_1v95 | 0.20 / 0.15 us | held 20 ms |
+| ff_n40C_1v95 | 3.8 / 4.5 ms | held 20 ms |
+| sf_025C_1v80 | held 20 ms | held 20 ms |
+| fs_025C_1v80 | 12 / 7.7 us | held 20 ms |
+With MNSH, D toggled every 25 ns for 1 us from 1 ns after the edge on
+(ff_125C_1v95, ss_100C_1v60, tt_025C_1v80): Q stayed within 15 mV of its rail.
 
-Load: at tt with 20 fF on Q and Q_N, CLK->Q rise 418 ps, fall 771 ps.
-Devices: 20 (netgen merges the two foot fingers: 19).  Area 30.0 um2.
-Function deck (D pattern 1 0 1 1 0 0 1 0 1, D toggled while CLK high): PASS
-at tt and ss.
+The cost, from the datasheets before and after (Liberty grid point, 0.06 ns
+slew, 3 fF; tt / ss): CLK->Q fall 0.370 -> 0.424 / 0.583 -> 0.670 ns (rise
+0.225 -> 0.231 / 0.344 -> 0.346 ns); setup for D falling 0.057 -> 0.115 /
+0.074 -> 0.104 ns; CLK pin capacitance 3.78 -> 6.78 / 3.66 -> 6.50 fF (MNSH's
+gate and CLK's route from column 3 to the foot); energy per cycle 37.3 -> 46.7 /
+29.7 -> 37.2 fJ.  The hold times fell (0.109 / 0.127 -> 0.039 / 0.033 ns at tt,
+0.256 / 0.250 -> 0.063 / 0.051 ns at ss): once resolution has begun, a D change
+no longer takes the low side's path away.  The SA's offset (decision threshold,
+margins) is 0.831 V at tt (0.828 V before).  The hand-measured tables of the
+previous layout (its own setup/hold decks, the input-referred offset at two
+common-mode levels) are not repeated: they were of the drawn parasitics that
+changed.
+
+Devices: 21 (netgen merges the two foot fingers: 20).  Area 30.0 um2.
