@@ -57,10 +57,14 @@ tech/template_edges.tcl: tech/derive_template.py
 # ---- per cell ----
 # the parts a generator sources from a cell folder (`source [cell_dir <cell>]/<file>`: the error flops' shared upper half)
 layout_parts = $(shell sed -n 's|^source \[cell_dir \([a-z0-9_]*\)\]/\([A-Za-z0-9_.]*\)$$|cells/\1/\2|p' cells/$(1)/$(1)_layout.tcl)
-build/%/layout.stamp: $(FLOW_LAYOUT) flow/gen_layout.tcl cells/%/$$*_layout.tcl $$(call layout_parts,$$*) | build/setup.stamp
+# the generator draws and saves the .mag; the signed-off GDS is streamed from that .mag
+build/%/layout.stamp: $(FLOW_LAYOUT) flow/gen_layout.tcl flow/stream_gds.tcl cells/%/$$*_layout.tcl $$(call layout_parts,$$*) | build/setup.stamp
 	@mkdir -p $(@D)
 	CELL=$* $(MAGIC) flow/gen_layout.tcl > $(@D)/layout.log 2>&1 || { tail -1 $(@D)/layout.log; exit 1; }
 	@grep -q '^meterflop:' $(@D)/layout.log && { grep '^meterflop:' $(@D)/layout.log; exit 1; } || true
+	@rm -f $(@D)/$*.gds
+	CELL=$* $(MAGIC) flow/stream_gds.tcl > $(@D)/gds.log 2>&1 || { tail -1 $(@D)/gds.log; exit 1; }
+	@grep -q '^meterflop:' $(@D)/gds.log && { grep '^meterflop:' $(@D)/gds.log; exit 1; } || true
 	@test -f $(@D)/$*.gds || { echo "meterflop: $*: layout: no GDS written"; exit 1; }
 	@touch $@
 build/%/netlist.stamp: cells/%/$$*.sch cells/%/$$*.sym flow/netlist.tcl | build/setup.stamp
@@ -105,13 +109,16 @@ sync: $(foreach c,$(ALL_CELLS),build/$(c)/views.stamp)
 	@for c in $(ALL_CELLS); do tclsh flow/sync_mag.tcl sync $$c; done
 
 # ---- checks: each writes build/results/<name>.txt ----
-CHECKS := mag drc_magic drc_klayout lvs ports abut sim margins damage resim hold
+CHECKS := mag mag_gds drc_magic drc_klayout lvs ports abut sim margins damage resim hold
 cell_results = $(foreach k,$(CHECKS),$(R)/$(1).$(k).txt)
 GLOBAL_RESULTS := $(R)/originality.txt $(R)/template.txt $(R)/bad_input.txt $(R)/views.txt $(R)/lef_geometry.txt $(R)/damage_views.txt $(R)/damage_pending.txt $(R)/late_data.txt $(R)/flop_sweep_gates.txt \
   $(R)/lib_power.txt $(R)/power_sim.txt $(R)/leak_settle.txt $(R)/hold_damage.txt $(R)/hold_gates.txt $(R)/resim_damage.txt
 
 $(R)/%.mag.txt: build/$$*/views.stamp
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* mag" tclsh flow/sync_mag.tcl check $* > /dev/null
+# shared case c-05: the committed .mag loads cleanly, streams to the drawing's GDS, passes the kit deck in its rows
+$(R)/%.mag_gds.txt: build/$$*/layout.stamp cells/$$*/$$*.mag tests/mag_gds.tcl flow/stream_gds.tcl flow/drc_klayout.tcl flow/arrays.py flow/contexts.tcl tests/fixtures/c-05/rows.txt
+	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* mag_gds" tclsh tests/mag_gds.tcl $* > /dev/null
 $(R)/%.drc_magic.txt: build/$$*/layout.stamp flow/drc_magic.tcl flow/contexts.tcl tests/check_drc.tcl
 	@mkdir -p $(R); CELL=$* $(MAGIC) flow/drc_magic.tcl > build/$*/drc_magic.log 2>&1; \
 	tclsh tests/check.tcl $@ "$* drc_magic" tclsh tests/check_drc.tcl $* magic > /dev/null
@@ -134,7 +141,7 @@ $(R)/%.margins.txt: build/$$*/margins.verdict
 	@mkdir -p $(R); cp $< $@
 build/%/margins_corners.verdict: build/%/extract.stamp flow/margins.tcl $$(call kind_files,$$*,margin)
 	tclsh tests/check.tcl $@ "$* margins" tclsh flow/margins.tcl $* ss_125C_1v60 ff_125C_1v95 > /dev/null
-$(R)/%.damage.txt: build/$$*/views.stamp tests/damage.tcl tests/damage_edit.tcl flow/abut.tcl flow/contexts.tcl cells/$$*/$$*.bench
+$(R)/%.damage.txt: build/$$*/views.stamp tests/damage.tcl tests/damage_edit.tcl tests/mag_gds.tcl flow/abut.tcl flow/contexts.tcl cells/$$*/$$*.bench
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* damage" tclsh tests/damage.tcl $* > /dev/null
 # one cell's Liberty (same writer, same numbers as the library's)
 build/%/lib.stamp: build/%/char_tt_025C_1v80.dict build/%/char_ss_100C_1v60.dict flow/liberty.tcl

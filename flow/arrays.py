@@ -1,6 +1,8 @@
 # Build the DRC contexts of a cell as plain instances, the way a DEF-to-GDS
 # stream-out places cells (no Magic hierarchy fill): tap|cell|tap and a
-# 2-row x 3-column array with the second row flipped (MX): tap cell cell tap cell tap.
+# 2-row x 3-column array with the second row flipped (MX): tap cell cell tap cell tap;
+# or the placements of a file (places=, lines "<context> <cell> x y R0|MX|MY|R180 w h":
+# the placed box, w x h um, has its lower left at x y).
 # klayout -b -r flow/arrays.py -rd cell_gds=.. -rd kit_gds=.. -rd cell=.. -rd out=<dir>
 import klayout.db as db
 
@@ -54,24 +56,24 @@ try:
 except NameError:
     places = None
 if places:
-    # double height: placements {ctx cell x y R0|MX} from flow/contexts.tcl
+    # placements from flow/drc_klayout.tcl
     byctx = {}
     for line in open(places):
         f = line.split()
         if f:
-            byctx.setdefault(f[0], []).append((f[1], float(f[2]), float(f[3]), f[4]))
+            byctx.setdefault(f[0], []).append((f[1], float(f[2]), float(f[3]), f[4], float(f[5]), float(f[6])))
+    # mirror about x, about y, both: (rotation, mirror, shift by the box's width, height)
+    ORIENT = {"R0": (0, False, 0, 0), "MX": (0, True, 0, 1), "MY": (180, True, 1, 0), "R180": (180, False, 1, 1)}
     for ctx, pl in byctx.items():
         def build(c, pl=pl):
-            for name, x, y, o in pl:
+            for name, x, y, o, cw, ch in pl:
                 child = top if name == cell else ly.cell(name)
                 if child is None:
                     raise SystemExit("arrays.py: no cell %s" % name)
-                h = child.dbbox_per_layer(ly.layer(236, 0))
-                ch = 5.44 if name == cell else (h.height() if not h.empty() else ROW)
-                if o == "MX":
-                    t = db.DCplxTrans(1, 0, True, db.DVector(x, y + ch))
-                else:
-                    t = db.DCplxTrans(1, 0, False, db.DVector(x, y))
+                if o not in ORIENT:
+                    raise SystemExit("arrays.py: orientation %s of %s" % (o, name))
+                rot, mirror, sx, sy = ORIENT[o]
+                t = db.DCplxTrans(1, rot, mirror, db.DVector(x + sx * cw, y + sy * ch))
                 c.insert(db.DCellInstArray(child.cell_index(), t))
         save(cell + "_" + ctx, build)
 else:

@@ -16,15 +16,20 @@ set CTX_TAP sky130_fd_sc_hd__tapvpwrvgnd_1
 set CTX_KIT {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__o21ai_0}
 set CTX_FILL sky130_fd_sc_hd__fill_1
 
-# widths of kit cells from the kit's cell LEF
-proc ctx_kit_widths {pdk} {
+# sizes {w h} of kit cells from the kit's cell LEF
+proc ctx_kit_sizes {pdk} {
     set f [open $pdk/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef]
     set t [read $f]; close $f
-    set w {}
+    set s {}
     foreach l [split $t \n] {
         if {[regexp {^MACRO (\S+)} $l -> name]} continue
-        if {[regexp {^\s+SIZE ([\d.]+) BY} $l -> x] && ![dict exists $w $name]} { dict set w $name $x }
+        if {[regexp {^\s+SIZE ([\d.]+) BY ([\d.]+)} $l -> x y] && ![dict exists $s $name]} { dict set s $name [list $x $y] }
     }
+    return $s
+}
+proc ctx_kit_widths {pdk} {
+    set w {}
+    dict for {name s} [ctx_kit_sizes $pdk] { dict set w $name [lindex $s 0] }
     return $w
 }
 
@@ -88,6 +93,48 @@ proc ctx_places_sh {cell w} {
             set c [expr {$item eq "tap" ? $CTX_TAP : $cell}]
             lappend out [list $c [format %.2f $x] [format %.2f $y] $o]
             set x [expr {$x + ($item eq "tap" ? 0.46 : $w)}]
+        }
+    }
+    return $out
+}
+
+# Contexts written as rows (a checker's file, tests/fixtures/c-05/rows.txt): one
+# context a line, rows bottom to top separated by "/", items left to right: T the
+# kit tap, C the cell, S a gap of the cell's width where a double-height cell
+# below covers the row, any other name a kit cell; ":fn" mirrors an item left-right,
+# ":mx" top-bottom.  Odd rows are mirrored about x as in a core row; a double-height
+# cell spans its row and the next and is R0 unless ":mx".  The lines under the
+# "# single height" or "# double height" heading that fits the cell are used.
+# Returns {context cell x y orient} with contexts named rows1, rows2, ...
+proc ctx_places_rows {text cell w h pdk} {
+    global CTX_ROW CTX_TAP
+    set kw [ctx_kit_widths $pdk]
+    set dh [expr {$h > 1.5 * $CTX_ROW}]
+    set out {}; set section ""; set n 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^#\s*(single|double) height} $line -> section]} continue
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$section ne [expr {$dh ? "double" : "single"}]} continue
+        set ctx rows[incr n]
+        set r 0
+        foreach row [split $line /] {
+            set x 0.0
+            foreach item $row {
+                set flags [lassign [split $item :] name]
+                if {$name eq "S"} { set x [expr {$x + $w}]; continue }
+                set c [expr {$name eq "T" ? $CTX_TAP : $name eq "C" ? $cell : "sky130_fd_sc_hd__$name"}]
+                if {$c ne $cell && ![dict exists $kw $c]} { error "rows: no kit cell $c" }
+                set mx [expr {($c eq $cell && $dh) ? 0 : $r % 2}]
+                set my 0
+                foreach fl $flags {
+                    switch -- $fl { mx { set mx [expr {!$mx}] } fn { set my 1 } default { error "rows: flag :$fl of $item" } }
+                }
+                set o [lindex {R0 MY MX R180} [expr {2 * $mx + $my}]]
+                lappend out [list $ctx $c [format %.2f $x] [format %.2f [expr {$r * $CTX_ROW}]] $o]
+                set x [expr {$x + ($c eq $cell ? $w : [dict get $kw $c])}]
+            }
+            incr r
         }
     }
     return $out

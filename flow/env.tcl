@@ -32,6 +32,8 @@ proc private_dir {parent name} {
 }
 proc read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc write_file {f txt} { set h [open $f w]; puts -nonewline $h $txt; close $h }
+# a .mag's text without Magic's timestamp line, which changes on every save
+proc mag_canon {f} { regsub -all -line {^timestamp [0-9]+$} [read_file $f] {} t; return $t }
 # write only when the content changes (keeps make's time stamps honest)
 proc update_file {f txt} {
     if {[file exists $f] && [read_file $f] eq $txt} { return 0 }

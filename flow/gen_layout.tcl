@@ -1,4 +1,5 @@
-# Magic: run a cell's layout generator, save build/<cell>/<cell>.mag and stream out GDS.
+# Magic: run a cell's layout generator, save build/<cell>/<cell>.mag and stream out
+# the drawing as <cell>.drawn.gds (flow/stream_gds.tcl streams the signed-off GDS from the .mag).
 # magic -dnull -noconsole -rcfile $MAGICRC flow/gen_layout.tcl   (env CELL)
 source [file join [file dirname [info script]] env.tcl]
 set cell [expr {[info exists ::env(CELL)] ? $::env(CELL) : ""}]
@@ -13,6 +14,6 @@ if {[catch {
     source $ROOT/flow/layout.tcl
     source $script
     load $cell
-    gds write $outdir/$cell.gds
+    gds write $outdir/$cell.drawn.gds
 } err]} { die $cell layout $err }
 quit -noprompt

@@ -172,8 +172,49 @@ proc mf::vt_hints {row vt y1 y2 {half lower}} {
         }
     }
     set out {}
-    foreach m $merged { append out [format "%.3fum %.3fum %.3fum %.3fum " [lindex $m 0] $y1 [lindex $m 1] $y2] }
-    return [string trim $out]
+    foreach m $merged { lappend out [list [lindex $m 0] $y1 [lindex $m 1] $y2] }
+    return $out
+}
+
+# An implant hint (property MASKHINTS_<layer>, rectangles {x1 y1 x2 y2} in um).
+# Magic 8.3.629 saves a hint set by the property command as an empty line, which
+# it skips on load: save_hints writes the values into the saved .mag.
+proc mf::mask_hint {layer rects} {
+    variable cell
+    if {![llength $rects]} return
+    set v {}
+    foreach r $rects { foreach c $r { lappend v [um $c] } }
+    property MASKHINTS_$layer [join $v]
+    set cell(hints,$layer) $rects
+}
+
+# Write the cell's hints into its saved .mag, in the file's units (magscale n d:
+# a unit is n/d lambda, 0.01 um), as Magic writes a hint it read from a file:
+# the top rectangle first, then left to right.
+proc mf::save_hints {file} {
+    variable cell
+    set h [open $file]; set t [read $h]; close $h
+    if {![regexp -line {^magscale (\d+) (\d+)$} $t -> n d]} { error "save_hints: no magscale line in $file" }
+    set unit [expr {0.01 * $n / $d}]
+    if {![regexp -line {^string FIXED_BBOX 0 0 (\d+) \d+$} $t -> bx] || abs($bx * $unit - $cell(w)) > 1e-6} {
+        error "save_hints: the FIXED_BBOX of $file is not $cell(w) um wide at $unit um a unit"
+    }
+    foreach key [array names cell hints,*] {
+        set layer [lindex [split $key ,] 1]
+        set v {}
+        foreach r [lsort -real -decreasing -index 1 [lsort -real -index 0 $cell($key)]] {
+            foreach c $r {
+                set i [expr {round($c / $unit)}]
+                if {abs($c / $unit - $i) > 1e-6} { error "save_hints: MASKHINTS_$layer $c um is off the $unit um grid of $file" }
+                lappend v $i
+            }
+        }
+        if {![regsub -line "^string MASKHINTS_$layer\$" $t "string MASKHINTS_$layer [join $v]" t]} {
+            error "save_hints: Magic saved no MASKHINTS_$layer line in $file"
+        }
+    }
+    if {[regexp -line {^string MASKHINTS_\w+$} $t line]} { error "save_hints: $file keeps an empty hint: $line" }
+    set h [open $file w]; puts -nonewline $h $t; close $h
 }
 
 # Gate contact of column G at level lo|hi; ext L or R extends the li1 bar to the
@@ -284,12 +325,10 @@ proc mf::finish {outdir} {
     rect nwell [expr {-$edge(nwell,x_over)}] $edge(nwell,y_bot) [expr {$w + $edge(nwell,x_over)}] $edge(nwell,y_top)
     rect pwell 0 0 $w $edge(nwell,y_bot)
     # implant hints, full width as the kit's cells
-    property MASKHINTS_NSDM [format "%.3fum %.3fum %.3fum %.3fum" 0 $edge(nsdm,y_bot) $w $edge(nsdm,y_top)]
-    property MASKHINTS_PSDM [format "%.3fum %.3fum %.3fum %.3fum" 0 $edge(psdm,y_bot) $w $edge(psdm,y_top)]
-    set lv [vt_hints n lvt $edge(lvtn,y_bot) $edge(lvtn,y_top)]
-    if {$lv ne ""} { property MASKHINTS_LVTN $lv }
-    set hv [vt_hints p hvt $edge(hvtp,y_bot) $edge(hvtp,y_top)]
-    if {$hv ne ""} { property MASKHINTS_HVTP $hv }
+    mask_hint NSDM [list [list 0 $edge(nsdm,y_bot) $w $edge(nsdm,y_top)]]
+    mask_hint PSDM [list [list 0 $edge(psdm,y_bot) $w $edge(psdm,y_top)]]
+    mask_hint LVTN [vt_hints n lvt $edge(lvtn,y_bot) $edge(lvtn,y_top)]
+    mask_hint HVTP [vt_hints p hvt $edge(hvtp,y_bot) $edge(hvtp,y_top)]
     property FIXED_BBOX [format "0um 0um %.3fum %.3fum" $w $h]
     property LEFclass CORE
     property LEFsite $tpl(site)
@@ -308,6 +347,7 @@ proc mf::finish {outdir} {
     select top cell
     cd $outdir
     save $cell(name)
+    save_hints $outdir/$cell(name).mag
 }
 
 # ---------------------------------------------------------------------------
@@ -546,13 +586,11 @@ proc mf::finish_dh {outdir} {
     rect nwell [expr {-$edge(nwell,x_over)}] $edge(nwell,y_bot) [expr {$w + $edge(nwell,x_over)}] [expr {$h - $edge(nwell,y_bot)}]
     rect pwell 0 0 $w $edge(nwell,y_bot)
     rect pwell 0 [expr {$h - $edge(nwell,y_bot)}] $w $h
-    set f "%.3fum %.3fum %.3fum %.3fum"
-    property MASKHINTS_NSDM "[format $f 0 $edge(nsdm,y_bot) $w $edge(nsdm,y_top)] [format $f 0 [expr {$h - $edge(nsdm,y_top)}] $w [expr {$h - $edge(nsdm,y_bot)}]]"
+    mask_hint NSDM [list [list 0 $edge(nsdm,y_bot) $w $edge(nsdm,y_top)] [list 0 [expr {$h - $edge(nsdm,y_top)}] $w [expr {$h - $edge(nsdm,y_bot)}]]]
     # the two p implants overlap across the middle rail: one rectangle
-    property MASKHINTS_PSDM [format $f 0 $edge(psdm,y_bot) $w [expr {$h - $edge(psdm,y_bot)}]]
-    foreach {hint row vt e} {MASKHINTS_LVTN n lvt lvtn MASKHINTS_HVTP p hvt hvtp} {
-        set v [string trim "[vt_hints $row $vt $edge($e,y_bot) $edge($e,y_top) lower] [vt_hints $row $vt [expr {$h - $edge($e,y_top)}] [expr {$h - $edge($e,y_bot)}] upper]"]
-        if {$v ne ""} { property $hint $v }
+    mask_hint PSDM [list [list 0 $edge(psdm,y_bot) $w [expr {$h - $edge(psdm,y_bot)}]]]
+    foreach {layer row vt e} {LVTN n lvt lvtn HVTP p hvt hvtp} {
+        mask_hint $layer [concat [vt_hints $row $vt $edge($e,y_bot) $edge($e,y_top) lower] [vt_hints $row $vt [expr {$h - $edge($e,y_top)}] [expr {$h - $edge($e,y_bot)}] upper]]
     }
     property FIXED_BBOX [format "0um 0um %.3fum %.3fum" $w $h]
     property LEFclass CORE
@@ -572,6 +610,7 @@ proc mf::finish_dh {outdir} {
     select top cell
     cd $outdir
     save $cell(name)
+    save_hints $outdir/$cell(name).mag
 }
 
 # Router of double-height cells.  Each half is routed as a single-height row

@@ -8,8 +8,7 @@ need_cell $cell mag
 set gen [build_dir $cell]/$cell.mag
 set com [cell_dir $cell]/$cell.mag
 if {![file exists $gen]} { die $cell mag "no generated $gen" }
-proc canon {f} { regsub -all -line {^timestamp [0-9]+$} [read_file $f] {} t; return $t }
-set same [expr {[file exists $com] && [canon $com] eq [canon $gen]}]
+set same [expr {[file exists $com] && [mag_canon $com] eq [mag_canon $gen]}]
 if {$mode eq "sync"} {
     if {!$same} { file copy -force $gen $com }
 } elseif {$same} {

@@ -27,6 +27,12 @@ lappend cases "schematic with a missing symbol" [list tclsh $ROOT/flow/netlist.t
 write_file $work/broken_layout.tcl "mf::begin $cell 4\nmf::chain n 1 0.42 {A {B eval} C}\nmf::no_such_procedure\n"
 lappend cases "Magic script error" [list env CELL=$cell OUT=$work/gen GENERATOR=$work/broken_layout.tcl {*}$MAGIC $ROOT/flow/gen_layout.tcl] \
     "meterflop: $cell: layout: *no_such_procedure*"
+# an implant hint off the .mag's 5 nm grid: the saved .mag could not hold it
+set gen [read_file [cell_dir $cell]/${cell}_layout.tcl]
+if {![regsub -line {^mf::finish } $gen "mf::mask_hint HVI {{0 0 0.4612 0.5}}\nmf::finish " gen]} { die $cell bad_input "no mf::finish in the generator" }
+write_file $work/offgrid_layout.tcl $gen
+lappend cases "implant hint off the grid" [list env CELL=$cell OUT=$work/offgrid GENERATOR=$work/offgrid_layout.tcl {*}$MAGIC $ROOT/flow/gen_layout.tcl] \
+    "meterflop: $cell: layout: save_hints: MASKHINTS_HVI 0.4612 um is off the 0.005 um grid*"
 foreach {label cmd pat} $cases {
     set rc [catch {exec {*}$cmd 2>@1} log]
     set errs [regexp -all -inline -line {meterflop: .*$} $log]

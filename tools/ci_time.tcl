@@ -27,7 +27,7 @@ foreach line [split [string trim [exec cat $log]] \n] {
     # the sub-make that runs the checks wraps the other lines: not a stage of its own
     if {[string match "make *" $cmd]} continue
     set stage other
-    foreach {key name} {gen_layout.tcl layout extract.tcl extraction netlist.tcl netlist lef.tcl lef
+    foreach {key name} {gen_layout.tcl layout stream_gds.tcl layout mag_gds.tcl mag-gds extract.tcl extraction netlist.tcl netlist lef.tcl lef
                         drc_magic DRC-Magic drc_klayout DRC-KLayout lvs.tcl LVS check_ports ports
                         simulate.tcl simulation characterize.tcl characterization margins.tcl margins
                         liberty.tcl liberty damage.tcl damage-suite resim.tcl re-measurement hold_check hold-check check_views views

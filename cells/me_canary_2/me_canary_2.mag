@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555627
+timestamp 1797574679
 << checkpaint >>
 rect -1260 2087 3744 2396
 rect -1298 -999 3782 2087
@@ -1984,8 +1984,8 @@ string FIXED_BBOX 0 0 2484 1088
 string LEFclass CORE
 string LEFsite meterflop_dh
 string LEFsymmetry X Y
-string MASKHINTS_HVTP
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_HVTP 533 544 1307 838
+string MASKHINTS_LVTN 1361 885 2484 1126
+string MASKHINTS_NSDM 0 885 2484 1126 0 -38 2484 203
+string MASKHINTS_PSDM 0 271 2484 817
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555627
+timestamp 1797573377
 << checkpaint >>
 rect -1260 1842 3192 1852
 rect -1298 -999 3230 1842
@@ -799,7 +799,7 @@ string FIXED_BBOX 0 0 1932 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_LVTN 0 -38 1932 203
+string MASKHINTS_NSDM 0 -38 1932 203
+string MASKHINTS_PSDM 0 271 1932 582
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555629
+timestamp 1797573384
 << checkpaint >>
 rect -1260 1842 2824 1852
 rect -1298 -999 2862 1842
@@ -682,7 +682,7 @@ string FIXED_BBOX 0 0 1564 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_LVTN 0 -38 1564 203
+string MASKHINTS_NSDM 0 -38 1564 203
+string MASKHINTS_PSDM 0 271 1564 582
 << end >>

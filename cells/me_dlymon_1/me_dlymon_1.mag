@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797405120
+timestamp 1797573377
 << checkpaint >>
 rect -1260 1842 1812 1852
 rect -1298 -999 1850 1842
@@ -226,6 +226,6 @@ string FIXED_BBOX 0 0 552 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_NSDM 0 -38 552 203
+string MASKHINTS_PSDM 0 271 552 582
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555980
+timestamp 1797574127
 << checkpaint >>
 rect -1260 1842 3100 1852
 rect -1298 -999 3138 1842
@@ -716,7 +716,7 @@ string FIXED_BBOX 0 0 1840 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_LVTN 0 -38 1840 203
+string MASKHINTS_NSDM 0 -38 1840 203
+string MASKHINTS_PSDM 0 271 1840 582
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555627
+timestamp 1797574679
 << checkpaint >>
 rect -1260 2087 3836 2396
 rect -1298 -999 3874 2087
@@ -1941,8 +1941,8 @@ string FIXED_BBOX 0 0 2576 1088
 string LEFclass CORE
 string LEFsite meterflop_dh
 string LEFsymmetry X Y
-string MASKHINTS_HVTP
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_HVTP 441 544 1399 838
+string MASKHINTS_LVTN 1453 885 2576 1126
+string MASKHINTS_NSDM 0 885 2576 1126 0 -38 2576 203
+string MASKHINTS_PSDM 0 271 2576 817
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797405360
+timestamp 1797574680
 << checkpaint >>
 rect -1260 2087 1996 2396
 rect -1298 -999 2034 2087
@@ -472,8 +472,8 @@ string FIXED_BBOX 0 0 736 1088
 string LEFclass CORE
 string LEFsite meterflop_dh
 string LEFsymmetry X Y
-string MASKHINTS_HVTP
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_HVTP 0 250 736 544
+string MASKHINTS_LVTN 0 -38 387 203
+string MASKHINTS_NSDM 0 885 736 1126 0 -38 736 203
+string MASKHINTS_PSDM 0 271 736 817
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555627
+timestamp 1797573378
 << checkpaint >>
 rect -1260 1842 2732 1852
 rect -1298 -999 2770 1842
@@ -597,8 +597,8 @@ string FIXED_BBOX 0 0 1472 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_HVTP 1085 250 1472 544
+string MASKHINTS_LVTN 0 -38 295 203 533 -38 1031 203
+string MASKHINTS_NSDM 0 -38 1472 203
+string MASKHINTS_PSDM 0 271 1472 582
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555627
+timestamp 1797574681
 << checkpaint >>
 rect -1260 2087 2364 2396
 rect -1298 -999 2402 2087
@@ -1002,7 +1002,7 @@ string FIXED_BBOX 0 0 1104 1088
 string LEFclass CORE
 string LEFsite meterflop_dh
 string LEFsymmetry X Y
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_LVTN 0 -38 1104 203
+string MASKHINTS_NSDM 0 885 1104 1126 0 -38 1104 203
+string MASKHINTS_PSDM 0 271 1104 817
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555627
+timestamp 1797573380
 << checkpaint >>
 rect -1260 1842 3928 1852
 rect -1298 -999 3966 1842
@@ -1069,7 +1069,7 @@ string FIXED_BBOX 0 0 2668 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_LVTN 0 -38 2668 203
+string MASKHINTS_NSDM 0 -38 2668 203
+string MASKHINTS_PSDM 0 271 2668 582
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797555628
+timestamp 1797574682
 << checkpaint >>
 rect -1260 2087 3284 2396
 rect -1298 -999 3322 2087
@@ -1389,8 +1389,8 @@ string FIXED_BBOX 0 0 2024 1088
 string LEFclass CORE
 string LEFsite meterflop_dh
 string LEFsymmetry X Y
-string MASKHINTS_HVTP
-string MASKHINTS_LVTN
-string MASKHINTS_NSDM
-string MASKHINTS_PSDM
+string MASKHINTS_HVTP 349 544 571 838
+string MASKHINTS_LVTN 0 885 295 1126 441 885 939 1126
+string MASKHINTS_NSDM 0 885 2024 1126 0 -38 2024 203
+string MASKHINTS_PSDM 0 271 2024 817
 << end >>

@@ -76,13 +76,14 @@ All versions asked for are served (xschem 3.4.7 for 3.4.x).
   me_edff_1 and me_edff_2 take their upper half from
   `cells/me_edff_1/edff_upper_half.tcl`), the generated `<cell>.mag`
   (committed; `make test` checks it equals a regeneration, Magic's timestamp line
-  aside), `<cell>.v` (Verilog model),
+  aside, and that it is the signed-off layout: shared case c-05, below),
+  `<cell>.v` (Verilog model),
   `<cell>.bench` (which bench simulates it, and its damage boxes).
 - `tech/`: the template (`template.tcl`: rows, grid, rails, routing levels,
   device choices) and `template_edges.tcl`, derived by `derive_template.py`
   from the kit's dfxtp_1 GDS (well and implant edges only).
 - `flow/`: one script a job: `gen_layout.tcl` + `layout.tcl` (generator and
-  router), `drc_magic.tcl`, `arrays.py` + `drc_klayout.tcl`, `extract.tcl`,
+  router), `stream_gds.tcl` (the GDS from the saved .mag), `drc_magic.tcl`, `arrays.py` + `drc_klayout.tcl`, `extract.tcl`,
   `netlist.tcl`, `lvs.tcl`, `simulate.tcl` + `benches/`, `corners.tcl`, reports.
 - `tests/`: check wrappers, the damage suite (`damage.tcl`), bad-input cases;
   `tests/cases/` for inputs the project writes, `tests/fixtures/` for files
@@ -96,13 +97,31 @@ All versions asked for are served (xschem 3.4.7 for 3.4.x).
 
 ## Per-cell outputs (build/<cell>/)
 
-`<cell>.gds` (stream-out), `<cell>.lvs.spice` (Magic extraction for LVS),
+`<cell>.gds` (the signed-off GDS: `<cell>.mag` opened by a Magic process of its
+own and streamed out, as a user would), `<cell>.drawn.gds` (the drawing run's
+stream-out, kept for the check that the two are equal), `<cell>.lvs.spice` (Magic extraction for LVS),
 `<cell>.pex.spice` (extraction with R and C, same port order as the schematic),
 `<cell>.sch.spice` (xschem netlist).
 
 ## Checks in `make test`
 
-Per cell: committed .mag equals regeneration; Magic DRC (drc(full)) of the cell
+Per cell: committed .mag equals regeneration; the committed .mag is the signed-off
+layout (`tests/mag_gds.tcl`, shared case c-05, `tests/fixtures/c-05`): opened by Magic in
+a process of its own it loads with no message but Magic's own, every implant hint
+(MASKHINTS_NSDM and _PSDM at least, _LVTN, _HVTP) loads as the rectangles the file holds,
+the GDS it streams out equals the drawing run's on every layer (`strmxor`), and in each
+context of the case's `rows.txt` (the cell between kit taps, beside its own left-right
+and row-flipped copies and the kit's inv_1) the kit's KLayout deck (feol, beol, offgrid)
+reports 0 items.  Magic 8.3.629 saves a hint set by the `property` command as an empty
+line, which it skips on load ("Skipping bad property line"): the .mag files committed
+before issue 35 streamed out without the full-width implants, and the deck found
+psdm.1, nsdm.1 and lvtn.2 items beside every cell (2 to 36 a context).  The generator now
+writes each hint into the saved .mag itself (`mf::save_hints` in `flow/layout.tcl`, in the
+file's units; a hint off its 5 nm grid stops the build), and every check downstream takes
+the GDS streamed from the .mag.  On loading, Magic 8.3.629 prints "Mask-hint property
+number of values is not divisible by four.  Truncated." once for every group of four
+values, the kit's own .mag files included; the check counts that line against the
+groups and compares what loaded.  Magic DRC (drc(full)) of the cell
 between two kit taps and in a 3x2 abutment array (second row flipped; each row
 tap, cell, cell, tap, cell, tap), flattened, zero errors (a double-height cell:
 between stacked taps, and in a mixed array of `flow/contexts.tcl` with kit cells
