@@ -115,7 +115,7 @@ and row-flipped copies and the kit's inv_1) the kit's KLayout deck (feol, beol, 
 reports 0 items.  Magic 8.3.629 saves a hint set by the `property` command as an empty
 line, which it skips on load ("Skipping bad property line"): the .mag files committed
 before issue 35 streamed out without the full-width implants, and the deck found
-psdm.1, nsdm.1 and lvtn.2 items beside every cell (2 to 36 a context).  The generator now
+psdm.1, nsdm.1 and lvtn.2 items beside every cell (1 to 36 a context).  The generator now
 writes each hint into the saved .mag itself (`mf::save_hints` in `flow/layout.tcl`, in the
 file's units; a hint off its 5 nm grid stops the build), and every check downstream takes
 the GDS streamed from the .mag.  On loading, Magic 8.3.629 prints "Mask-hint property
