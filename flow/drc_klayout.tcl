@@ -14,11 +14,8 @@ file mkdir $work
 source $ROOT/flow/contexts.tcl
 # the cell's box: FIXED_BBOX of the .mag beside the GDS
 set mag [file rootname $gds].mag
-if {![file exists $mag] || ![regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} [read_file $mag] -> bx1 by1 bx2 by2]} {
-    die $cell drc_klayout "no FIXED_BBOX in $mag"
-}
-set cw [expr {($bx2 - $bx1) / 200.0}]
-set ch [expr {($by2 - $by1) / 200.0}]
+if {[set box [mag_box $mag]] eq ""} { die $cell drc_klayout "no FIXED_BBOX in $mag" }
+lassign $box cw ch
 # a double-height cell gets the contexts of flow/contexts.tcl
 set P {}
 if {$places_in ne ""} {

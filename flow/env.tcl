@@ -32,6 +32,20 @@ proc private_dir {parent name} {
 }
 proc read_file {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc write_file {f txt} { set h [open $f w]; puts -nonewline $h $txt; close $h }
+# the report of flow/drc_magic.tcl or flow/drc_klayout.tcl: context -> {errors {"rule: n" ...}}
+proc drc_report {report} {
+    set ctx ""; set count {}; set rules {}
+    foreach l [split [read_file $report] \n] {
+        if {[regexp {^(\w+) (\d+)$} $l -> ctx n]} { dict set count $ctx $n; dict set rules $ctx {} }
+        if {[regexp {^  (\d+) (.*)$} $l -> n r]} { dict lappend rules $ctx "$r: $n" }
+    }
+    return [dict map {c n} $count {list $n [dict get $rules $c]}]
+}
+# a .mag's box {w h} in um, from its FIXED_BBOX (magscale 1 2: 200 units an um)
+proc mag_box {f} {
+    if {![file exists $f] || ![regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} [read_file $f] -> x1 y1 x2 y2]} { return "" }
+    return [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+}
 # a .mag's text without Magic's timestamp line, which changes on every save
 proc mag_canon {f} { regsub -all -line {^timestamp [0-9]+$} [read_file $f] {} t; return $t }
 # write only when the content changes (keeps make's time stamps honest)

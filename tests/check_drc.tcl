@@ -5,17 +5,13 @@ source [file join [file dirname [info script]] .. flow env.tcl]
 lassign $argv cell tool report
 if {$report eq ""} { set report [build_dir $cell]/drc_$tool.txt }
 if {![file exists $report]} { die $cell drc_$tool "no report $report" }
-set ctx ""
-foreach l [split [read_file $report] \n] {
-    if {[regexp {^(\w+) (\d+)$} $l -> c n]} { set ctx $c; dict set count $c $n; dict set rules $c {} }
-    if {[regexp {^  (\d+) (.*)$} $l -> n r]} { dict lappend rules $ctx "$r: $n" }
-}
+set found [drc_report $report]
 foreach c {taps array} {
-    if {![dict exists $count $c]} { puts "FAIL $cell drc_$tool $c: context missing from $report"; continue }
-    set n [dict get $count $c]
+    if {![dict exists $found $c]} { puts "FAIL $cell drc_$tool $c: context missing from $report"; continue }
+    lassign [dict get $found $c] n rules
     if {$n == 0} {
         puts "PASS $cell drc_$tool $c: 0 errors"
     } else {
-        puts "FAIL $cell drc_$tool $c: $n errors ([join [lrange [dict get $rules $c] 0 4] {; }])"
+        puts "FAIL $cell drc_$tool $c: $n errors ([join [lrange $rules 0 4] {; }])"
     }
 }

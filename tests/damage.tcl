@@ -348,42 +348,34 @@ if {[regexp -line {^string LEFsite meterflop_dh$} $t]} {
 # through the steps it is for.  The hints saved empty (as Magic 8.3.629 saves a hint
 # set by the property command, issue 35): loading, the XOR with the drawing and the
 # kit deck in the rows must each fail.
+proc hint_damage {kind text steps} {
+    global ROOT cell base
+    set out $base/$kind
+    file mkdir $out
+    write_file $out/$cell.mag $text
+    return [verdicts [list tclsh $ROOT/tests/mag_gds.tcl $cell $out/$cell.mag $out/check $steps]]
+}
 set com [cell_dir $cell]/$cell.mag
 set t [read_file $com]
-set out $base/hints_lost
-file mkdir $out
-write_file $out/$cell.mag [regsub -all -line {^(string MASKHINTS_\w+) .*$} $t {\1}]
-set v [verdicts [list tclsh $ROOT/tests/mag_gds.tcl $cell $out/$cell.mag $out/check]]
+set v [hint_damage hints_lost [regsub -all -line {^(string MASKHINTS_\w+) .*$} $t {\1}] {load xor rows}]
 foreach step {load xor rows} { caught hints_lost_$step "mag_gds $step" [lsearch -all -inline $v "* mag_gds $step*"] }
-if {![regexp -line -indices {^string MASKHINTS_NSDM \S+ \S+ \S+ (\S+)} $t - y2]} { die $cell damage "no MASKHINTS_NSDM values in $com" }
 # one hint edge moved by one unit of the file (5 nm)
-set out $base/hint_nudged
-file mkdir $out
-write_file $out/$cell.mag [string replace $t {*}$y2 [expr {[string range $t {*}$y2] + 1}]]
-set v [verdicts [list tclsh $ROOT/tests/mag_gds.tcl $cell $out/$cell.mag $out/check xor]]
+if {![regexp -line -indices {^string MASKHINTS_NSDM \S+ \S+ \S+ (\S+)} $t - y2]} { die $cell damage "no MASKHINTS_NSDM values in $com" }
+set v [hint_damage hint_nudged [string replace $t {*}$y2 [expr {[string range $t {*}$y2] + 1}]] xor]
 caught hint_nudged_xor "mag_gds xor" [lsearch -all -inline $v "* mag_gds xor*"]
 # the same region written as two abutting rectangles: Magic saves it as one, so the
 # file is not what a user's save writes
 if {![regexp -line -indices {^string MASKHINTS_PSDM (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $t - x1 y1 x2 y2]} { die $cell damage "no single MASKHINTS_PSDM rectangle in $com" }
 lassign [lmap i [list $x1 $y1 $x2 $y2] {string range $t {*}$i}] a b c d
 set m [expr {($a + $c) / 2}]
-set out $base/hint_split
-file mkdir $out
-write_file $out/$cell.mag [string replace $t [lindex $x1 0] [lindex $y2 1] "$a $b $m $d $m $b $c $d"]
-set v [verdicts [list tclsh $ROOT/tests/mag_gds.tcl $cell $out/$cell.mag $out/check load]]
+set v [hint_damage hint_split [string replace $t [lindex $x1 0] [lindex $y2 1] "$a $b $m $d $m $b $c $d"] load]
 caught hint_split_load "mag_gds load" [lsearch -all -inline $v "* mag_gds load*"]
 # one value more in that hint: not a whole number of rectangles
-set out $base/hint_value_added
-file mkdir $out
-write_file $out/$cell.mag [string replace $t [lindex $y2 1] [lindex $y2 1] "[string index $t [lindex $y2 1]] $d"]
-set v [verdicts [list tclsh $ROOT/tests/mag_gds.tcl $cell $out/$cell.mag $out/check load]]
+set v [hint_damage hint_value_added [string replace $t [lindex $y2 1] [lindex $y2 1] "[string index $t [lindex $y2 1]] $d"] load]
 caught hint_value_added_load "mag_gds load" [lsearch -all -inline $v "* mag_gds load*"]
 # the first two properties in the other order: the same cell, but not the file Magic saves
 if {![regexp -indices {<< properties >>\n([^\n]*)\n([^\n]*)\n} $t - p1 p2]} { die $cell damage "no two properties in $com" }
-set out $base/properties_reordered
-file mkdir $out
-write_file $out/$cell.mag [string replace $t [lindex $p1 0] [lindex $p2 1] "[string range $t {*}$p2]\n[string range $t {*}$p1]"]
-set v [verdicts [list tclsh $ROOT/tests/mag_gds.tcl $cell $out/$cell.mag $out/check load]]
+set v [hint_damage properties_reordered [string replace $t [lindex $p1 0] [lindex $p2 1] "[string range $t {*}$p2]\n[string range $t {*}$p1]"] load]
 caught properties_reordered_load "mag_gds load (saved again)" [lsearch -all -inline $v "* mag_gds load*saved again*"]
 
 foreach kind {drc_spacing contact_removed gate_cut inputs_swapped hold_path_removed} {

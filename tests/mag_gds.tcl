@@ -52,16 +52,15 @@ foreach h [lsort -unique [concat MASKHINTS_NSDM MASKHINTS_PSDM [dict keys $hints
         lappend wrong "$h empty in the file"
     } elseif {[llength $v] % 4} {
         lappend wrong "$h has [llength $v] values"
-    } elseif {![dict exists $props $h] || [rects [dict get $props $h]] ne [rects $v]} {
-        lappend wrong "$h loads as {[expr {[dict exists $props $h] ? [dict get $props $h] : ""}]}, the file has {$v}"
+    } elseif {[set got [expr {[dict exists $props $h] ? [dict get $props $h] : ""}]] eq "" || [rects $got] ne [rects $v]} {
+        lappend wrong "$h loads as {$got}, the file has {$v}"
     }
 }
 if {$groups_said != $groups} { lappend said "$groups_said Mask-hint lines for $groups groups of four" }
 set resaved $work/resaved/$cell.mag
 if {![file exists $resaved]} {
     lappend wrong "Magic saved no copy"
-} elseif {[mag_canon $resaved] ne [mag_canon $mag]} {
-    set a [split [mag_canon $mag] \n]; set b [split [mag_canon $resaved] \n]
+} elseif {[set a [split [mag_canon $mag] \n]] ne [set b [split [mag_canon $resaved] \n]]} {
     for {set i 0} {$i < [llength $a] && [lindex $a $i] eq [lindex $b $i]} {incr i} {}
     lappend wrong "saved again, line [expr {$i + 1}] reads {[lindex $b $i]}, the file has {[lindex $a $i]}"
 }
@@ -92,24 +91,23 @@ if {"rows" ni $steps} {
     puts "FAIL $cell mag_gds rows: no GDS streamed from [file tail $mag]"
 } else {
     source $ROOT/flow/contexts.tcl
-    if {![regexp {string FIXED_BBOX 0 0 (\d+) (\d+)} [read_file $mag] -> bw bh]} { die $cell mag_gds "no FIXED_BBOX in $mag" }
-    set places [ctx_places_rows [read_file $ROOT/tests/fixtures/c-05/rows.txt] $cell [expr {$bw / 200.0}] [expr {$bh / 200.0}] $PDK]
+    if {[set box [mag_box $mag]] eq ""} { die $cell mag_gds "no FIXED_BBOX in $mag" }
+    set places [ctx_places_rows [read_file $ROOT/tests/fixtures/c-05/rows.txt] $cell {*}$box $PDK]
     write_file $work/rows.txt "[join $places \n]\n"
     if {[catch {exec tclsh $ROOT/flow/drc_klayout.tcl $cell $gds $work/drc_rows.txt $work/rows.txt 2>@1} msg]} {
         puts "FAIL $cell mag_gds rows: [lindex [split [string trim $msg] \n] end]"
     } else {
-        set ctx ""
-        foreach l [split [read_file $work/drc_rows.txt] \n] {
-            if {[regexp {^(\w+) (\d+)$} $l -> ctx n]} { dict set count $ctx $n; dict set rules $ctx {} }
-            if {[regexp {^  (\d+) (.*)$} $l -> n r]} { dict lappend rules $ctx "$r: $n" }
-        }
+        set found [drc_report $work/drc_rows.txt]
         foreach ctx [lsort -unique [lmap p $places {lindex $p 0}]] {
-            if {![dict exists $count $ctx]} {
+            if {![dict exists $found $ctx]} {
                 puts "FAIL $cell mag_gds $ctx: context missing from the deck's report"
-            } elseif {[dict get $count $ctx] == 0} {
+                continue
+            }
+            lassign [dict get $found $ctx] n rules
+            if {$n == 0} {
                 puts "PASS $cell mag_gds $ctx: kit deck 0 items"
             } else {
-                puts "FAIL $cell mag_gds $ctx: kit deck [dict get $count $ctx] items ([join [lrange [dict get $rules $ctx] 0 4] {; }])"
+                puts "FAIL $cell mag_gds $ctx: kit deck $n items ([join [lrange $rules 0 4] {; }])"
             }
         }
     }
