@@ -112,7 +112,8 @@ sync: $(foreach c,$(ALL_CELLS),build/$(c)/views.stamp)
 CHECKS := mag mag_gds drc_magic drc_klayout lvs ports abut sim margins damage resim hold
 cell_results = $(foreach k,$(CHECKS),$(R)/$(1).$(k).txt)
 GLOBAL_RESULTS := $(R)/originality.txt $(R)/template.txt $(R)/bad_input.txt $(R)/views.txt $(R)/lef_geometry.txt $(R)/damage_views.txt $(R)/damage_pending.txt $(R)/late_data.txt $(R)/flop_sweep_gates.txt \
-  $(R)/lib_power.txt $(R)/power_sim.txt $(R)/leak_settle.txt $(R)/hold_damage.txt $(R)/hold_gates.txt $(R)/resim_damage.txt
+  $(R)/lib_power.txt $(R)/power_sim.txt $(R)/leak_settle.txt $(R)/hold_damage.txt $(R)/hold_gates.txt $(R)/resim_damage.txt \
+  $(R)/comparator_delays.txt
 
 $(R)/%.mag.txt: build/$$*/views.stamp
 	@mkdir -p $(R); tclsh tests/check.tcl $@ "$* mag" tclsh flow/sync_mag.tcl check $* > /dev/null
@@ -225,8 +226,16 @@ build/kit/%.pex.spice: flow/kit_cell.py flow/extract.tcl | build/setup.stamp
 	klayout -b -r flow/kit_cell.py -rd kit_gds=$(KIT_GDS) -rd cell=$* -rd out=$(CURDIR)/build/kit/$*.gds
 	CELL=$* GDS=$(CURDIR)/build/kit/$*.gds OUT=$(CURDIR)/build/kit $(MAGIC) flow/extract.tcl > build/kit/$*.extract.log 2>&1
 	@test -s $@ || { echo "meterflop: $*: extract: no netlist written"; exit 1; }
-reports/comparators.md: $(foreach c,$(COMPARATORS),build/$(c)/extract.stamp build/$(c)/netlist.stamp) build/kit/sky130_fd_sc_hd__xor2_1.pex.spice flow/compare_comparators.tcl
-	tclsh flow/compare_comparators.tcl $(COMPARATORS)
+# each comparator measured in a job of its own (the input histories take minutes a cell)
+build/compare/kit.dict: build/kit/sky130_fd_sc_hd__xor2_1.pex.spice flow/compare_comparators.tcl flow/corners.tcl
+	tclsh flow/compare_comparators.tcl measure kit
+build/compare/%.dict: build/%/extract.stamp build/%/netlist.stamp flow/compare_comparators.tcl flow/corners.tcl
+	tclsh flow/compare_comparators.tcl measure $*
+reports/comparators.md: $(COMPARATORS:%=build/compare/%.dict) build/compare/kit.dict
+	tclsh flow/compare_comparators.tcl report $(COMPARATORS)
+# the committed report's delays against the study's stimulus on this build's extraction (issue 36)
+$(R)/comparator_delays.txt: $(COMPARATORS:%=build/%/extract.stamp) tests/comparator_delays.tcl flow/corners.tcl
+	@mkdir -p $(R); tclsh tests/check.tcl $@ comparator_delays tclsh tests/comparator_delays.tcl reports/comparators.md $(COMPARATORS) > /dev/null
 # the flops and latches beside the kit's dfxtp_1, dfrtp_1, dlxtp_1 (characterized by the same script)
 reports/flops.md: $(foreach c,$(FLOPS),build/$(c)/sim.verdict $(call char_dicts_ci,$(c))) $(FLOP_PEERS:%=build/kit/%.pex.spice) \
   $(FLOP_PEERS:%=flow/peers/%.bench) flow/compare_flops.tcl flow/char/flop.tcl flow/characterize.tcl

@@ -162,8 +162,10 @@ proc dyn_clock_energy {res case leak vdd} {
 # the outputs' max_capacitance (pF): at 50 fF (ss) an output that passes VDD/2 while
 # the input changes can hover there, and the hold boundary of me_npmix_xor2_1 moved
 # 1.109-1.178 ns with the CLK high time (at 20 fF 0.688-0.699).  DYN(pre): ns of
-# precharge watched after CLK falls
-array set DYN {high {3.0 4.5} max_load 0.02 pre 1.5}
+# precharge watched after CLK falls.  DYN(lead): ns from an input's edge to CLK's rising
+# edge in the setup's reference run and in the late input changes of the histories
+# (dyn_hold, flow/compare_comparators.tcl)
+array set DYN {high {3.0 4.5} max_load 0.02 pre 1.5 lead 1.5}
 proc dyn_tclk {} { return [expr {2 + [ramp 0.06]/2}] }
 # CLK high for H ns (50 % to 50 %) from 2 ns
 proc dyn_clk {H vdd} {
@@ -172,12 +174,12 @@ proc dyn_clk {H vdd} {
 }
 # setup of input source src changing from -> to (V) before CLK rises; fo: the output
 # the new value evaluates low, ho: the other; char(loads) index 1 on both.  RES refd_<name>:
-# CLK->fo with the input 1.5 ns early; pass = CLK->fo within 1.1x that and ho never
+# CLK->fo with the input DYN(lead) early; pass = CLK->fo within 1.1x that and ho never
 # below VDD/2 while CLK is high
 proc dyn_setup {name src from to fo ho vdd} {
     global char
     set re [ramp $char(edge)]; set vh [expr {$vdd/2.0}]
-    set tclk [dyn_tclk]; set tfall [expr {$tclk + [lindex $::DYN(high) 0]}]; set t0 [expr {$tclk - 1.5}]
+    set tclk [dyn_tclk]; set tfall [expr {$tclk + [lindex $::DYN(high) 0]}]; set t0 [expr {$tclk - $::DYN(lead)}]
     set ld [lindex $char(loads) 1]
     set c "[dyn_clk [lindex $::DYN(high) 0] $vdd]alter cx = ${ld}p\nalter cxn = ${ld}p\n"
     append c "alter @$src\[pulse\] = \[ $from $to ${t0}n ${re}n ${re}n 20n 40n \]\ntran 5p 6n 0 $::TMAX\n"
@@ -188,7 +190,7 @@ proc dyn_setup {name src from to fo ho vdd} {
     return $c
 }
 # hold of input source src, at `old` (V) while CLK rises and `new` from tclk + mid (50 %),
-# CLK high H ns, load ld (pF) on both outputs; history toggled: src at `new` until 1.5 ns
+# CLK high H ns, load ld (pF) on both outputs; history toggled: src at `new` until DYN(lead)
 # before CLK rises (in the precharge: the evaluation is slower after it, issue 36), held:
 # at `old` from 0.  fo: the output the old value evaluates low, ho: the other.  Pass =
 # fo falls below VDD/2 before CLK starts to fall and stays below until then, ho never
@@ -198,7 +200,7 @@ proc dyn_setup {name src from to fo ho vdd} {
 proc dyn_hold {name src old new fo ho H ld hist vdd} {
     global char DYN
     set re [ramp $char(edge)]; set vh [expr {$vdd/2.0}]
-    set tclk [dyn_tclk]; set tfall [expr {$tclk + $H}]; set t0 [expr {$tclk - 1.5}]
+    set tclk [dyn_tclk]; set tfall [expr {$tclk + $H}]; set t0 [expr {$tclk - $DYN(lead)}]
     set tend [expr {$tfall + $DYN(pre)}]
     # the end of the evaluate phase: CLK starts to fall (the precharge may begin to pull fo up)
     set tev [expr {$tfall - [ramp 0.06]/2}]

@@ -88,15 +88,18 @@ proc kind_timing_runs {s c} {
         comparator - or4 {
             # each state evaluated at 10 ns, after an evaluation at 2 ns of the same state (inputs
             # held) or of another, the inputs reaching this one in the precharge between (8 ns):
-            # the evaluation after a change is slower (issue 36)
+            # the evaluation after a change is slower (issue 36); a comparator's evaluation at
+            # 2 ns, the first after the DC start (a long precharge), is measured too: it is the
+            # slowest of some cases (issue 36, me_edcvsl_xor2_1 X_N)
             set in [dyn_inputs]
+            set from [expr {$::KIND eq "comparator" ? 1 : 9}]
             set runs {}
             foreach st [dyn_states] {
                 foreach prev [dyn_histories $st] {
                     set ev {}
                     foreach t {2 10} { lappend ev [list $t CLK 1 $s] [list [expr {$t+4}] CLK 0 $s] }
                     foreach p $in a [split $prev ""] b [split $st ""] { if {$a != $b} { lappend ev [list 8 $p $b $s] } }
-                    lappend runs [mkrun st${st}_from$prev [dict merge [levels $in $prev] {CLK 0}] $ev $L 18 9 $::OUTPUTS 0]
+                    lappend runs [mkrun st${st}_from$prev [dict merge [levels $in $prev] {CLK 0}] $ev $L 18 $from $::OUTPUTS 0]
                 }
             }
             return $runs

@@ -31,7 +31,7 @@ foreach line [split [string trim [exec cat $log]] \n] {
                         drc_magic DRC-Magic drc_klayout DRC-KLayout lvs.tcl LVS check_ports ports
                         simulate.tcl simulation characterize.tcl characterization margins.tcl margins
                         liberty.tcl liberty damage.tcl damage-suite resim.tcl re-measurement hold_check hold-check check_views views
-                        originality originality lef_geometry lef-geometry bad_input bad-input setup.sh setup
+                        comparator_delays comparator-delays originality originality lef_geometry lef-geometry bad_input bad-input setup.sh setup
                         derive_template template check_template template sync_mag mag-check block/run.tcl block} {
         if {[string first $key $cmd] >= 0} { set stage $name; break }
     }

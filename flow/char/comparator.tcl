@@ -36,51 +36,75 @@ proc char_deck {cell pex ports corner file} {
 # (issue 36), so a case's delay is the worst of its cycles
 set char(cases) {0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3 0}
 
-# one table point: CLK slew sl (ns), load ld (pF); one cycle per char(cases)
-proc table_point {i j sl ld vdd} {
-    global char
-    set P $char(period)
-    set r [ramp $sl]
+# the first evaluation after a long precharge is the slowest of some cases (issue 36:
+# me_edcvsl_xor2_1 X_N 210 ps against 155 ps in the cycles of char(cases), tt, 0.06 ns,
+# 3 fF): each table point also evaluates every case once from the DC operating point
+# measurements of the evaluation of one cycle as <id> (tr, tf: ns, where CLK starts to rise, fall)
+proc cycle_meas {id tr tf r vdd} {
     set vh [expr {$vdd/2.0}]; set v2 [expr {0.2*$vdd}]; set v8 [expr {0.8*$vdd}]
-    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n"
-    set n [llength $char(cases)]
-    append c "alter cx = ${ld}p\nalter cxn = ${ld}p\ntran 10p [expr {$n*$P}]n 0 $::TMAX\n"
-    for {set k 0} {$k < $n} {incr k} {
-        set tr [expr {$k*$P + $P/2}]
-        set tf [expr {$k*$P + $P + $r/2}]
-        append c [ctl_meas tc_${i}_${j}_$k when v(clk)=$vh td=${tr}n rise=1]
-        append c [ctl_meas tcf_${i}_${j}_$k when v(clk)=$vh td=${tr}n fall=1]
-        foreach o {x x_n} {
-            append c [ctl_meas f50_${o}_${i}_${j}_$k when v($o)=$vh td=${tr}n fall=1]
-            append c [ctl_meas f8_${o}_${i}_${j}_$k when v($o)=$v8 td=${tr}n fall=1]
-            append c [ctl_meas f2_${o}_${i}_${j}_$k when v($o)=$v2 td=${tr}n fall=1]
-            append c [ctl_meas r50_${o}_${i}_${j}_$k when v($o)=$vh td=${tf}n rise=1]
-            append c [ctl_meas r2_${o}_${i}_${j}_$k when v($o)=$v2 td=[expr {$tf - $r}]n rise=1]
-            append c [ctl_meas r8_${o}_${i}_${j}_$k when v($o)=$v8 td=[expr {$tf - $r}]n rise=1]
-        }
+    set c [ctl_meas tc_$id when v(clk)=$vh td=${tr}n rise=1]
+    append c [ctl_meas tcf_$id when v(clk)=$vh td=${tr}n fall=1]
+    foreach o {x x_n} {
+        append c [ctl_meas f50_${o}_$id when v($o)=$vh td=${tr}n fall=1]
+        append c [ctl_meas f8_${o}_$id when v($o)=$v8 td=${tr}n fall=1]
+        append c [ctl_meas f2_${o}_$id when v($o)=$v2 td=${tr}n fall=1]
+        append c [ctl_meas r50_${o}_$id when v($o)=$vh td=${tf}n rise=1]
+        append c [ctl_meas r2_${o}_$id when v($o)=$v2 td=[expr {$tf - $r}]n rise=1]
+        append c [ctl_meas r8_${o}_$id when v($o)=$v8 td=[expr {$tf - $r}]n rise=1]
     }
     return $c
 }
 
-# values of one table point for output o: {cf ft cr rt} (ns), the worst of its cases
+# the evaluations of a table point: {id case tr} (tr: ns, where CLK starts to rise), one
+# per cycle of char(cases) and one per case from the DC start
+proc point_cycles {i j} {
+    global char
+    set P $char(period)
+    set ev {}
+    set k 0
+    foreach ab $char(cases) { lappend ev [list ${i}_${j}_$k $ab [expr {$k*$P + $P/2}]]; incr k }
+    foreach ab {0 1 2 3} { lappend ev [list ${i}_${j}_dc$ab $ab [expr {$P/2}]] }
+    return $ev
+}
+
+# one table point: CLK slew sl (ns), load ld (pF); one cycle per char(cases), then one
+# cycle from the DC start per case
+proc table_point {i j sl ld vdd} {
+    global char
+    set P $char(period)
+    set r [ramp $sl]
+    set c "alter @vclk\[pulse\] = \[ 0 $vdd [expr {$P/2}]n ${r}n ${r}n [expr {$P/2 - $r}]n ${P}n \]\n"
+    set n [llength $char(cases)]
+    append c "[case_inputs $vdd]alter cx = ${ld}p\nalter cxn = ${ld}p\ntran 10p [expr {$n*$P}]n 0 $::TMAX\n"
+    foreach ev [point_cycles $i $j] {
+        lassign $ev id ab tr
+        if {[string match *dc* $id]} {
+            foreach p {a b} bit {0 1} { append c "alter @v${p}s\[pwl\] = \[ 0 [expr {(($ab >> $bit) & 1)*$vdd}] 1n [expr {(($ab >> $bit) & 1)*$vdd}] \]\n" }
+            append c "tran 10p [expr {1.5*$P}]n 0 $::TMAX\n"
+        }
+        append c [cycle_meas $id $tr [expr {$tr + $P/2 + $r/2}] $r $vdd]
+    }
+    return $c
+}
+
+# values of one table point for output o: {cf ft cr rt} (ns), the worst of its evaluations
 proc point_values {cell res i j o ld vdd} {
     global char
     set P $char(period)
-    # X evaluates low when A = B (cases 0 and 3), X_N otherwise
-    set ks {}
-    set k 0
-    foreach ab $char(cases) { if {($ab == 0 || $ab == 3) == ($o eq "x")} { lappend ks $k }; incr k }
     set cf -1; set ft -1; set cr -1; set rt -1
     set g {{k} { upvar res res; return [dict get $res $k] }}
-    foreach k $ks {
-        set tr [expr {($k*$P + $P/2)*1e-9}]
-        set tc [apply $g tc_${i}_${j}_$k]; set tcf [apply $g tcf_${i}_${j}_$k]
-        set f50 [apply $g f50_${o}_${i}_${j}_$k]
-        if {$f50 < 0 || $f50 > $tr + $P/2*1e-9} { error "$cell: $o did not fall in case $k at point $i,$j" }
+    foreach ev [point_cycles $i $j] {
+        lassign $ev k ab tr
+        # X evaluates low when A = B (cases 0 and 3), X_N otherwise
+        if {($ab == 0 || $ab == 3) != ($o eq "x")} continue
+        set tr [expr {$tr*1e-9}]
+        set tc [apply $g tc_$k]; set tcf [apply $g tcf_$k]
+        set f50 [apply $g f50_${o}_$k]
+        if {$f50 < 0 || $f50 > $tr + $P/2*1e-9} { error "$cell: $o did not fall in evaluation $k" }
         set cf [expr {max($cf, ($f50 - $tc)*1e9)}]
-        set ft [expr {max($ft, ([apply $g f2_${o}_${i}_${j}_$k] - [apply $g f8_${o}_${i}_${j}_$k])*1e9)}]
-        set cr [expr {max($cr, ([apply $g r50_${o}_${i}_${j}_$k] - $tcf)*1e9)}]
-        set rt [expr {max($rt, ([apply $g r8_${o}_${i}_${j}_$k] - [apply $g r2_${o}_${i}_${j}_$k])*1e9)}]
+        set ft [expr {max($ft, ([apply $g f2_${o}_$k] - [apply $g f8_${o}_$k])*1e9)}]
+        set cr [expr {max($cr, ([apply $g r50_${o}_$k] - $tcf)*1e9)}]
+        set rt [expr {max($rt, ([apply $g r8_${o}_$k] - [apply $g r2_${o}_$k])*1e9)}]
     }
     return [list $cf $ft $cr $rt]
 }
@@ -114,8 +138,7 @@ proc char_control {cell deck corner} {
     set vh [expr {$vdd/2.0}]; set v2 [expr {0.2*$vdd}]; set v8 [expr {0.8*$vdd}]; set v1 [expr {0.1*$vdd}]; set v9 [expr {0.9*$vdd}]
     set P $char(period)
     set c "* $cell $corner\n.control\nset noaskquit\nsource $deck\n"
-    # --- delay and transition tables: the cycles of char(cases)
-    append c [case_inputs $vdd]
+    # --- delay and transition tables: the cycles of char(cases) and the DC starts
     set i 0
     foreach sl $char(slews) {
         set j 0

@@ -221,6 +221,36 @@ damaged copies (energies x1000, CLK's energy removed, a leakage x41) that must f
 (`tests/cases/power_sim.txt`);
 each bound and the leakage settling gate (`tests/leak_settle.tcl`) fed values just
 inside and just past it.
+Comparator delays (`tests/comparator_delays.tcl`, issue 36): each comparator on this
+build's extraction, each output loaded as reports/comparators.md says (4 fF and a kit inv_1
+input), driven by the pulses of the study's Tables 2 and 11 (B of opposite polarity, so that
+AB = 00, 01, 10 and 11 all evaluate), with the study's 1 ns edges and with 0.1 ns edges, at
+tt (27 C, 1.80 V) and ss (100 C, 1.60 V), 4 CLK cycles from the DC start.  The report's delay
+of each case (0.1 ns edges), its worst and its worst with 1 ns edges must be at least 0.98
+and at most 1.5 times the worst these cycles give (the report takes the worst over a set of
+input histories of which these cycles are some; below).  The report as committed when the
+issue was filed (`tests/cases/comparators_issue36.md`: delays with the inputs held) must be
+refused for me_npmix_xor2_1 and me_edcvsl_xor2_1 (1 ns edges: 274 and 223 ps at tt against
+337 and 261 ps simulated here, 578 and 399 ps at ss against 705 and 569 ps), and the bounds
+are fed ratios 0.005 inside and past each.
+The report's delays (`flow/compare_comparators.tcl`, one make job a cell) are each case's
+worst over: the first cycle after a long precharge (the DC start) with the inputs at the
+case or changing to it from each other case, early or late; the second of two cycles with
+the inputs held; and a 64-cycle walk in which every case, reached by an early or a late
+change, follows every one (a de Bruijn sequence of order 2); cycles of 30 ns, CLK high
+12 ns; early = as CLK's falling edge ends, late = 1.5 ns before CLK rises (the reference of
+the Liberty's setup; an input arriving nearer CLK, within the setup time, may add up to
+10 %).  What the inputs did before matters because nodes of a comparator's tree that no
+precharge reaches keep their charge for cycles: me_edcvsl_xor2_1 at ss with 1 ns edges
+evaluates AB=11 in 398 ps with the inputs held and in 614 ps after 01, 00 with the change
+to 11 late.  The set is not every history: 24 random walks of 142 to 150 cycles (fixed
+seeds, two per cell, corner and edge time; change times drawn across the precharge up to
+the late point, two changes in 3 precharges of 10) found no case more than 1.3 % slower than
+the report (me_npmix_xor2_1 AB=10, tt, 0.1 ns edges: 161 against 159 ps).  Of the 40 walks
+started, ngspice 45 stopped 24 with "Timestep too small" at a point of their stimulus (at
+TMAX 10 ps too; 16 of them after 142 or 146 cycles, which are counted), and the 8 of
+me_ssdl_xor2_1 were cut for time; the report's own runs stop on that message.
+
 Isolation: the views and re-simulation checks on lib/ and on damaged copies of it (a
 Liberty cut off halfway, the comparators' cell_fall halved), started together in three rounds, must each give
 the verdicts they give alone.  So that verdicts do not depend on `-j` or on timing,
@@ -292,9 +322,19 @@ takes its scripts on standard input, and xschem keeps its undo in memory.
   moved 1.109-1.178 ns with the CLK high time (at 20 fF 0.688-0.699 ns), and with 0.9 ns
   CLK edges after an input change it evaluated the wrong output.
 - delays: a comparator's tables are the worst over 17 cycles in which every input case
-  follows every case once (the inputs changing in the precharge between): the evaluation
-  and the precharge after it are slower after a change (me_npmix_xor2_1: 21-23 % over
-  the inputs held, issue 36).  A transition detector's flag from D is the later of D
+  follows every case once (the inputs changing in the precharge between), and over one
+  evaluation of each case from the DC start (a long precharge): the evaluation and the
+  precharge after it are slower after a change (me_npmix_xor2_1: 21-23 % over the inputs
+  held, issue 36), and me_edcvsl_xor2_1's X_N after a long precharge (0.212 against
+  0.155 ns in the 17 cycles, tt, slew 0.06 ns, 3 fF; `tests/resim.tcl` measures that
+  evaluation too).  Not covered: the histories of reports/comparators.md with the inputs
+  changing 1.5 ns before CLK after two earlier cycles; at slew 0.06 ns and 3 fF they
+  evaluate me_edcvsl_xor2_1's X up to 6.2 % later than its table (383 against 360.5 ps at
+  ss, 140 against 136.6 ps at tt), the other comparators' outputs within 0.7 % of theirs.
+  The Liberty files of the extra corners in lib/ were written before issue 36 (`make
+  corners` was not run again): their comparator tables lack the evaluation from the DC
+  start (at tt and ss it added 37-38 % to me_edcvsl_xor2_1's X_N and 8-9 % to me_dcvsl_xor2_1's).
+  A transition detector's flag from D is the later of D
   rising and falling (me_tdlat_1: the D fall 35-42 % later).  A canary's WARN is taken
   with D rising 25 ps before the latest arrival Q takes: nearer the early end of the
   window, where the canary itself decides slowly, WARN comes later (me_canary_1, ss,
